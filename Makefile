@@ -1,0 +1,34 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+PYTHON ?= python3
+
+.PHONY: all netlists test filter clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem can exit non-zero after writing a good netlist, so the file decides
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	@rm -f $@
+	-@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+		-o build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1
+	@grep -q '^\*\*\.subckt $* ' $@ || { cat build/netlist/$*.log; echo "no netlist for $*"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
+
+# the tests: product code, then sign-off of every configuration, then what is still open
+test: netlists
+	$(PYTHON) -m pytest -q tests
+	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		signoff run $$config; done
+	@echo "signoff/pending:"; cat signoff/pending
+
+# the whole filter at the typical corner: f0, Q, code, THD and the output gains
+filter: netlists
+	signoff sim signoff/dowsefilter.toml trim --corner typical
+	signoff sim signoff/dowsefilter.toml ac --corner typical

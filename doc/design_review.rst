@@ -1,0 +1,154 @@
+Design review
+=============
+
+The plan was reviewed before design by readers who had no part in it. Each
+finding below was shown with a failing case worked by hand. The fix is in the
+architecture as built, and the last column names the row or run that keeps it
+covered. No limit of the specification was eased by any fix.
+
+First reading
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - BP taken at w leaks HP through 1/gmC. At typical, Q=1, C1 = 1 pF and
+       Cn = 150 fF, BP at f0 was 2.0 dB low and HP 1.2 dB low.
+     - serious
+     - BP is taken at z, C1 is 4 pF so that Cn/C1 is near 4%, and
+       R1eff = R1 + 1/gmC is counted in every Q setting.
+     - rows response and bp_transient
+   * - R2
+     - R1's own capacitance (about 280 fF on 1.53 Mohm) removed the damping at
+       Q=5, with poles in the right half-plane near 460 kHz, while an ac run
+       still showed a normal peak.
+     - serious
+     - C1 is 4 pF and R1's rppd part at Q=5 is 119 kohm, so its capacitance is
+       near 25 fF. Inputs at Q=5 are limited to 4 mV peak.
+     - project rows q5_ringdown (every corner) and q_at_q5, row q5_sigma
+   * - R3
+     - The trimmed-f0 budget summed to 3.1 to 3.3% at fast_hot and at wcs
+       passives with 105 C, once rppd's tc2 and the law error of gm*Rb
+       against the code were counted.
+     - serious
+     - The budget is kept per corner, slow_hot and fast_cold were added, and
+       the calculator's target is centred on the known drift.
+     - row f0_trimmed at five corners, row model_f0 (pending)
+   * - R4
+     - Noise paths were misattributed, and the thermal total at w was about
+       163 uV against a 150 uV target.
+     - minor
+     - BP at z filters gmB and gmC, and the vcm buffer's density is held at
+       35 nV/sqrt(Hz) or less.
+     - row bp_noise
+   * - R5
+     - 100 mV at Q=5 would put 2.5 V on w.
+     - minor
+     - Input limits of 200, 100 and 4 mV peak at Q of 0.5, 1 and 5.
+     - project row q5_ringdown at 4 mV, the README's port table
+   * - R6
+     - A response row at a fixed code judged trim error (HP at f0/4 was
+       3.5 dB off at the extreme corners), not function.
+     - minor
+     - The ac bench compares each output with the ideal biquad at the f0 and
+       Q that it measures.
+     - row response
+   * - R7
+     - The servo pair at 20 um^2 per device gave 1.42 mV alone.
+     - minor
+     - 30 um^2 or more per device.
+     - row lp_offset_sigma
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - Fourteen trimmed ladders inside R1 put several pF of switch junction
+       along R1 at Q=5, against the 144 fF that keeps the damping factor
+       above 0.85.
+     - serious
+     - The code trims only Rb, and 1/gmC is 70% of R1eff, so Q follows the
+       trim to within +4% and -3%. R1 keeps two bypass switches.
+     - rows q_at_q1 and f0_trimmed, project rows q5_ringdown and q_at_q5
+   * - R9
+     - A 40 fF bridge across R1 gave 0.0045 rad of lead against a net lag of
+       0.029 rad, so Q came out 5.85 at Q=5 (6.9 with 150 fF at w).
+     - serious
+     - Cb = ((1-s)/s)*Cw + phi_m*C1/(Q*s^2), about 0.3 to 0.55 pF, set on the
+       simulated ring-down. Idle gmC slices are off, with their capacitance at
+       w counted.
+     - project rows q5_ringdown and q_at_q5, row q5_sigma
+   * - R10
+     - f0 goes as (gm*Rb)^0.85, so a flat gm*Rb left a centred residue of
+       +/-1.1% and a budget sum of 3.06%.
+     - serious
+     - gm*Rb is aimed at +200 ppm/K, and the budget uses r of 0.80 and 1.28.
+     - row f0_trimmed at five corners, row model_f0 (pending)
+   * - R11
+     - One slice's gm spread of 3.5 to 5% at the pole floor made sigma Q/Q
+       at Q=5 3.1 to 4.5%.
+     - serious
+     - A slice must hold sigma(gm)/gm at 3% in its own bench first.
+     - project row slice_gm_sigma, row q5_sigma
+   * - R12
+     - A linear 0.75 to 1.30 ladder left 1.9% spare at the fast end.
+     - minor
+     - r(code) = 1.325 - 0.0181*code, code 18 nominal and reset.
+     - row f0_trimmed at fast_cold and fast_hot, trim calculator tests at both
+       ends of the range
+   * - R13
+     - (1-s)*Cw from w adds 42 to 105 fF to node n.
+     - minor
+     - Cn's budget is 260 fF with this term.
+     - rows response and f0_trimmed
+   * - R14
+     - Output conductance at w and z lowers Q at Q=5 by 7 to 13%.
+     - minor
+     - Counted in the Q=5 sizing, with long output channels.
+     - project rows q5_ringdown and q_at_q5
+
+Cases read after the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A bias core that stays in its zero-current state reads a flat leakage
+       current after the ramp, so a settling time measured against its own
+       final value passes, while the other benches start from an operating
+       point in the working state.
+     - serious
+     - The start-up bench takes its target from the working operating point
+       of the same corner and code, and reports the whole window as the
+       settling time when the ramped current never reaches it.
+     - row bias_startup at both ramps and five corners
+   * - C2
+     - A wrongly decoded R1 bypass at Q=0.5 gives f0 of 438 kHz and Q of 0.57,
+       and no row looked at f0 or Q outside the Q=1 setting.
+     - serious
+     - The trim bench also measures the Q=0.5 and Q=5 settings through the
+       qsel pins, with the code trimmed at Q=1.
+     - project rows f0_q05, q_at_q05, f0_q5 and q_at_q5 at five corners

@@ -1,0 +1,216 @@
+"""Measurements of the filter's responses: f0, Q, THD, gains and settling."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_table(path, columns, complex_values=False):
+    """Read an ngspice wrdata file whose vectors are named in order.
+
+    wrdata writes a scale column before every vector, and an ac vector as a
+    real and an imaginary column.
+    """
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if not rows:
+        raise MeasureError(f"{path} is empty")
+    group = 3 if complex_values else 2
+    width = group * len(columns)
+    if any(len(row) != width for row in rows):
+        raise MeasureError(f"{path} does not have {width} columns on every line")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path} holds a line that is not numbers") from None
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+
+    scale = data[:, 0]
+    table = {"scale": scale}
+    for index, name in enumerate(columns):
+        block = data[:, index * group:(index + 1) * group]
+        if not np.array_equal(block[:, 0], scale):
+            raise MeasureError(f"{path}: the scale of {name} differs from the first one")
+        table[name] = block[:, 1] + 1j * block[:, 2] if complex_values else block[:, 1]
+    return table
+
+
+def _check_sweep(freq, response):
+    freq = np.asarray(freq, dtype=float)
+    response = np.asarray(response)
+    if freq.ndim != 1 or freq.shape != response.shape or freq.size < 5:
+        raise MeasureError("a sweep needs matching frequency and response arrays of 5 points or more")
+    if not np.all(np.diff(freq) > 0) or freq[0] <= 0:
+        raise MeasureError("frequencies must be positive and rising")
+    if not np.all(np.isfinite(response)):
+        raise MeasureError("the response holds a value that is not finite")
+    return freq, response
+
+
+def _crossing(x, y, level):
+    """First x where y crosses level, linear in log x."""
+    for index in range(len(y) - 1):
+        low, high = y[index] - level, y[index + 1] - level
+        if low == 0:
+            return x[index]
+        if low * high < 0:
+            share = low / (low - high)
+            return math.exp(math.log(x[index]) + share * math.log(x[index + 1] / x[index]))
+    return None
+
+
+def bandpass_f0_q(freq, response):
+    """f0 at the peak of a band-pass magnitude and Q as f0 over its -3 dB width."""
+    freq, response = _check_sweep(freq, response)
+    magnitude = np.abs(response)
+    peak = int(np.argmax(magnitude))
+    if peak == 0 or peak == len(freq) - 1:
+        raise MeasureError("the band-pass peak lies at the end of the sweep")
+
+    # parabola through the three points around the peak, in log frequency
+    logf = np.log(freq[peak - 1:peak + 2])
+    level = 20 * np.log10(magnitude[peak - 1:peak + 2])
+    curve = np.polyfit(logf - logf[1], level, 2)
+    if curve[0] >= 0:
+        raise MeasureError("the band-pass peak is not a maximum")
+    offset = -curve[1] / (2 * curve[0])
+    f0 = freq[peak] * math.exp(offset)
+    peak_db = np.polyval(curve, offset)
+
+    db = 20 * np.log10(magnitude)
+    lower = _crossing(freq[:peak + 1][::-1], db[:peak + 1][::-1], peak_db - 3.0103)
+    upper = _crossing(freq[peak:], db[peak:], peak_db - 3.0103)
+    if lower is None or upper is None:
+        raise MeasureError("the sweep does not reach both -3 dB points")
+    return f0, f0 / (upper - lower)
+
+
+def ideal(kind, freq, f0, q):
+    """The ideal outputs: HP = s^2/D, BP = -w0 s/D (peak gain Q), LP = -w0^2/D."""
+    if f0 <= 0 or q <= 0:
+        raise MeasureError("f0 and Q must be positive")
+    s = 2j * math.pi * np.asarray(freq, dtype=float)
+    w0 = 2 * math.pi * f0
+    denominator = s * s + s * w0 / q + w0 * w0
+    numerators = {"hp": s * s, "bp": -w0 * s, "lp": -w0 * w0 * np.ones_like(s)}
+    if kind not in numerators:
+        raise MeasureError(f"no ideal output named {kind}")
+    return numerators[kind] / denominator
+
+
+def response_error_db(freq, outputs, f0, q, span=4.0):
+    """Largest magnitude error of any output against the ideal, f0/span to span*f0.
+
+    Returns the error in dB, the output and the frequency where it was found.
+    """
+    worst = (-1.0, None, None)
+    for kind in sorted(outputs):
+        f, response = _check_sweep(freq, outputs[kind])
+        band = (f >= f0 / span) & (f <= f0 * span)
+        if np.count_nonzero(band) < 5:
+            raise MeasureError("fewer than 5 points lie within the judged band")
+        error = np.abs(20 * np.log10(np.abs(response[band]) / np.abs(ideal(kind, f[band], f0, q))))
+        index = int(np.argmax(error))
+        if error[index] > worst[0]:
+            worst = (float(error[index]), kind, float(f[band][index]))
+    return worst
+
+
+def _uniform(time, value, start):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 10:
+        raise MeasureError("a waveform needs matching time and value arrays")
+    if not np.all(np.diff(time) >= 0) or not np.all(np.isfinite(value)):
+        raise MeasureError("a waveform needs rising time and finite values")
+    if start < time[0] or start >= time[-1]:
+        raise MeasureError("the window starts outside the waveform")
+    return time, value
+
+
+def tone(time, value, freq, cycles, harmonics=1):
+    """Amplitudes of freq and its harmonics over the last whole cycles of a waveform."""
+    period = 1.0 / freq
+    stop = float(np.asarray(time)[-1])
+    start = stop - cycles * period
+    time, value = _uniform(time, value, start)
+    points = 64 * cycles * max(harmonics, 1) * 2
+    grid = start + (np.arange(points) + 0.5) * (stop - start) / points
+    samples = np.interp(grid, time, value)
+    phase = 2 * math.pi * freq * (grid - start)
+    amplitudes = []
+    for order in range(1, harmonics + 1):
+        component = np.mean(samples * np.exp(-1j * order * phase)) * 2
+        amplitudes.append(abs(component))
+    return amplitudes
+
+
+def thd_db(time, value, freq, cycles=5, harmonics=9):
+    """Total harmonic distortion, harmonics 2 to N against the fundamental, in dB."""
+    amplitudes = tone(time, value, freq, cycles, harmonics)
+    if amplitudes[0] <= 0:
+        raise MeasureError("the waveform has no fundamental")
+    rest = math.sqrt(sum(a * a for a in amplitudes[1:]))
+    if rest == 0:
+        return -300.0
+    return 20 * math.log10(rest / amplitudes[0])
+
+
+def ringdown_q(time, value, start, minimum_peaks=4):
+    """Q and ring frequency of a decaying ring, from its peaks after start.
+
+    The envelope's decay rate sigma and the ring frequency wd give
+    Q = sqrt(wd^2 + sigma^2) / (2 sigma). A growing ring gives a negative Q.
+    """
+    time, value = _uniform(time, value, start)
+    keep = time >= start
+    time, value = time[keep], value[keep] - np.median(value[keep])
+    swing = np.abs(value)
+    peaks = [i for i in range(1, len(swing) - 1)
+             if swing[i] >= swing[i - 1] and swing[i] > swing[i + 1] and swing[i] > 0]
+    # keep one extreme per half cycle: each sign change ends a half cycle
+    extremes = []
+    for i in peaks:
+        if extremes and np.sign(value[i]) == np.sign(value[extremes[-1]]):
+            if swing[i] > swing[extremes[-1]]:
+                extremes[-1] = i
+        else:
+            extremes.append(i)
+    floor = 0.01 * max(swing[extremes]) if extremes else 0
+    extremes = [i for i in extremes if swing[i] > floor]
+    if len(extremes) < minimum_peaks:
+        raise MeasureError("too few ring peaks to judge a decay")
+    times = time[extremes]
+    slope, _ = np.polyfit(times, np.log(swing[extremes]), 1)
+    half_period = float(np.mean(np.diff(times)))
+    ring = math.pi / half_period
+    sigma = -slope
+    frequency = ring / (2 * math.pi)
+    if sigma == 0:
+        return math.inf, frequency
+    q = math.sqrt(ring * ring + sigma * sigma) / (2 * abs(sigma))
+    return math.copysign(q, sigma), frequency
+
+
+def settle_time(time, value, final, tolerance, start):
+    """Time after start from which value stays within tolerance (a share) of final."""
+    time, value = _uniform(time, value, start)
+    if final == 0:
+        raise MeasureError("a settling target of zero has no relative band")
+    outside = np.abs(value - final) > abs(final) * tolerance
+    after = time >= start
+    late = np.nonzero(outside & after)[0]
+    if late.size == 0:
+        return 0.0
+    last = late[-1]
+    if last == len(time) - 1:
+        return math.inf
+    return float(time[last + 1] - start)

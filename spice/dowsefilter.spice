@@ -1,0 +1,39 @@
+* dowsefilter top level
+
+.subckt dowsefilter vdd vss in hp bp lp vcm trim0 trim1 trim2 trim3 trim4 qsel0 qsel1
+
+* control decode
+xdecode vdd vss qsel0 qsel1 trim0 trim1 trim2 trim3 trim4 q05 q05_b q1 q1_b gmc_en5 gmc_en10
++ t0 t0_b t1 t1_b t2 t2_b t3 t3_b t4 t4_b q_decoder
+
+* bias and signal ground
+xbias vdd vss t0 t0_b t1 t1_b t2 t2_b t3 t3_b t4 t4_b ib_buf ib_servo
++ ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 ib16 ib17 ib18 ib19
++ ib20 ib21 ib22 ib23 bias_core
+xbuffer vdd vss vcm vcm ib_buf vcm_buffer
+
+* biquad core: n is hp, z is bp, x is lp
+xvdga vdd vss vcm hp bp w lp gmc_en5 gmc_en10
++ ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 ib16 ib17 ib18 ib19
++ ib20 ib21 ib22 ib23 vdga
+xr1 vdd vss hp w q05 q05_b q1 q1_b r1_string
+xservo vdd vss lp lp vcm ib_servo lp_servo
+
+* c1 bottom plate faces the input so that its substrate capacitance loads the coil, not n
+xc1 hp in cap_cmim w=51.6u l=51.6u m=1
+xc2a bp vss cap_cmim w=58.6u l=58.6u m=1
+xc2b bp vss cap_cmim w=58.6u l=58.6u m=1
+xc3 lp vss cap_cmim w=61.6u l=61.6u m=1
+
+* cb across r1 cancels the excess phase at q=5, sized on the ring-down
+xcb hp w cap_cmim w=16.3u l=16.3u m=1
+
+* wire load estimates: mim bottom plates to substrate and the top-level routing
+cin_bottom in vss 30f
+cw_bottom w vss 5f
+chp_wire hp vss 10f
+cbp_wire bp vss 15f
+clp_wire lp vss 15f
+cvcm_wire vcm vss 20f
+
+.ends dowsefilter
