@@ -4,11 +4,15 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 PYTHON ?= python3
 
-.PHONY: all netlists test filter clean
+.PHONY: all netlists test filter plots clean
 
 all: netlists
 
 netlists: $(NETLISTS)
+
+# leaf schematics are typed out from their device tables
+xschem/%.sch: xschem/%.py xschem/sheet.py
+	cd xschem && $(PYTHON) $*.py
 
 # xschem can exit non-zero after writing a good netlist, so the file decides
 build/netlist/%.spice: xschem/%.sch
@@ -32,3 +36,10 @@ test: netlists
 filter: netlists
 	signoff sim signoff/dowsefilter.toml trim --corner typical
 	signoff sim signoff/dowsefilter.toml ac --corner typical
+
+# the datasheet's plots, from typical-corner schematic runs (needs matplotlib)
+plots: netlists
+	signoff sim signoff/dowsefilter.toml ac --corner typical
+	signoff sim signoff/dowsefilter.toml trim --corner typical
+	signoff sim signoff/dowsefilter.toml q5ring --corner typical
+	$(PYTHON) scripts/plots.py

@@ -15,7 +15,10 @@
 xdut vdd 0 in hp bp lp vcm trim0 trim1 trim2 trim3 trim4 qsel0 qsel1 dowsefilter
 
 * supply through its own wiring resistance
-vsupply supply 0 {vdd}
+* the supply ramps from zero because runs start at power-up
+.param ripple=0
+vsupply supply_ramp 0 dc {vdd} pwl(0 0 1u {vdd})
+vripple supply supply_ramp dc 0 sin(0 {ripple} 100k 290u)
 rsupply supply vdd 2
 
 * control pins from the chip's level shifters

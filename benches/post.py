@@ -35,33 +35,34 @@ def ac():
 
 
 def tran():
-    sweep = measure.read_table(path("ac.txt"), ["bp"], complex_values=True)
-    f0, q = measure.bandpass_f0_q(sweep["scale"].real, sweep["bp"])
+    # the ideal is the specification's own biquad, 500 kHz and Q=1
+    f0, q = 500e3, 1.0
     wave = measure.read_table(path("tran.txt"), ["in", "bp"])
     carrier = 500e3
     source = measure.tone(wave["scale"], wave["in"], carrier, cycles=10)[0]
     output = measure.tone(wave["scale"], wave["bp"], carrier, cycles=10)[0]
     expected = abs(measure.ideal("bp", [carrier], f0, q)[0])
-    print(f"measured f0 {f0 / 1e3:.2f} kHz, Q {q:.3f}; input {source * 1e3:.2f} mV, bp {output * 1e3:.2f} mV")
+    print(f"input {source * 1e3:.2f} mV, bp {output * 1e3:.2f} mV at 500 kHz")
     figure("bp_gain_error_db", abs(20 * math.log10(output / (source * expected))))
 
 
 def q5ring():
     wave = measure.read_table(path("ring.txt"), ["bp"])
-    start = float(os.environ.get("RING_START", "1e-6"))
+    start = float(os.environ.get("RING_START", "301e-6"))
     q, ring = measure.ringdown_q(wave["scale"], wave["bp"], start)
     print(f"ring at {ring / 1e3:.1f} kHz")
     figure("q", q)
 
 
-def q5mc():
-    table = measure.read_table(path("ac.txt"), ["bp"], complex_values=True)
-    f0, q = measure.bandpass_f0_q(table["scale"].real, table["bp"])
-    print(f"measured f0 {f0 / 1e3:.2f} kHz")
-    figure("q", q)
+def psrr():
+    wave = measure.read_table(path("psrr.txt"), ["rail", "bp"])
+    start, stop = 310e-6, 330e-6
+    rail = measure.phasor(wave["scale"], wave["rail"], 100e3, start, stop)
+    output = measure.phasor(wave["scale"], wave["bp"], 100e3, start, stop)
+    figure("psrr_db", -20 * math.log10(abs(output) / abs(rail)))
 
 
-BENCHES = {"ac": ac, "tran": tran, "q5ring": q5ring, "q5mc": q5mc}
+BENCHES = {"ac": ac, "tran": tran, "q5ring": q5ring, "psrr": psrr}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design by readers who had no part in it. Each
-finding below was shown with a failing case worked by hand. The fix is in the
-architecture as built, and the last column names the row or run that keeps it
-covered. No limit of the specification was eased by any fix.
+Before design, the plan was read for faults that could be shown with a
+concrete failing case worked by hand. Each finding below gives that case, its
+severity and its fix, which the architecture as built carries, and the row or
+run that keeps it covered. No limit of the specification was eased by any
+fix.
 
 First reading
 -------------

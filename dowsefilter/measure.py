@@ -153,6 +153,50 @@ def tone(time, value, freq, cycles, harmonics=1):
     return amplitudes
 
 
+def phasor(time, value, freq, start, stop):
+    """Complex amplitude of freq between start and stop, which must hold whole cycles."""
+    time, value = _uniform(time, value, start)
+    if stop > time[-1] or stop <= start:
+        raise MeasureError("the window ends outside the waveform")
+    cycles = (stop - start) * freq
+    if abs(cycles - round(cycles)) > 1e-6 * max(1.0, cycles):
+        raise MeasureError("the window does not hold whole cycles")
+    points = max(256, int(round(cycles)) * 128)
+    grid = start + (np.arange(points) + 0.5) * (stop - start) / points
+    samples = np.interp(grid, time, value)
+    return complex(np.mean(samples * np.exp(-2j * math.pi * freq * (grid - start))) * 2)
+
+
+def two_tone_bandpass(time, source, output, tones, start, stop):
+    """f0, Q and peak gain of the band-pass biquad that passes two tones as measured.
+
+    For H = -K (s w0/Q) / (s^2 + s w0/Q + w0^2), 1/H has the real part -1/K at
+    every frequency and the imaginary part Q (w0^2 - w^2) / (K w w0), so two
+    tones fix w0, Q and K.
+    """
+    low, high = sorted(tones)
+    if low <= 0 or low == high:
+        raise MeasureError("two different positive tones are needed")
+    inverse = []
+    for freq in (low, high):
+        drive = phasor(time, source, freq, start, stop)
+        response = phasor(time, output, freq, start, stop)
+        if abs(drive) == 0 or abs(response) == 0:
+            raise MeasureError(f"no signal at {freq:g} Hz")
+        inverse.append(drive / response)
+    w1, w2 = 2 * math.pi * low, 2 * math.pi * high
+    y1, y2 = inverse[0].imag * w1, inverse[1].imag * w2
+    slope = (y1 - y2) / (w2 * w2 - w1 * w1)
+    if slope <= 0:
+        raise MeasureError("the tones do not straddle a band-pass peak")
+    w0_squared = y1 / slope + w1 * w1
+    if w0_squared <= 0:
+        raise MeasureError("the tones give no real f0")
+    w0 = math.sqrt(w0_squared)
+    gain = -1 / np.mean([value.real for value in inverse])
+    return w0 / (2 * math.pi), abs(slope * gain * w0), abs(gain)
+
+
 def thd_db(time, value, freq, cycles=5, harmonics=9):
     """Total harmonic distortion, harmonics 2 to N against the fundamental, in dB."""
     amplitudes = tone(time, value, freq, cycles, harmonics)

@@ -26,7 +26,7 @@ xc2b bp vss cap_cmim w=58.6u l=58.6u m=1
 xc3 lp vss cap_cmim w=61.6u l=61.6u m=1
 
 * cb across r1 cancels the excess phase at q=5, sized on the ring-down
-xcb hp w cap_cmim w=16.3u l=16.3u m=1
+xcb hp w cap_cmim w=23u l=23u m=1
 
 * wire load estimates: mim bottom plates to substrate and the top-level routing
 cin_bottom in vss 30f

@@ -159,3 +159,42 @@ def test_settle_time_takes_the_last_exit(late):
 def test_settle_time_never_settled():
     time = np.linspace(0, 10e-6, 1001)
     assert measure.settle_time(time, 0.5 * np.ones_like(time), 1.0, 0.01, 0.0) == math.inf
+
+
+def biquad_wave(f0, q, tones, amplitude=0.05, span=20.01e-6, step=2e-9):
+    time = np.arange(0, span, step)
+    source = sum(amplitude * np.cos(2 * math.pi * f * time) for f in tones)
+    output = sum(amplitude * abs(h) * np.cos(2 * math.pi * f * time + np.angle(h))
+                 for f, h in zip(tones, measure.ideal("bp", tones, f0, q)))
+    return time, source + 1.0, output + 1.65
+
+
+@pytest.mark.parametrize("f0, q", [(480e3, 1.0), (520e3, 0.5), (505e3, 5.0)])
+def test_two_tones_recover_the_biquad(f0, q):
+    time, source, output = biquad_wave(f0, q, [400e3, 600e3])
+    found_f0, found_q, gain = measure.two_tone_bandpass(time, source, output, [400e3, 600e3], 10e-6, 20e-6)
+    assert found_f0 == pytest.approx(f0, rel=1e-3)
+    assert found_q == pytest.approx(q, rel=2e-3)
+    assert gain == pytest.approx(q, rel=2e-3)
+
+
+@pytest.mark.parametrize("tones", [[400e3, 600e3], [600e3, 400e3]])
+def test_two_tones_in_either_order(tones):
+    time, source, output = biquad_wave(500e3, 2.0, [400e3, 600e3])
+    found_f0, found_q, _ = measure.two_tone_bandpass(time, source, output, tones, 10e-6, 20e-6)
+    assert found_f0 == pytest.approx(500e3, rel=1e-3) and found_q == pytest.approx(2.0, rel=2e-3)
+
+
+def test_two_tones_catch_a_swapped_sign_and_factor_of_two():
+    time, source, output = biquad_wave(500e3, 1.0, [400e3, 600e3])
+    with pytest.raises(measure.MeasureError):
+        measure.two_tone_bandpass(time, source, 2 * 1.65 - output, [400e3, 600e3], 10e-6, 20e-6)
+    _, doubled_q, doubled_gain = measure.two_tone_bandpass(time, source, 2 * (output - 1.65), [400e3, 600e3],
+                                                           10e-6, 20e-6)
+    assert doubled_gain == pytest.approx(2.0, rel=2e-3) and doubled_q == pytest.approx(1.0, rel=2e-3)
+
+
+def test_window_must_hold_whole_cycles():
+    time, source, output = biquad_wave(500e3, 1.0, [400e3, 600e3])
+    with pytest.raises(measure.MeasureError):
+        measure.two_tone_bandpass(time, source, output, [400e3, 600e3], 10e-6, 19.3e-6)

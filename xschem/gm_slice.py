@@ -1,0 +1,78 @@
+from sheet import Sheet
+
+N, P = "n", "p"
+
+# group title, then (name, type, drain, gate, source, bulk, w, l, reason)
+groups = [
+ ("enable inverters", [
+  ("Mien", P, 'enb', 'en', 'vdd', 'vdd', '0.6u', '0.5u', ''),
+  ("Mienn", N, 'enb', 'en', 'vss', 'vss', '0.3u', '0.5u', ''),
+  ("Mie2", P, 'en2b', 'en2', 'vdd', 'vdd', '0.6u', '0.5u', ''),
+  ("Mie2n", N, 'en2b', 'en2', 'vss', 'vss', '0.3u', '0.5u', ''),
+ ]),
+ ("bias input and copies", [
+  ("Msbias", P, 'pb', 'enb', 'ibias', 'vdd', '1u', '0.5u', 'opens ibias when off'),
+  ("Mpb", P, 'pb', 'pb', 'vdd', 'vdd', '4u', '16u', 'long l for matching'),
+  ("Mcsa", P, 'ga', 'pb', 'vdd', 'vdd', '1.8u', '16u', 'long l for matching, 0.24 ua'),
+  ("Mcsb", P, 'gb', 'pb', 'vdd', 'vdd', '1.8u', '16u', 'long l for matching, 0.24 ua'),
+  ("Mcsr", P, 'nb', 'pb', 'vdd', 'vdd', '1.2u', '16u', 'nmos reference feed, 0.16 ua'),
+  ("Mnref", N, 'nb', 'nb', 'vss', 'vss', '1.2u', '16u', 'long l for matching'),
+  ("Mcna", N, 'ha', 'nb', 'vss', 'vss', '1.8u', '16u', 'long l for matching, 0.24 ua'),
+  ("Mcnb", N, 'hb', 'nb', 'vss', 'vss', '1.8u', '16u', 'long l for matching, 0.24 ua'),
+ ]),
+ ("level shifters", [
+  ("Mlpa", P, 'vss', 'inp', 'ga', 'ga', '0.3u', '3u', 'bulk at source, 30 mhz pole at ga'),
+  ("Mlpb", P, 'vss', 'inn', 'gb', 'gb', '0.3u', '3u', 'bulk at source, 30 mhz pole at ga'),
+  ("Mlna", N, 'vdd', 'inn', 'ha', 'vss', '0.3u', '6u', 'strong inversion, tracks mq1 overdrive'),
+  ("Mlnb", N, 'vdd', 'inp', 'hb', 'vss', '0.3u', '6u', 'strong inversion, tracks mq1 overdrive'),
+ ]),
+ ("cross-coupled quad", [
+  ("Mq1a", N, 'vdd', 'ga', 'sa', 'vss', '0.96u', '2u', 'sets 0.55 ua, wide for body effect'),
+  ("Mq3a", P, 'ea', 'ha', 'sa', 'sa', '0.64u', '2u', 'strong inversion for linearity'),
+  ("Mq1b", N, 'vdd', 'gb', 'sb', 'vss', '0.96u', '2u', 'sets 0.55 ua, wide for body effect'),
+  ("Mq3b", P, 'eb', 'hb', 'sb', 'sb', '0.64u', '2u', 'strong inversion for linearity'),
+ ]),
+ ("sensing mirrors", [
+  ("Mna", N, 'ea', 'ea', 'vss', 'vss', '0.45u', '3.5u', 'area for 3 % gm sigma, 40 mhz pole'),
+  ("Mnax", N, 'fa', 'ea', 'vss', 'vss', '0.45u', '3.5u', 'area for 3 % gm sigma, 40 mhz pole'),
+  ("Mnb", N, 'eb', 'eb', 'vss', 'vss', '0.45u', '3.5u', 'area for 3 % gm sigma, 30 mhz pole'),
+  ("Mpf", P, 'fa', 'fa', 'vdd', 'vdd', '0.45u', '1.8u', 'pmos copy of branch a, 40 mhz pole'),
+ ]),
+ ("outputs", [
+  ("Mpo1", P, 'out', 'fa', 'vdd', 'vdd', '0.45u', '1.8u', 'l for 50 mohm with mno1'),
+  ("Mno1", N, 'out', 'eb', 'vss', 'vss', '0.45u', '3.5u', 'l for 50 mohm with mpo1'),
+  ("Mpo2", P, 'p2', 'fa', 'vdd', 'vdd', '0.45u', '1.8u', 'same as mpo1'),
+  ("Mno2", N, 'n2', 'eb', 'vss', 'vss', '0.45u', '3.5u', 'same as mno1'),
+  ("Ms2p", P, 'out2', 'en2b', 'p2', 'vdd', '0.6u', '0.5u', 'out2 switch, 25 mv drop'),
+  ("Ms2n", N, 'out2', 'en2', 'n2', 'vss', '0.3u', '0.5u', 'out2 switch, 10 mv drop'),
+ ]),
+ ("off-state clamps", [
+  ("Mspb", P, 'pb', 'en', 'vdd', 'vdd', '0.3u', '0.5u', 'minimum size, small junction'),
+  ("Msnb", N, 'nb', 'enb', 'vss', 'vss', '0.3u', '0.5u', ''),
+  ("Msga", N, 'ga', 'enb', 'vss', 'vss', '0.3u', '0.5u', ''),
+  ("Msgb", N, 'gb', 'enb', 'vss', 'vss', '0.3u', '0.5u', ''),
+  ("Msha", P, 'ha', 'en', 'vdd', 'vdd', '0.3u', '0.5u', ''),
+  ("Mshb", P, 'hb', 'en', 'vdd', 'vdd', '0.3u', '0.5u', ''),
+  ("Msea", N, 'ea', 'enb', 'vss', 'vss', '0.3u', '0.5u', ''),
+  ("Mseb", N, 'eb', 'enb', 'vss', 'vss', '0.3u', '0.5u', ''),
+  ("Msfa", P, 'fa', 'en', 'vdd', 'vdd', '0.3u', '0.5u', ''),
+ ]),
+]
+loads = [('ea', '2f'), ('eb', '2f'), ('fa', '2f'), ('ga', '1f'), ('gb', '1f'),
+         ('ha', '1f'), ('hb', '1f'), ('pb', '2f'), ('nb', '1f')]
+ports = [('iopin', 'vdd'), ('iopin', 'vss'), ('ipin', 'inp'), ('ipin', 'inn'),
+         ('opin', 'out'), ('opin', 'out2'), ('iopin', 'ibias'), ('ipin', 'en'), ('ipin', 'en2')]
+
+
+s = Sheet("gm_slice")
+s.ports(ports)
+for row, (title, devices) in enumerate(groups):
+    s.text(title, -100, row * 220 - 90, 0.4)
+    for column, (name, kind, d, g, source, b, w, l, why) in enumerate(devices):
+        s.mos(kind, name, column * 260, row * 220, w, l, 1, d=d, g=g, s=source, b=b, note=why or None)
+
+row = len(groups)
+s.text("wire load estimates", -100, row * 220 - 90, 0.4)
+for column, (net, value) in enumerate(loads):
+    s.wire_load(f"Cw{column + 1}", column * 120, row * 220, net, value)
+s.write()
