@@ -150,7 +150,64 @@ All figures are from the schematic with the kit's junction areas and
 estimated wire loads, from the sign-off run whose table is in the README. No
 block is drawn yet.
 
-MEASURED_TABLE
+.. list-table:: Measured on the schematic, sign-off run of this cut
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - worst corner
+     - limit
+   * - f0 at Q=1, trimmed
+     - 497.4 kHz (code 20)
+     - 427.5 kHz at slow_hot (code 31)
+     - 485 to 515 kHz
+   * - Q at Q=1, trimmed
+     - 1.105
+     - 1.132 at slow_hot
+     - 0.88 to 1.12
+   * - untrimmed f0 (code 18)
+     - 481.6 kHz
+     - 372.6 (slow_hot) and 646.7 kHz (fast_cold)
+     - 375 to 625 kHz (stretch)
+   * - f0 and Q at Q=0.5, trimmed
+     - 495.9 kHz, 0.546
+     - 429.8 kHz, 0.559 at slow_hot
+     - 475 to 525 kHz, 0.44 to 0.56
+   * - f0 and Q at Q=5, trimmed
+     - 501.3 kHz, 5.16
+     - 435.4 kHz at slow_hot, 6.41 at fast_hot
+     - 475 to 525 kHz, 4 to 6
+   * - Q=5 ring-down, code 18
+     - 4.94 (signoff sim) 
+     - 4.58 at slow_cold
+     - 4 to 6
+   * - sigma Q/Q at Q=5
+     - 3.25%
+     - (typical only)
+     - 4%
+   * - BP THD, 100 mV at f0
+     - -57.9 dB
+     - -42.3 dB at slow_hot
+     - -30 dB
+   * - BP gain error, coil drive
+     - 0.33 dB
+     - (typical only)
+     - 0.5 dB
+   * - supply current, Q=0.5 / 1 / 5
+     - 116.1 / 97.1 / 81.9 uA
+     - (typical only)
+     - 180 uA
+   * - BP PSRR at 100 kHz
+     - 46.5 dB
+     - 44.4 dB at slow_cold
+     - 40 dB (stretch)
+   * - LP offset sigma
+     - 5.70 mV
+     - (typical only)
+     - 3 mV
+
+The Q=5 ring-down at typical (4.94) is from `signoff sim` of the q5ring bench;
+the rest is from the whole sign-off run.
 
 Plots
 -----

@@ -37,20 +37,6 @@ def finish(figure, axis, title, name, legend=True):
     figure.savefig(os.path.join(OUT, name))
 
 
-def response():
-    table = measure.read_table(run_file("ac", "ac.txt"), ["hp", "bp", "lp"], complex_values=True)
-    freq = table["scale"].real
-    f0, q = measure.bandpass_f0_q(freq, table["bp"])
-    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for kind, colour in (("hp", "tab:blue"), ("bp", "tab:green"), ("lp", "tab:red")):
-        axis.semilogx(freq, 20 * np.log10(np.abs(table[kind])), color=colour, label=kind.upper())
-        axis.semilogx(freq, 20 * np.log10(np.abs(measure.ideal(kind, freq, f0, q))), color=colour,
-                      linestyle=":", linewidth=1)
-    axis.set(xlabel="frequency (Hz)", ylabel="gain (dB)", ylim=(-40, 6))
-    finish(figure, axis, f"Q=1, code 18, typical, schematic (ideal dotted at {f0 / 1e3:.0f} kHz, Q {q:.2f})",
-           "response.png")
-
-
 def distortion():
     wave = measure.read_table(run_file("trim", "distortion.txt"), ["in", "bp"])
     keep = wave["scale"] >= wave["scale"][-1] - 10e-6
@@ -71,6 +57,5 @@ def ringdown():
 
 if __name__ == "__main__":
     os.makedirs(OUT, exist_ok=True)
-    response()
     distortion()
     ringdown()

@@ -5,10 +5,10 @@ N, P = "n", "p"
 # group title, then (name, type, drain, gate, source, bulk, w, l, reason)
 groups = [
  ("enable inverters", [
-  ("Mien", P, 'enb', 'en', 'vdd', 'vdd', '0.6u', '0.5u', ''),
-  ("Mienn", N, 'enb', 'en', 'vss', 'vss', '0.3u', '0.5u', ''),
-  ("Mie2", P, 'en2b', 'en2', 'vdd', 'vdd', '0.6u', '0.5u', ''),
-  ("Mie2n", N, 'en2b', 'en2', 'vss', 'vss', '0.3u', '0.5u', ''),
+  ("Mien", P, 'enb', 'en', 'vdd', 'vdd', '0.6u', '0.5u', 'minimum size, static gate'),
+  ("Mienn", N, 'enb', 'en', 'vss', 'vss', '0.3u', '0.5u', 'minimum size, static gate'),
+  ("Mie2", P, 'en2b', 'en2', 'vdd', 'vdd', '0.6u', '0.5u', 'minimum size, static gate'),
+  ("Mie2n", N, 'en2b', 'en2', 'vss', 'vss', '0.3u', '0.5u', 'minimum size, static gate'),
  ]),
  ("bias input and copies", [
   ("Msbias", P, 'pb', 'enb', 'ibias', 'vdd', '1u', '0.5u', 'opens ibias when off'),
@@ -48,14 +48,14 @@ groups = [
  ]),
  ("off-state clamps", [
   ("Mspb", P, 'pb', 'en', 'vdd', 'vdd', '0.3u', '0.5u', 'minimum size, small junction'),
-  ("Msnb", N, 'nb', 'enb', 'vss', 'vss', '0.3u', '0.5u', ''),
-  ("Msga", N, 'ga', 'enb', 'vss', 'vss', '0.3u', '0.5u', ''),
-  ("Msgb", N, 'gb', 'enb', 'vss', 'vss', '0.3u', '0.5u', ''),
-  ("Msha", P, 'ha', 'en', 'vdd', 'vdd', '0.3u', '0.5u', ''),
-  ("Mshb", P, 'hb', 'en', 'vdd', 'vdd', '0.3u', '0.5u', ''),
-  ("Msea", N, 'ea', 'enb', 'vss', 'vss', '0.3u', '0.5u', ''),
-  ("Mseb", N, 'eb', 'enb', 'vss', 'vss', '0.3u', '0.5u', ''),
-  ("Msfa", P, 'fa', 'en', 'vdd', 'vdd', '0.3u', '0.5u', ''),
+  ("Msnb", N, 'nb', 'enb', 'vss', 'vss', '0.3u', '0.5u', 'minimum size, static gate'),
+  ("Msga", N, 'ga', 'enb', 'vss', 'vss', '0.3u', '0.5u', 'minimum size, static gate'),
+  ("Msgb", N, 'gb', 'enb', 'vss', 'vss', '0.3u', '0.5u', 'minimum size, static gate'),
+  ("Msha", P, 'ha', 'en', 'vdd', 'vdd', '0.3u', '0.5u', 'minimum size, static gate'),
+  ("Mshb", P, 'hb', 'en', 'vdd', 'vdd', '0.3u', '0.5u', 'minimum size, static gate'),
+  ("Msea", N, 'ea', 'enb', 'vss', 'vss', '0.3u', '0.5u', 'minimum size, static gate'),
+  ("Mseb", N, 'eb', 'enb', 'vss', 'vss', '0.3u', '0.5u', 'minimum size, static gate'),
+  ("Msfa", P, 'fa', 'en', 'vdd', 'vdd', '0.3u', '0.5u', 'minimum size, static gate'),
  ]),
 ]
 loads = [('ea', '2f'), ('eb', '2f'), ('fa', '2f'), ('ga', '1f'), ('gb', '1f'),

@@ -20,21 +20,25 @@ C {lab_pin.sym} 20 30 0 1 {name=l1 lab=enb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
+T {minimum size, static gate} 40 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=Mienn l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=enb}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 280 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 280 0 0 1 {name=l8 lab=vss}
+T {minimum size, static gate} 300 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=Mie2 l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 30 0 1 {name=l9 lab=en2b}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=en2}
 C {lab_pin.sym} 540 -30 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 540 0 0 1 {name=l12 lab=vdd}
+T {minimum size, static gate} 560 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 0 0 0 {name=Mie2n l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=en2b}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=en2}
 C {lab_pin.sym} 800 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 800 0 0 1 {name=l16 lab=vss}
+T {minimum size, static gate} 820 40 0 0 0.15 0.15 {}
 T {bias input and copies} -100 130 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 220 0 0 {name=Msbias l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 250 0 1 {name=l17 lab=pb}
@@ -208,41 +212,49 @@ C {lab_pin.sym} 280 1290 0 1 {name=l125 lab=nb}
 C {lab_pin.sym} 240 1320 0 0 {name=l126 lab=enb}
 C {lab_pin.sym} 280 1350 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 280 1320 0 1 {name=l128 lab=vss}
+T {minimum size, static gate} 300 1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1320 0 0 {name=Msga l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1290 0 1 {name=l129 lab=ga}
 C {lab_pin.sym} 500 1320 0 0 {name=l130 lab=enb}
 C {lab_pin.sym} 540 1350 0 1 {name=l131 lab=vss}
 C {lab_pin.sym} 540 1320 0 1 {name=l132 lab=vss}
+T {minimum size, static gate} 560 1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 1320 0 0 {name=Msgb l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1290 0 1 {name=l133 lab=gb}
 C {lab_pin.sym} 760 1320 0 0 {name=l134 lab=enb}
 C {lab_pin.sym} 800 1350 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 800 1320 0 1 {name=l136 lab=vss}
+T {minimum size, static gate} 820 1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1320 0 0 {name=Msha l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1350 0 1 {name=l137 lab=ha}
 C {lab_pin.sym} 1020 1320 0 0 {name=l138 lab=en}
 C {lab_pin.sym} 1060 1290 0 1 {name=l139 lab=vdd}
 C {lab_pin.sym} 1060 1320 0 1 {name=l140 lab=vdd}
+T {minimum size, static gate} 1080 1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1320 0 0 {name=Mshb l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 1350 0 1 {name=l141 lab=hb}
 C {lab_pin.sym} 1280 1320 0 0 {name=l142 lab=en}
 C {lab_pin.sym} 1320 1290 0 1 {name=l143 lab=vdd}
 C {lab_pin.sym} 1320 1320 0 1 {name=l144 lab=vdd}
+T {minimum size, static gate} 1340 1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1320 0 0 {name=Msea l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1290 0 1 {name=l145 lab=ea}
 C {lab_pin.sym} 1540 1320 0 0 {name=l146 lab=enb}
 C {lab_pin.sym} 1580 1350 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 1580 1320 0 1 {name=l148 lab=vss}
+T {minimum size, static gate} 1600 1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1820 1320 0 0 {name=Mseb l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 1290 0 1 {name=l149 lab=eb}
 C {lab_pin.sym} 1800 1320 0 0 {name=l150 lab=enb}
 C {lab_pin.sym} 1840 1350 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 1840 1320 0 1 {name=l152 lab=vss}
+T {minimum size, static gate} 1860 1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2080 1320 0 0 {name=Msfa l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2100 1350 0 1 {name=l153 lab=fa}
 C {lab_pin.sym} 2060 1320 0 0 {name=l154 lab=en}
 C {lab_pin.sym} 2100 1290 0 1 {name=l155 lab=vdd}
 C {lab_pin.sym} 2100 1320 0 1 {name=l156 lab=vdd}
+T {minimum size, static gate} 2120 1360 0 0 0.15 0.15 {}
 T {wire load estimates} -100 1450 0 0 0.4 0.4 {}
 C {capa.sym} 0 1540 0 0 {name=Cw1 m=1 value=2f}
 C {lab_pin.sym} 0 1510 0 1 {name=l157 lab=ea}

@@ -32,7 +32,32 @@ The input limits keep w, the largest internal swing, within 100 mV.
 
 Every figure below comes from the schematic (no block is drawn yet), with the kit's junction areas and estimated wire loads, from the sign-off run named in the last column. "pending" marks a row that is not met yet, and signoff/pending gives the reason.
 
-RESULTS_TABLE
+| Row | Limit | Result | Where | Status |
+|---|---|---|---|---|
+| f0 at Q=1, trimmed (f0_trimmed) | 485 to 515 kHz | 427.5 to 524.0 kHz, 497.4 at typical | worst slow_hot | pending: missed at slow_hot, slow_cold, fast_cold |
+| Q at Q=1, trimmed (q_at_q1) | 0.88 to 1.12 | 1.090 to 1.132, 1.105 at typical | worst slow_hot | pending: missed at slow_hot |
+| sigma Q/Q at Q=5 (q5_sigma) | at most 4% | 3.25% | typical, 30 samples | met |
+| LP offset sigma (lp_offset_sigma) | at most 3 mV | 5.70 mV | typical, 30 samples | pending: servo wind-up |
+| BP noise at Q=1, 1 kHz to 5 MHz (bp_noise) | at most 250 uV | not measured | typical | pending: no operating point |
+| BP THD at Q=1, 100 mV at f0 (bp_thd) | at most -30 dB | -59.5 to -42.3 dB | worst slow_hot | met |
+| supply current (supply_current) | at most 180 uA | 116.1 uA at Q=0.5, 97.1 at Q=1, 81.9 at Q=5 | typical | met |
+| BP PSRR at 100 kHz (bp_psrr, stretch) | at least 40 dB | 44.4 to 46.5 dB | worst slow_cold | met |
+| untrimmed f0 (f0_untrimmed, stretch) | 375 to 625 kHz | 372.6 to 646.7 kHz | worst fast_cold | missed |
+| BP gain from the coil drive (bp_transient) | at most 0.5 dB | 0.33 dB | typical | met |
+| HP, BP, LP against the ideal (response) | at most 1 dB | not measured | every corner | pending: no operating point |
+| bias start-up (bias_startup) | at most 20 us | 0 to 7.9 us | worst slow_hot, 1 us ramp | met |
+| vcm buffer phase margin (vcm_buffer_pm) | at least 60 deg | 83.2 to 96.3 deg | worst fast_hot | met |
+| LP servo phase margin (lp_servo_pm) | at least 60 deg | 92.4 to 107.4 deg | worst slow_hot | met |
+| model f0 against the transistors (model_f0) | at most 2% | not built | | pending |
+| logic bench, reset test and flow rows | | not built | | pending |
+| Q=5 ring-down at code 18 (q5_ringdown, own) | 4 to 6 | 4.58 to 5.19 | every corner | met |
+| one slice's gm sigma/mean (slice_gm_sigma, own) | at most 3% | 2.82% | typical, 30 samples | met |
+| f0 at Q=0.5, trimmed (f0_q05, own) | 475 to 525 kHz | 429.8 to 521.7 kHz | worst slow_hot | pending |
+| Q at Q=0.5, trimmed (q_at_q05, own) | 0.44 to 0.56 | 0.534 to 0.559 | worst slow_hot | met |
+| f0 at Q=5, trimmed (f0_q5, own) | 475 to 525 kHz | 435.4 to 526.3 kHz | worst slow_hot | pending |
+| Q at Q=5, trimmed (q_at_q5, own) | 4 to 6 | 4.36 to 6.41 | worst fast_hot | pending |
+
+The run was `signoff run signoff/dowsefilter.toml` on this commit's schematics, at the five corners of the specification (typical: tt, 3.3 V, 27 C; slow_cold and slow_hot: ss, 3.0 V, wcs passives, -40 and 105 C; fast_cold and fast_hot: ff, 3.6 V, bcs passives, -40 and 105 C). Its verdict is SIGNOFF OPEN: every failing row is in signoff/pending. Trim codes picked by the calculator: 20 at typical, 31 at both slow corners, 3 at both fast corners.
 
 ## Blocks
 
