@@ -49,8 +49,9 @@ def distortion():
 
 def ringdown():
     wave = measure.read_table(run_file("q5ring", "ring.txt"), ["bp"])
+    keep = wave["scale"] >= 295e-6
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
-    axis.plot(wave["scale"] * 1e6, wave["bp"] * 1e3, linewidth=0.8)
+    axis.plot(wave["scale"][keep] * 1e6, wave["bp"][keep] * 1e3, linewidth=0.8)
     axis.set(xlabel="time (us)", ylabel="bp - vcm (mV)")
     finish(figure, axis, "Q=5 ring-down after a 4 mV step, code 18, typical, schematic", "ringdown.png", legend=False)
 
