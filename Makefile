@@ -4,11 +4,15 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 PYTHON ?= python3
 
-.PHONY: all netlists test filter plots clean
+.PHONY: all deps netlists test filter plots clean
 
 all: netlists
 
 netlists: $(NETLISTS)
+
+# the python packages that the measurements and tests import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # leaf schematics are typed out from their device tables
 xschem/%.sch: xschem/%.py xschem/sheet.py
@@ -26,14 +30,14 @@ clean:
 	rm -rf build
 
 # the tests: product code, then sign-off of every configuration, then what is still open
-test: netlists
+test: deps netlists
 	$(PYTHON) -m pytest -q tests
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config; done
 	@echo "signoff/pending:"; cat signoff/pending
 
 # the whole filter at the typical corner: f0, Q, code, THD and the output gains
-filter: netlists
+filter: deps netlists
 	signoff sim signoff/dowsefilter.toml trim --corner typical
 	signoff sim signoff/dowsefilter.toml ac --corner typical
 

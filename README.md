@@ -85,7 +85,7 @@ make filter     # the whole filter at the typical corner: f0, Q, code, THD and o
 make test       # pytest, then signoff run on each configuration, then signoff/pending
 ```
 
-`.ci/run` installs the Python packages and runs `make test` from a clean build. `make plots` writes the datasheet's plots into doc/plots (it needs matplotlib).
+Both targets first install the Python packages of requirements.txt. `.ci/run` checks that the tools are there and runs `make test` from a clean build. `make plots` writes the datasheet's plots into doc/plots (it needs matplotlib).
 
 ## Documents
 
