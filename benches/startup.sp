@@ -66,7 +66,7 @@ set iwork = $&iwork
 let window = $&ramp_us + 30
 let tstep = window*1e-6/2000
 let tstop = window*1e-6
-tran $&tstep $&tstop
+tran $&tstep $&tstop uic
 
 * last exit from the 1% band after the supply passes 90%
 let iwork = $iwork

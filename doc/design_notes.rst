@@ -77,6 +77,13 @@ Start-up too slow
    With 1 uA core branches the 1 us ramp settled in 10.8 to 12.9 us. Doubling
    the core current to 2 uA gave 5 to 8 us, for 2 uA more supply.
 
+Start-up bench began warm
+   The supply source has a dc value for operating points and a ramp for
+   transients, so a transient without uic began from the working operating
+   point and only saw the supply step down and ramp again. The start-up
+   bench now runs its ramp with uic, from every node at zero (8.7 us at
+   slow_cold with the 1 us ramp).
+
 Ladder steps short
    With 75 ohm assumed per shorting switch each step came out 60 ohm short.
    The switch resistance is now taken from simulated steps, and 20 um
