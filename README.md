@@ -45,7 +45,7 @@ Every figure below comes from the schematic (no block is drawn yet), with the ki
 | untrimmed f0 (f0_untrimmed, stretch) | 375 to 625 kHz | 372.6 to 646.7 kHz | worst fast_cold | missed |
 | BP gain from the coil drive (bp_transient) | at most 0.5 dB | 0.33 dB | typical | met |
 | HP, BP, LP against the ideal (response) | at most 1 dB | not measured | every corner | pending: no operating point |
-| bias start-up (bias_startup) | at most 20 us | 0 to 7.9 us | worst slow_hot, 1 us ramp | met |
+| bias start-up from zero (bias_startup) | at most 20 us | 0 to 9.9 us | worst slow_hot, 1 us ramp | met |
 | vcm buffer phase margin (vcm_buffer_pm) | at least 60 deg | 83.2 to 96.3 deg | worst fast_hot | met |
 | LP servo phase margin (lp_servo_pm) | at least 60 deg | 92.4 to 107.4 deg | worst slow_hot | met |
 | model f0 against the transistors (model_f0) | at most 2% | not built | | pending |
@@ -57,7 +57,7 @@ Every figure below comes from the schematic (no block is drawn yet), with the ki
 | f0 at Q=5, trimmed (f0_q5, own) | 475 to 525 kHz | 435.4 to 526.3 kHz | worst slow_hot | pending |
 | Q at Q=5, trimmed (q_at_q5, own) | 4 to 6 | 4.36 to 6.41 | worst fast_hot | pending |
 
-The run was `signoff run signoff/dowsefilter.toml` on this commit's schematics, at the five corners of the specification (typical: tt, 3.3 V, 27 C; slow_cold and slow_hot: ss, 3.0 V, wcs passives, -40 and 105 C; fast_cold and fast_hot: ff, 3.6 V, bcs passives, -40 and 105 C). Its verdict is SIGNOFF OPEN: every failing row is in signoff/pending. Trim codes picked by the calculator: 20 at typical, 31 at both slow corners, 3 at both fast corners.
+The run was `signoff run signoff/dowsefilter.toml` on this commit's schematics, at the five corners of the specification (typical: tt, 3.3 V, 27 C; slow_cold and slow_hot: ss, 3.0 V, wcs passives, -40 and 105 C; fast_cold and fast_hot: ff, 3.6 V, bcs passives, -40 and 105 C). Its verdict is SIGNOFF OPEN: every failing row is in signoff/pending. The same run in a clean clone under .ci/run took 24 minutes on 8 cores. Trim codes picked by the calculator: 20 at typical, 31 at both slow corners, 3 at both fast corners.
 
 ## Blocks
 
