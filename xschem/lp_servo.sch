@@ -54,6 +54,7 @@ C {lab_pin.sym} 220 -120 0 1 {name=l25 lab=d2}
 C {lab_pin.sym} 180 -150 0 0 {name=l26 lab=vcm}
 C {lab_pin.sym} 220 -180 0 1 {name=l27 lab=t1}
 C {lab_pin.sym} 220 -150 0 1 {name=l28 lab=t1}
+T {matches m1} 240 -110 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M3 l=40e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l29 lab=d1}
 C {lab_pin.sym} -20 0 0 0 {name=l30 lab=d1}
@@ -65,6 +66,7 @@ C {lab_pin.sym} 220 -30 0 1 {name=l33 lab=d2}
 C {lab_pin.sym} 180 0 0 0 {name=l34 lab=d2}
 C {lab_pin.sym} 220 30 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 220 0 0 1 {name=l36 lab=vss}
+T {matches m3} 240 40 0 0 0.15 0.15 {}
 T {integrator} 400 -250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -150 0 0 {name=M7 l=32e-6 w=2e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -120 0 1 {name=l37 lab=m6d}
@@ -77,6 +79,7 @@ C {lab_pin.sym} 620 -120 0 1 {name=l41 lab=y}
 C {lab_pin.sym} 580 -150 0 0 {name=l42 lab=m6d}
 C {lab_pin.sym} 620 -180 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 620 -150 0 1 {name=l44 lab=vdd}
+T {matches m7} 640 -110 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=M6 l=16e-6 w=4e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l45 lab=m6d}
 C {lab_pin.sym} 380 0 0 0 {name=l46 lab=d2}
@@ -88,6 +91,7 @@ C {lab_pin.sym} 620 -30 0 1 {name=l49 lab=y}
 C {lab_pin.sym} 580 0 0 0 {name=l50 lab=d1}
 C {lab_pin.sym} 620 30 0 1 {name=l51 lab=t2}
 C {lab_pin.sym} 620 0 0 1 {name=l52 lab=vss}
+T {matches m6} 640 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CI model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l53 lab=y}
 C {lab_pin.sym} 800 30 0 1 {name=l54 lab=vss}

@@ -30,9 +30,9 @@ s.pmos('M7', 500, -150, '18e-6', '4e-6', 9, d='vcm', g='pbias', s='vdd', b='vdd'
 # input pair and mirror load
 s.text('input stage', 100, 0, 0.3)
 s.pmos('M1', 100, 100, '40e-6', '1e-6', 4, d='n1', g='fb', s='tail', b='tail', note='weak inversion for noise')
-s.pmos('M2', 300, 100, '40e-6', '1e-6', 4, d='out1', g='ref', s='tail', b='tail')
+s.pmos('M2', 300, 100, '40e-6', '1e-6', 4, d='out1', g='ref', s='tail', b='tail', note='matches m1')
 s.nmos('M3', 100, 250, '1e-6', '4e-6', 1, d='n1', g='n1', s='vss', b='vss', note='low gm load')
-s.nmos('M4', 300, 250, '1e-6', '4e-6', 1, d='out1', g='n1', s='vss', b='vss')
+s.nmos('M4', 300, 250, '1e-6', '4e-6', 1, d='out1', g='n1', s='vss', b='vss', note='matches m3')
 
 # output stage and compensation
 s.text('output stage', 500, 0, 0.3)

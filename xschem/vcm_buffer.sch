@@ -111,6 +111,7 @@ C {lab_pin.sym} 320 130 0 1 {name=l59 lab=out1}
 C {lab_pin.sym} 280 100 0 0 {name=l60 lab=ref}
 C {lab_pin.sym} 320 70 0 1 {name=l61 lab=tail}
 C {lab_pin.sym} 320 100 0 1 {name=l62 lab=tail}
+T {matches m1} 340 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 250 0 0 {name=M3 l=4e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 220 0 1 {name=l63 lab=n1}
 C {lab_pin.sym} 80 250 0 0 {name=l64 lab=n1}
@@ -122,6 +123,7 @@ C {lab_pin.sym} 320 220 0 1 {name=l67 lab=out1}
 C {lab_pin.sym} 280 250 0 0 {name=l68 lab=n1}
 C {lab_pin.sym} 320 280 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 320 250 0 1 {name=l70 lab=vss}
+T {matches m3} 340 290 0 0 0.15 0.15 {}
 T {output stage} 500 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 250 0 0 {name=M6 l=2e-6 w=40e-6 ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 220 0 1 {name=l71 lab=vcm}
