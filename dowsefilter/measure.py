@@ -55,42 +55,44 @@ def _check_sweep(freq, response):
     return freq, response
 
 
-def _crossing(x, y, level):
-    """First x where y crosses level, linear in log x."""
-    for index in range(len(y) - 1):
-        low, high = y[index] - level, y[index + 1] - level
-        if low == 0:
-            return x[index]
-        if low * high < 0:
-            share = low / (low - high)
-            return math.exp(math.log(x[index]) + share * math.log(x[index + 1] / x[index]))
-    return None
+def bandpass_f0_q(freq, response, minimum_points=5):
+    """f0 and Q of a band-pass magnitude, from a biquad fitted to the points of its -3 dB band.
 
-
-def bandpass_f0_q(freq, response):
-    """f0 at the peak of a band-pass magnitude and Q as f0 over its -3 dB width."""
+    A band-pass biquad of peak gain A obeys 1/|H|^2 = a + b*f^2 + c/f^2 with
+    b = Q^2/(A^2*f0^2), c = Q^2*f0^2/A^2 and a = (1 - 2*Q^2)/A^2, so a linear fit
+    over the band gives f0 and Q exactly, whatever the spacing of the points.
+    """
     freq, response = _check_sweep(freq, response)
     magnitude = np.abs(response)
     peak = int(np.argmax(magnitude))
     if peak == 0 or peak == len(freq) - 1:
         raise MeasureError("the band-pass peak lies at the end of the sweep")
 
-    # parabola through the three points around the peak, in log frequency
-    logf = np.log(freq[peak - 1:peak + 2])
-    level = 20 * np.log10(magnitude[peak - 1:peak + 2])
-    curve = np.polyfit(logf - logf[1], level, 2)
-    if curve[0] >= 0:
-        raise MeasureError("the band-pass peak is not a maximum")
-    offset = -curve[1] / (2 * curve[0])
-    f0 = freq[peak] * math.exp(offset)
-    peak_db = np.polyval(curve, offset)
-
-    db = 20 * np.log10(magnitude)
-    lower = _crossing(freq[:peak + 1][::-1], db[:peak + 1][::-1], peak_db - 3.0103)
-    upper = _crossing(freq[peak:], db[peak:], peak_db - 3.0103)
-    if lower is None or upper is None:
+    # the -3 dB band as sampled, which must lie wholly inside the sweep
+    inside = magnitude >= magnitude[peak] / math.sqrt(2)
+    first, last = peak, peak
+    while first > 0 and inside[first - 1]:
+        first -= 1
+    while last < len(freq) - 1 and inside[last + 1]:
+        last += 1
+    if first == 0 or last == len(freq) - 1:
         raise MeasureError("the sweep does not reach both -3 dB points")
-    return f0, f0 / (upper - lower)
+    if last - first + 1 < minimum_points:
+        raise MeasureError(f"the sweep is too coarse for this Q: {last - first + 1} points inside "
+                           f"the -3 dB band, {minimum_points} needed")
+
+    band = slice(first, last + 1)
+    square = freq[band] ** 2
+    scale = freq[peak] ** 2
+    basis = np.column_stack([np.ones_like(square), square / scale, scale / square])
+    target = magnitude[peak] ** 2 / magnitude[band] ** 2
+    (a, b, c), *_ = np.linalg.lstsq(basis, target, rcond=None)
+    residual = np.sqrt(np.mean((basis @ (a, b, c) - target) ** 2)) / np.mean(target)
+    if residual > 5e-3 or b <= 0 or c <= 0 or a + 2 * math.sqrt(b * c) <= 0:
+        raise MeasureError("the band-pass magnitude does not fit a biquad")
+    f0 = freq[peak] * (c / b) ** 0.25
+    q = math.sqrt(math.sqrt(b * c) / (a + 2 * math.sqrt(b * c)))
+    return f0, q
 
 
 def ideal(kind, freq, f0, q):

@@ -41,6 +41,30 @@ def test_bandpass_needs_both_edges():
         measure.bandpass_f0_q(freq[band], response[band])
 
 
+@pytest.mark.parametrize("q, per_decade", [(5.0, 80), (5.0, 60), (20.0, 300), (1.0, 20), (0.5, 12)])
+def test_bandpass_is_exact_on_any_grid_with_five_points_in_band(q, per_decade):
+    # start off the grid so that no sample sits on the peak
+    freq = np.logspace(4.013, 7.013, int(3 * per_decade) + 1)
+    response = measure.ideal("bp", freq, 517e3, q)
+    found_f0, found_q = measure.bandpass_f0_q(freq, response)
+    assert found_f0 == pytest.approx(517e3, rel=1e-6)
+    assert found_q == pytest.approx(q, rel=1e-6)
+
+
+@pytest.mark.parametrize("q, per_decade", [(5.0, 20), (20.0, 50)])
+def test_bandpass_refuses_a_sweep_too_coarse_for_its_q(q, per_decade):
+    freq = np.logspace(4.013, 7.013, int(3 * per_decade) + 1)
+    with pytest.raises(measure.MeasureError, match="too coarse"):
+        measure.bandpass_f0_q(freq, measure.ideal("bp", freq, 517e3, q))
+
+
+def test_bandpass_scales_with_gain_and_refuses_a_low_pass():
+    freq, response = sweep(500e3, 5.0)
+    assert measure.bandpass_f0_q(freq, 7.3 * response) == pytest.approx(measure.bandpass_f0_q(freq, response))
+    with pytest.raises(measure.MeasureError):
+        measure.bandpass_f0_q(freq, measure.ideal("lp", freq, 500e3, 5.0))
+
+
 def test_wrdata_file_of_known_biquad():
     table = measure.read_table(os.path.join(CASES, "biquad_q5.txt"), ["bp"], complex_values=True)
     f0, q = measure.bandpass_f0_q(table["scale"].real, table["bp"])
