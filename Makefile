@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 .PHONY: all deps netlists test filter plots clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -29,9 +29,12 @@ build/netlist/%.spice: xschem/%.sch
 clean:
 	rm -rf build
 
+include layout/layout.mk
+
 # the tests: product code, then sign-off of every configuration, then what is still open
-test: deps netlists
+test: deps netlists layout
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON_EXE) scripts/kit_rules.py build/layout/gm_slice.gds
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config; done
 	@echo "signoff/pending:"; cat signoff/pending

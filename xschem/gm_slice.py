@@ -45,6 +45,8 @@ groups = [
   ("Mno2", N, 'n2', 'eb', 'vss', 'vss', '0.45u', '3.5u', 'same as mno1'),
   ("Ms2p", P, 'out2', 'en2b', 'p2', 'vdd', '0.6u', '0.5u', 'out2 switch, 25 mv drop'),
   ("Ms2n", N, 'out2', 'en2', 'n2', 'vss', '0.3u', '0.5u', 'out2 switch, 10 mv drop'),
+  ("Mc2p", P, 'p2', 'en2', 'vdd', 'vdd', '0.3u', '0.5u', 'holds p2 at vdd while out2 is off'),
+  ("Mc2n", N, 'n2', 'en2b', 'vss', 'vss', '0.3u', '0.5u', 'holds n2 at vss while out2 is off'),
  ]),
  ("off-state clamps", [
   ("Mspb", P, 'pb', 'en', 'vdd', 'vdd', '0.3u', '0.5u', 'minimum size, small junction'),
@@ -58,8 +60,6 @@ groups = [
   ("Msfa", P, 'fa', 'en', 'vdd', 'vdd', '0.3u', '0.5u', 'minimum size, static gate'),
  ]),
 ]
-loads = [('ea', '2f'), ('eb', '2f'), ('fa', '2f'), ('ga', '1f'), ('gb', '1f'),
-         ('ha', '1f'), ('hb', '1f'), ('pb', '2f'), ('nb', '1f')]
 ports = [('iopin', 'vdd'), ('iopin', 'vss'), ('ipin', 'inp'), ('ipin', 'inn'),
          ('opin', 'out'), ('opin', 'out2'), ('iopin', 'ibias'), ('ipin', 'en'), ('ipin', 'en2')]
 
@@ -71,8 +71,4 @@ for row, (title, devices) in enumerate(groups):
     for column, (name, kind, d, g, source, b, w, l, why) in enumerate(devices):
         s.mos(kind, name, column * 260, row * 220, w, l, 1, d=d, g=g, s=source, b=b, note=why or None)
 
-row = len(groups)
-s.text("wire load estimates", -100, row * 220 - 90, 0.4)
-for column, (net, value) in enumerate(loads):
-    s.wire_load(f"Cw{column + 1}", column * 120, row * 220, net, value)
 s.write()

@@ -200,95 +200,70 @@ C {lab_pin.sym} 1280 1100 0 0 {name=l118 lab=en2}
 C {lab_pin.sym} 1320 1130 0 1 {name=l119 lab=n2}
 C {lab_pin.sym} 1320 1100 0 1 {name=l120 lab=vss}
 T {out2 switch, 10 mv drop} 1340 1140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1100 0 0 {name=Mc2p l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1130 0 1 {name=l121 lab=p2}
+C {lab_pin.sym} 1540 1100 0 0 {name=l122 lab=en2}
+C {lab_pin.sym} 1580 1070 0 1 {name=l123 lab=vdd}
+C {lab_pin.sym} 1580 1100 0 1 {name=l124 lab=vdd}
+T {holds p2 at vdd while out2 is off} 1600 1140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 1100 0 0 {name=Mc2n l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 1070 0 1 {name=l125 lab=n2}
+C {lab_pin.sym} 1800 1100 0 0 {name=l126 lab=en2b}
+C {lab_pin.sym} 1840 1130 0 1 {name=l127 lab=vss}
+C {lab_pin.sym} 1840 1100 0 1 {name=l128 lab=vss}
+T {holds n2 at vss while out2 is off} 1860 1140 0 0 0.15 0.15 {}
 T {off-state clamps} -100 1230 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1320 0 0 {name=Mspb l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1350 0 1 {name=l121 lab=pb}
-C {lab_pin.sym} -20 1320 0 0 {name=l122 lab=en}
-C {lab_pin.sym} 20 1290 0 1 {name=l123 lab=vdd}
-C {lab_pin.sym} 20 1320 0 1 {name=l124 lab=vdd}
+C {lab_pin.sym} 20 1350 0 1 {name=l129 lab=pb}
+C {lab_pin.sym} -20 1320 0 0 {name=l130 lab=en}
+C {lab_pin.sym} 20 1290 0 1 {name=l131 lab=vdd}
+C {lab_pin.sym} 20 1320 0 1 {name=l132 lab=vdd}
 T {minimum size, small junction} 40 1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 1320 0 0 {name=Msnb l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1290 0 1 {name=l125 lab=nb}
-C {lab_pin.sym} 240 1320 0 0 {name=l126 lab=enb}
-C {lab_pin.sym} 280 1350 0 1 {name=l127 lab=vss}
-C {lab_pin.sym} 280 1320 0 1 {name=l128 lab=vss}
+C {lab_pin.sym} 280 1290 0 1 {name=l133 lab=nb}
+C {lab_pin.sym} 240 1320 0 0 {name=l134 lab=enb}
+C {lab_pin.sym} 280 1350 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} 280 1320 0 1 {name=l136 lab=vss}
 T {minimum size, static gate} 300 1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1320 0 0 {name=Msga l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1290 0 1 {name=l129 lab=ga}
-C {lab_pin.sym} 500 1320 0 0 {name=l130 lab=enb}
-C {lab_pin.sym} 540 1350 0 1 {name=l131 lab=vss}
-C {lab_pin.sym} 540 1320 0 1 {name=l132 lab=vss}
+C {lab_pin.sym} 540 1290 0 1 {name=l137 lab=ga}
+C {lab_pin.sym} 500 1320 0 0 {name=l138 lab=enb}
+C {lab_pin.sym} 540 1350 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} 540 1320 0 1 {name=l140 lab=vss}
 T {minimum size, static gate} 560 1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 1320 0 0 {name=Msgb l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 1290 0 1 {name=l133 lab=gb}
-C {lab_pin.sym} 760 1320 0 0 {name=l134 lab=enb}
-C {lab_pin.sym} 800 1350 0 1 {name=l135 lab=vss}
-C {lab_pin.sym} 800 1320 0 1 {name=l136 lab=vss}
+C {lab_pin.sym} 800 1290 0 1 {name=l141 lab=gb}
+C {lab_pin.sym} 760 1320 0 0 {name=l142 lab=enb}
+C {lab_pin.sym} 800 1350 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 800 1320 0 1 {name=l144 lab=vss}
 T {minimum size, static gate} 820 1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1320 0 0 {name=Msha l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 1350 0 1 {name=l137 lab=ha}
-C {lab_pin.sym} 1020 1320 0 0 {name=l138 lab=en}
-C {lab_pin.sym} 1060 1290 0 1 {name=l139 lab=vdd}
-C {lab_pin.sym} 1060 1320 0 1 {name=l140 lab=vdd}
+C {lab_pin.sym} 1060 1350 0 1 {name=l145 lab=ha}
+C {lab_pin.sym} 1020 1320 0 0 {name=l146 lab=en}
+C {lab_pin.sym} 1060 1290 0 1 {name=l147 lab=vdd}
+C {lab_pin.sym} 1060 1320 0 1 {name=l148 lab=vdd}
 T {minimum size, static gate} 1080 1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1320 0 0 {name=Mshb l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 1350 0 1 {name=l141 lab=hb}
-C {lab_pin.sym} 1280 1320 0 0 {name=l142 lab=en}
-C {lab_pin.sym} 1320 1290 0 1 {name=l143 lab=vdd}
-C {lab_pin.sym} 1320 1320 0 1 {name=l144 lab=vdd}
+C {lab_pin.sym} 1320 1350 0 1 {name=l149 lab=hb}
+C {lab_pin.sym} 1280 1320 0 0 {name=l150 lab=en}
+C {lab_pin.sym} 1320 1290 0 1 {name=l151 lab=vdd}
+C {lab_pin.sym} 1320 1320 0 1 {name=l152 lab=vdd}
 T {minimum size, static gate} 1340 1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1320 0 0 {name=Msea l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1290 0 1 {name=l145 lab=ea}
-C {lab_pin.sym} 1540 1320 0 0 {name=l146 lab=enb}
-C {lab_pin.sym} 1580 1350 0 1 {name=l147 lab=vss}
-C {lab_pin.sym} 1580 1320 0 1 {name=l148 lab=vss}
+C {lab_pin.sym} 1580 1290 0 1 {name=l153 lab=ea}
+C {lab_pin.sym} 1540 1320 0 0 {name=l154 lab=enb}
+C {lab_pin.sym} 1580 1350 0 1 {name=l155 lab=vss}
+C {lab_pin.sym} 1580 1320 0 1 {name=l156 lab=vss}
 T {minimum size, static gate} 1600 1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1820 1320 0 0 {name=Mseb l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 1290 0 1 {name=l149 lab=eb}
-C {lab_pin.sym} 1800 1320 0 0 {name=l150 lab=enb}
-C {lab_pin.sym} 1840 1350 0 1 {name=l151 lab=vss}
-C {lab_pin.sym} 1840 1320 0 1 {name=l152 lab=vss}
+C {lab_pin.sym} 1840 1290 0 1 {name=l157 lab=eb}
+C {lab_pin.sym} 1800 1320 0 0 {name=l158 lab=enb}
+C {lab_pin.sym} 1840 1350 0 1 {name=l159 lab=vss}
+C {lab_pin.sym} 1840 1320 0 1 {name=l160 lab=vss}
 T {minimum size, static gate} 1860 1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2080 1320 0 0 {name=Msfa l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 1350 0 1 {name=l153 lab=fa}
-C {lab_pin.sym} 2060 1320 0 0 {name=l154 lab=en}
-C {lab_pin.sym} 2100 1290 0 1 {name=l155 lab=vdd}
-C {lab_pin.sym} 2100 1320 0 1 {name=l156 lab=vdd}
+C {lab_pin.sym} 2100 1350 0 1 {name=l161 lab=fa}
+C {lab_pin.sym} 2060 1320 0 0 {name=l162 lab=en}
+C {lab_pin.sym} 2100 1290 0 1 {name=l163 lab=vdd}
+C {lab_pin.sym} 2100 1320 0 1 {name=l164 lab=vdd}
 T {minimum size, static gate} 2120 1360 0 0 0.15 0.15 {}
-T {wire load estimates} -100 1450 0 0 0.4 0.4 {}
-C {capa.sym} 0 1540 0 0 {name=Cw1 m=1 value=2f}
-C {lab_pin.sym} 0 1510 0 1 {name=l157 lab=ea}
-C {lab_pin.sym} 0 1570 0 1 {name=l158 lab=vss}
-T {wire load estimate} 20 1530 0 0 0.2 0.2 {}
-C {capa.sym} 120 1540 0 0 {name=Cw2 m=1 value=2f}
-C {lab_pin.sym} 120 1510 0 1 {name=l159 lab=eb}
-C {lab_pin.sym} 120 1570 0 1 {name=l160 lab=vss}
-T {wire load estimate} 140 1530 0 0 0.2 0.2 {}
-C {capa.sym} 240 1540 0 0 {name=Cw3 m=1 value=2f}
-C {lab_pin.sym} 240 1510 0 1 {name=l161 lab=fa}
-C {lab_pin.sym} 240 1570 0 1 {name=l162 lab=vss}
-T {wire load estimate} 260 1530 0 0 0.2 0.2 {}
-C {capa.sym} 360 1540 0 0 {name=Cw4 m=1 value=1f}
-C {lab_pin.sym} 360 1510 0 1 {name=l163 lab=ga}
-C {lab_pin.sym} 360 1570 0 1 {name=l164 lab=vss}
-T {wire load estimate} 380 1530 0 0 0.2 0.2 {}
-C {capa.sym} 480 1540 0 0 {name=Cw5 m=1 value=1f}
-C {lab_pin.sym} 480 1510 0 1 {name=l165 lab=gb}
-C {lab_pin.sym} 480 1570 0 1 {name=l166 lab=vss}
-T {wire load estimate} 500 1530 0 0 0.2 0.2 {}
-C {capa.sym} 600 1540 0 0 {name=Cw6 m=1 value=1f}
-C {lab_pin.sym} 600 1510 0 1 {name=l167 lab=ha}
-C {lab_pin.sym} 600 1570 0 1 {name=l168 lab=vss}
-T {wire load estimate} 620 1530 0 0 0.2 0.2 {}
-C {capa.sym} 720 1540 0 0 {name=Cw7 m=1 value=1f}
-C {lab_pin.sym} 720 1510 0 1 {name=l169 lab=hb}
-C {lab_pin.sym} 720 1570 0 1 {name=l170 lab=vss}
-T {wire load estimate} 740 1530 0 0 0.2 0.2 {}
-C {capa.sym} 840 1540 0 0 {name=Cw8 m=1 value=2f}
-C {lab_pin.sym} 840 1510 0 1 {name=l171 lab=pb}
-C {lab_pin.sym} 840 1570 0 1 {name=l172 lab=vss}
-T {wire load estimate} 860 1530 0 0 0.2 0.2 {}
-C {capa.sym} 960 1540 0 0 {name=Cw9 m=1 value=1f}
-C {lab_pin.sym} 960 1510 0 1 {name=l173 lab=nb}
-C {lab_pin.sym} 960 1570 0 1 {name=l174 lab=vss}
-T {wire load estimate} 980 1530 0 0 0.2 0.2 {}
