@@ -6,4 +6,9 @@ view.load_layout(gds, 0)
 view.load_layer_props(lyp)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1400, 420)
+
+# the picture keeps the cell's proportions
+box = view.cellview(0).cell.dbbox()
+height = 560
+width = max(280, round(height * box.width() / box.height()))
+view.save_image(png, width, height)
