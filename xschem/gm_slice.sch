@@ -46,93 +46,93 @@ C {lab_pin.sym} -20 220 0 0 {name=l18 lab=enb}
 C {lab_pin.sym} 20 190 0 1 {name=l19 lab=ibias}
 C {lab_pin.sym} 20 220 0 1 {name=l20 lab=vdd}
 T {opens ibias when off} 40 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 220 0 0 {name=Mpb l=16u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 220 0 0 {name=Mpb l=16u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 250 0 1 {name=l21 lab=pb}
 C {lab_pin.sym} 240 220 0 0 {name=l22 lab=pb}
 C {lab_pin.sym} 280 190 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 280 220 0 1 {name=l24 lab=vdd}
 T {long l for matching} 300 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 220 0 0 {name=Mcsa l=16u w=1.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 220 0 0 {name=Mcsa l=16u w=3.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 250 0 1 {name=l25 lab=ga}
 C {lab_pin.sym} 500 220 0 0 {name=l26 lab=pb}
 C {lab_pin.sym} 540 190 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 540 220 0 1 {name=l28 lab=vdd}
-T {long l for matching, 0.24 ua} 560 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 220 0 0 {name=Mcsb l=16u w=1.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {wide for headroom at slow_hot, 0.24 ua} 560 260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 220 0 0 {name=Mcsb l=16u w=3.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 250 0 1 {name=l29 lab=gb}
 C {lab_pin.sym} 760 220 0 0 {name=l30 lab=pb}
 C {lab_pin.sym} 800 190 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 800 220 0 1 {name=l32 lab=vdd}
-T {long l for matching, 0.24 ua} 820 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 220 0 0 {name=Mcsr l=16u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {wide for headroom at slow_hot, 0.24 ua} 820 260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 220 0 0 {name=Mcsr l=16u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 250 0 1 {name=l33 lab=nb}
 C {lab_pin.sym} 1020 220 0 0 {name=l34 lab=pb}
 C {lab_pin.sym} 1060 190 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 1060 220 0 1 {name=l36 lab=vdd}
 T {nmos reference feed, 0.16 ua} 1080 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 220 0 0 {name=Mnref l=16u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 220 0 0 {name=Mnref l=16u w=2.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 190 0 1 {name=l37 lab=nb}
 C {lab_pin.sym} 1280 220 0 0 {name=l38 lab=nb}
 C {lab_pin.sym} 1320 250 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1320 220 0 1 {name=l40 lab=vss}
 T {long l for matching} 1340 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 220 0 0 {name=Mcna l=16u w=1.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 220 0 0 {name=Mcna l=16u w=3.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 190 0 1 {name=l41 lab=ha}
 C {lab_pin.sym} 1540 220 0 0 {name=l42 lab=nb}
 C {lab_pin.sym} 1580 250 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1580 220 0 1 {name=l44 lab=vss}
-T {long l for matching, 0.24 ua} 1600 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 220 0 0 {name=Mcnb l=16u w=1.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {wide for headroom at slow_hot, 0.24 ua} 1600 260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 220 0 0 {name=Mcnb l=16u w=3.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 190 0 1 {name=l45 lab=hb}
 C {lab_pin.sym} 1800 220 0 0 {name=l46 lab=nb}
 C {lab_pin.sym} 1840 250 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1840 220 0 1 {name=l48 lab=vss}
-T {long l for matching, 0.24 ua} 1860 260 0 0 0.15 0.15 {}
+T {wide for headroom at slow_hot, 0.24 ua} 1860 260 0 0 0.15 0.15 {}
 T {level shifters} -100 350 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 440 0 0 {name=Mlpa l=3u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 440 0 0 {name=Mlpa l=3u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} -20 440 0 0 {name=l50 lab=inp}
 C {lab_pin.sym} 20 410 0 1 {name=l51 lab=ga}
 C {lab_pin.sym} 20 440 0 1 {name=l52 lab=ga}
-T {bulk at source, 30 mhz pole at ga} 40 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 440 0 0 {name=Mlpb l=3u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {bulk at source, low overdrive for headroom} 40 480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 440 0 0 {name=Mlpb l=3u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 470 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 240 440 0 0 {name=l54 lab=inn}
 C {lab_pin.sym} 280 410 0 1 {name=l55 lab=gb}
 C {lab_pin.sym} 280 440 0 1 {name=l56 lab=gb}
-T {bulk at source, 30 mhz pole at ga} 300 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 440 0 0 {name=Mlna l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {bulk at source, low overdrive for headroom} 300 480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 440 0 0 {name=Mlna l=6u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 410 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 500 440 0 0 {name=l58 lab=inn}
 C {lab_pin.sym} 540 470 0 1 {name=l59 lab=ha}
 C {lab_pin.sym} 540 440 0 1 {name=l60 lab=vss}
 T {strong inversion, tracks mq1 overdrive} 560 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 440 0 0 {name=Mlnb l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 440 0 0 {name=Mlnb l=6u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 410 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 760 440 0 0 {name=l62 lab=inp}
 C {lab_pin.sym} 800 470 0 1 {name=l63 lab=hb}
 C {lab_pin.sym} 800 440 0 1 {name=l64 lab=vss}
 T {strong inversion, tracks mq1 overdrive} 820 480 0 0 0.15 0.15 {}
 T {cross-coupled quad} -100 570 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 660 0 0 {name=Mq1a l=2u w=0.96u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 660 0 0 {name=Mq1a l=2u w=1.44u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} -20 660 0 0 {name=l66 lab=ga}
 C {lab_pin.sym} 20 690 0 1 {name=l67 lab=sa}
 C {lab_pin.sym} 20 660 0 1 {name=l68 lab=vss}
-T {sets 0.55 ua, wide for body effect} 40 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 660 0 0 {name=Mq3a l=2u w=0.64u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {wide so that slow_hot reaches its gm} 40 700 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 660 0 0 {name=Mq3a l=2u w=0.96u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 690 0 1 {name=l69 lab=ea}
 C {lab_pin.sym} 240 660 0 0 {name=l70 lab=ha}
 C {lab_pin.sym} 280 630 0 1 {name=l71 lab=sa}
 C {lab_pin.sym} 280 660 0 1 {name=l72 lab=sa}
 T {strong inversion for linearity} 300 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 660 0 0 {name=Mq1b l=2u w=0.96u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 660 0 0 {name=Mq1b l=2u w=1.44u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 630 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 500 660 0 0 {name=l74 lab=gb}
 C {lab_pin.sym} 540 690 0 1 {name=l75 lab=sb}
 C {lab_pin.sym} 540 660 0 1 {name=l76 lab=vss}
-T {sets 0.55 ua, wide for body effect} 560 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 660 0 0 {name=Mq3b l=2u w=0.64u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {wide so that slow_hot reaches its gm} 560 700 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 660 0 0 {name=Mq3b l=2u w=0.96u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 690 0 1 {name=l77 lab=eb}
 C {lab_pin.sym} 760 660 0 0 {name=l78 lab=hb}
 C {lab_pin.sym} 800 630 0 1 {name=l79 lab=sb}
