@@ -1,0 +1,139 @@
+tuneloop: return ratio of the tuning loop, broken at the integrator input
+.param code=18
+.csparam trimcode={code}
+.csparam supply={vdd}
+.option method=gear reltol=1e-4
+
+vsupply vdd 0 {vdd}
+
+* signal ground through the buffer's output resistance
+vcmsource cmsrc 0 {vdd/2}
+rcm cmsrc vcm 200
+
+* trim pins, driven to the rails
+.param b0={floor(code/1) - 2*floor(code/2)}
+.param b1={floor(code/2) - 2*floor(code/4)}
+.param b2={floor(code/4) - 2*floor(code/8)}
+.param b3={floor(code/8) - 2*floor(code/16)}
+.param b4={floor(code/16) - 2*floor(code/32)}
+vtrim0 t0 0 {b0*vdd}
+vtrimb0 t0_b 0 {(1 - b0)*vdd}
+vtrim1 t1 0 {b1*vdd}
+vtrimb1 t1_b 0 {(1 - b1)*vdd}
+vtrim2 t2 0 {b2*vdd}
+vtrimb2 t2_b 0 {(1 - b2)*vdd}
+vtrim3 t3 0 {b3*vdd}
+vtrimb3 t3_b 0 {(1 - b3)*vdd}
+vtrim4 t4 0 {b4*vdd}
+vtrimb4 t4_b 0 {(1 - b4)*vdd}
+
+* the tuning level with its loop broken: the summing node sees an ac short,
+* the integrator input is fed through the large inductor at dc
+xcore vdd 0 ib_buf ib_servo irp rb bias_core
+xloop vdd 0 vcm t0 t0_b t1 t1_b t2 t2_b t3 t3_b t4 t4_b irp ra rb sum sb ia
++ ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11
++ ib12 ib13 ib14 ib15 ib16 ib17 ib18 ib19 ib20 ib21 ib22 ib23
++ ibr0 ibr1 ibr2 ibr3 gm_tune
+xreplica0 vdd 0 ra rb sum sum ibr0 vdd 0 gm_slice
+xreplica1 vdd 0 ra rb sum sum ibr1 vdd 0 gm_slice
+xreplica2 vdd 0 rb ra sb sb ibr2 vdd 0 gm_slice
+xreplica3 vdd 0 rb ra sb sb ibr3 vdd 0 gm_slice
+
+lbreak sum ia 1e6
+vreturn sum ret 0
+cbreak ret vcm 1
+iinject vcm ia dc 0 ac 1
+
+xload0 ib0 ib0 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+* the slices' and the blocks' bias inputs, as their own pmos diodes
+xload_buf ib_buf ib_buf vdd vdd sg13_hv_pmos w=4u l=4u ng=1 m=1
+xload_servo ib_servo ib_servo vdd vdd sg13_hv_pmos w=2u l=4u ng=1 m=1
+xload1 ib1 ib1 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload2 ib2 ib2 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload3 ib3 ib3 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload4 ib4 ib4 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload5 ib5 ib5 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload6 ib6 ib6 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload7 ib7 ib7 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload8 ib8 ib8 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload9 ib9 ib9 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload10 ib10 ib10 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload11 ib11 ib11 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload12 ib12 ib12 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload13 ib13 ib13 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload14 ib14 ib14 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload15 ib15 ib15 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload16 ib16 ib16 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload17 ib17 ib17 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload18 ib18 ib18 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload19 ib19 ib19 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload20 ib20 ib20 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload21 ib21 ib21 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload22 ib22 ib22 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload23 ib23 ib23 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+
+.nodeset v(xcore.vn)=0.79 v(xcore.vp)={vdd-1.09} v(xcore.su)=0.005 v(xcore.rb)=0.1
+.nodeset v(irp)={vdd-1.1} v(ra)={vdd/2+0.04} v(rb)={vdd/2-0.036} v(sum)={vdd/2} v(ia)={vdd/2} v(sb)={vdd/2-0.008}
+.nodeset v(xloop.vg)=0.82 v(xloop.zi)={vdd/2} v(xloop.tail)={vdd/2+0.68} v(xloop.dn)=0.79
+.nodeset v(xloop.ctail)={vdd/2+0.62} v(xloop.cg)=0.66 v(xloop.cl)={vdd-0.08} v(xloop.clb)=0.15
+.nodeset v(xloop.ph)={vdd-0.93} v(xloop.gh)={vdd/2+0.9} v(xloop.dh)=0.62 v(xloop.ch)=0.05 v(xloop.kd)=0.6
+.nodeset v(ibr0)={vdd-0.94} v(ibr1)={vdd-0.94} v(ibr2)={vdd-0.94} v(ibr3)={vdd-0.94}
+.nodeset v(ib0)={vdd-0.94}
+
+.control
+* start at code 18, then step to the code, so that newton starts near the locked loop
+foreach pin vtrim0 vtrimb1 vtrim2 vtrim3 vtrimb4
+  alter $pin dc=0
+end
+foreach pin vtrimb0 vtrim1 vtrimb2 vtrimb3 vtrim4
+  alter $pin dc=$&supply
+end
+op
+let b = 0
+foreach bit 1 2 4 8 16
+  let level = supply*(floor(trimcode/$bit) - 2*floor(trimcode/(2*$bit)))
+  let inverse = supply - level
+  alter vtrim$&b dc=$&level
+  alter vtrimb$&b dc=$&inverse
+  let b = b + 1
+end
+op
+
+* working state: core running, sa and sb at vcm, bank biased and off its clamp
+let icore = v(xcore.rb)/100k
+let ibias = v(vdd) - v(ib0)
+let clamp = v(xloop.cl) - v(vdd)/2
+let offa = abs(v(ia) - v(vcm))
+let offb = abs(v(sb) - v(vcm))
+let good = (icore gt 0.5u) & (icore lt 2u) & (offa lt 20m) & (offb lt 50m)
+let good = good & (ibias gt 0.5) & (ibias lt 2.5) & (clamp gt 0) & (v(xloop.ch) lt 0.3)
+echo "tuneloop: core $&icore A, ia $&v(ia) sb $&v(sb) vcm $&v(vcm) vg $&v(xloop.vg)"
+if good eq 1
+  echo "tuneloop: working state"
+else
+  echo "tuneloop: operating point is not the working state, no figure"
+  quit 1
+end
+
+ac dec 40 100 100meg
+let loop = -i(vreturn)
+let gain = db(loop)
+let phase = 180/pi*cph(loop)
+meas ac crossover when gain=0 fall=1
+meas ac phase_x find phase at=crossover
+meas ac phase_low find phase at=1k
+
+* an integrator reads -90 degrees well below the crossover; any other reading is a sign error
+let low = phase_low
+if (low gt -120) & (low lt -60)
+  echo "tuneloop: loop sign and integrator confirmed"
+else
+  echo "tuneloop: loop phase at 1 khz is $&low degrees, not an integrator"
+  quit 1
+end
+let margin = 180 + phase_x
+let crossover_khz = crossover/1e3
+echo "phase_margin_deg = $&margin"
+echo "crossover_khz = $&crossover_khz"
+.endc
+.end

@@ -1,0 +1,111 @@
+from sheet import Sheet
+
+R_REF18 = 67.6e3     # r_ref at code 18, gm = 1/(4 r_ref); the top level scales it for f0
+RHIGH_SHARE = 0.081  # of the fixed part and the two largest segments
+RON = 13.2           # on-resistance of one shorting switch at mid-supply, typical
+STEP = 0.0181 * R_REF18
+RZ = 250e3
+
+PPD_HEAD, PPD_PER_UM = 140.0, 507.8     # rppd at 0.5 um width, typical
+HIGH_HEAD, HIGH_PER_UM = 161.0, 1478.2  # rhigh at 1 um width, typical
+
+
+def ppd(r):
+    return f"{(r - PPD_HEAD) / PPD_PER_UM:.2f}e-6"
+
+
+def high(r):
+    return f"{(r - HIGH_HEAD) / HIGH_PER_UM:.2f}e-6"
+
+
+segments = [STEP * 2 ** i + RON for i in range(5)]
+fixed = 1.325 * R_REF18 - sum(segments)
+lower = R_REF18 / 2
+upper = fixed - lower
+
+s = Sheet("gm_tune")
+ports = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "vcm")]
+for i in range(5):
+    ports += [("ipin", f"t{i}"), ("ipin", f"t{i}_b")]
+ports += [("iopin", "irp"), ("opin", "ra"), ("opin", "rb"), ("iopin", "sa"), ("iopin", "sb"), ("ipin", "ia")]
+ports += [("opin", f"ib{k}") for k in range(24)] + [("opin", f"ibr{k}") for k in range(4)]
+s.ports(ports, x=-700, y=-1500)
+
+s.text("i_r copies", 0, -1480, 0.3)
+s.pmos("MPR", 0, -1360, "2u", "10u", 1, d="irp", g="irp", s="vdd", note="half i_r from the core, copies are two to one")
+s.pmos("MPT", 200, -1360, "4u", "10u", 2, d="ra", g="irp", s="vdd", note="i_r into the ladder top")
+s.pmos("MPS", 400, -1360, "4u", "10u", 2, d="sb", g="irp", s="vdd", note="the i_r that the replicas must match")
+s.text("replicas on sa see +dv and on sb see -dv, so their output offset cancels in sa - sb", 0, -1180)
+
+s.text("sb held at vcm", 800, -1480, 0.3)
+s.pmos("MPC", 800, -1360, "1u", "10u", 1, d="ctail", g="irp", s="vdd", note="quarter i_r tail")
+s.pmos("MC1", 800, -1200, "8u", "2u", 2, d="vss", g="sb", s="ctail", b="ctail")
+s.pmos("MC2", 1000, -1200, "8u", "2u", 2, d="cg", g="vcm", s="ctail", b="ctail")
+s.nmos("MCD", 1000, -1040, "1u", "4u", 1, d="cg", g="cg", s="vss", note="quarter of the sink, keeps the pair near balance")
+s.nmos("MCA", 1200, -1040, "4u", "4u", 1, d="sa", g="cg", s="vss", note="takes the sb current out of sa")
+s.nmos("MCB", 1400, -1040, "4u", "4u", 1, d="sb", g="cg", s="vss", note="matched to mca")
+s.mim("CSB", 1400, -1260, "11e-6", "11e-6", p="sb", m="vss", note="0.19 pf, sb pole well below the cg pole")
+
+s.text("r_ref ladder", 1700, -1480, 0.3)
+s.text("bit i high shorts segment i, which is 2^i steps plus the switch resistance", 1700, -1450)
+chain = ["ra", "n4", "n3", "n2", "n1", "n0"]
+for k, i in enumerate(range(4, -1, -1)):
+    x = 1700 + 260 * k
+    top, bottom = chain[k], chain[k + 1]
+    if i >= 3:
+        share = RHIGH_SHARE * segments[i]
+        s.rppd(f"RS{i}", x, -1360, "0.5e-6", ppd(segments[i] - share), p=top, m=f"h{i}")
+        s.rhigh(f"RH{i}", x, -1260, "1e-6", high(share), p=f"h{i}", m=bottom, note="rhigh share")
+    else:
+        s.rppd(f"RS{i}", x, -1310, "0.5e-6", ppd(segments[i]), p=top, m=bottom)
+    s.nmos(f"MSN{i}", x + 60, -1140, "120u", "0.45u", 24, d=top, g=f"t{i}", s=bottom,
+           note="under 34 ohm with its pmos at 3.0 v, 105 c" if i == 4 else None)
+    s.pmos(f"MSP{i}", x + 60, -1000, "240u", "0.4u", 48, d=top, g=f"t{i}_b", s=bottom)
+share = RHIGH_SHARE * fixed
+s.rppd("RFU", 3100, -1360, "0.5e-6", ppd(upper), p="n0", m="vcm", note="fixed part above the tap")
+s.rppd("RFL", 3100, -1200, "0.5e-6", ppd(lower - share), p="vcm", m="hf", note="half of r_ref at code 18 below the tap")
+s.rhigh("RHF", 3100, -1100, "1e-6", high(share), p="hf", m="rb", note="rhigh share of the fixed part")
+
+s.text("error integrator", 3500, -1480, 0.3)
+s.pmos("MPA", 3500, -1360, "8u", "10u", 4, d="tail", g="irp", s="vdd", note="two i_r, slews the gate line at power-up")
+s.pmos("MA1", 3500, -1200, "20u", "2u", 4, d="vg", g="ia", s="tail", b="tail", note="weak inversion for gm")
+s.pmos("MA2", 3700, -1200, "20u", "2u", 4, d="dn", g="vcm", s="tail", b="tail")
+s.nmos("MA3", 3500, -1040, "2u", "4u", 1, d="vg", g="dn", s="vss")
+s.nmos("MA4", 3700, -1040, "2u", "4u", 1, d="dn", g="dn", s="vss")
+s.mim("CI", 3900, -1260, "48e-6", "48e-6", p="vg", m="zi", note="3.6 pf, zero under the slice bias poles")
+s.rppd("RZ", 3900, -1100, "0.5e-6", ppd(RZ), p="zi", m="ia", note="sets the crossover, well above 1/gm of the pair")
+
+s.text("current clamp", 4200, -1480, 0.3)
+s.text("the comparison sits at mid-supply, where mcl is saturated, so the trip follows the mirror ratio", 4200, -1450)
+s.pmos("MPL", 4200, -1360, "1.1u", "10u", 1, d="cl", g="irp", s="vdd", note="0.275 i_r")
+s.nmos("MCL", 4200, -1040, "0.35u", "7u", 1, d="cl", g="vg", s="vss", note="quarter bank unit, trips at 1.1 i_r")
+s.pmos("MLI", 4400, -1360, "1u", "2u", 1, d="clb", g="cl", s="vdd", note="on once cl falls")
+s.nmos("MLD", 4400, -1040, "1u", "2u", 1, d="clb", g="clb", s="vss")
+s.nmos("MLM", 4600, -1040, "2u", "2u", 1, d="vg", g="clb", s="vss", note="pulls vg down")
+
+s.text("headroom clamp", 4900, -1480, 0.3)
+s.text("a quarter-scale copy of the slice's bias input and level shifter source, so the clamp follows the slice's own headroom", 4900, -1450)
+s.text("once mh1 leaves saturation the excess of mh2 flows into mkc and mlk takes two hundred times it from vg", 4900, -1430)
+s.nmos("MBH", 4900, -1040, "0.35u", "7u", 1, d="ph", g="vg", s="vss", note="quarter bank unit")
+s.pmos("MPH", 4900, -1360, "2u", "16u", 1, d="ph", g="ph", s="vdd", note="quarter of the slice's bias diode")
+s.pmos("MH1", 5100, -1360, "0.9u", "16u", 1, d="gh", g="ph", s="vdd", note="quarter of the slice's shifter source")
+s.pmos("MLH", 5100, -1200, "0.3u", "6u", 1, d="dh", g="vcm", s="gh", b="gh", note="quarter of the slice's shifter by w/l")
+s.nmos("MDH", 5100, -1040, "1u", "4u", 1, d="dh", g="dh", s="vss")
+s.nmos("MNH", 5300, -1040, "1u", "4u", 1, d="ch", g="dh", s="vss")
+s.pmos("MH2", 5300, -1360, "0.875u", "16u", 1, d="ch", g="ph", s="vdd", note="trips at 3% loss in mh1")
+s.pmos("MPK", 5500, -1360, "0.4u", "40u", 1, d="kd", g="irp", s="vdd", note="small pull-down, no clamp at zero bias")
+s.nmos("MKD", 5500, -1040, "0.5u", "4u", 1, d="kd", g="kd", s="vss")
+s.nmos("MKN", 5700, -1040, "0.5u", "4u", 1, d="ch", g="kd", s="vss")
+s.nmos("MKC", 5900, -1040, "0.3u", "8u", 1, d="ch", g="ch", s="vss", note="diode, keeps ch a low-impedance node")
+s.nmos("MLK", 6100, -1040, "15u", "2u", 3, d="vg", g="ch", s="vss", note="two hundred times mkc, a sharp clamp")
+
+s.text("bias bank, one unit per slice and replica", 0, -800, 0.3)
+outs = [f"ib{k}" for k in range(24)] + [f"ibr{k}" for k in range(4)]
+for k, net in enumerate(outs):
+    name = f"MB{k}" if k < 24 else f"MBR{k - 24}"
+    s.nmos(name, 160 * (k % 14), -660 + 200 * (k // 14), "1.4u", "7u", 1, d=net, g="vg", s="vss",
+           note="10 um2, 0.9% of gm, half the gate line load" if k == 0 else None)
+
+for k, net in enumerate(["tail", "dn", "cl", "clb", "irp", "ctail", "cg", "vg", "zi", "ph", "gh", "dh", "ch", "kd"]):
+    s.wire_load(f"CW{k + 1}", 2500 + 120 * k, -600, net)
+s.write()
