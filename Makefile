@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 PYTHON ?= python3
 
-.PHONY: all deps netlists test filter plots clean
+.PHONY: all deps netlists test filter crossings plots clean
 
 all: netlists layout
 
@@ -40,9 +40,14 @@ test: deps netlists layout
 	@echo "signoff/pending:"; cat signoff/pending
 
 # the whole filter at the typical corner: f0, Q, code, THD and the output gains
-filter: deps netlists
-	signoff sim signoff/dowsefilter.toml trim --corner typical
-	signoff sim signoff/dowsefilter.toml ac --corner typical
+filter: deps netlists layout
+	@echo "filter: extracting the slice, then at typical the trim bench (untrimmed ac, code, ac at each q, thd)"
+	@echo "filter: and the ac response against the ideal biquad, side by side; about 3 minutes"
+	signoff sim signoff/dowsefilter.toml trim ac --corner typical -j 2 --out build/filter
+
+# each block's shortest bench at the crossings of the corners, outside CI
+crossings: deps netlists layout
+	$(PYTHON) scripts/crossings.py
 
 # the datasheet's plots, from typical-corner schematic runs (needs matplotlib)
 plots: netlists

@@ -1,5 +1,6 @@
 * filter under test with its pin drivers and loads
 
+.include spice/tuning.spice
 .include spice/vdga.spice
 .include spice/dowsefilter.spice
 
@@ -15,10 +16,11 @@
 xdut vdd 0 in hp bp lp vcm trim0 trim1 trim2 trim3 trim4 qsel0 qsel1 dowsefilter
 
 * supply through its own wiring resistance
-* the supply ramps from zero because runs start at power-up
-.param ripple=0
-vsupply supply_ramp 0 dc {vdd} pwl(0 0 1u {vdd})
-vripple supply supply_ramp dc 0 sin(0 {ripple} 100k 290u)
+* powerup=1 ramps it from zero in 1 us; otherwise it holds vdd from t=0, so that
+* the operating point of op, ac, noise and tran sees the working supply
+.param powerup=0 ripple=0
+vsupply supply_ramp 0 dc {vdd} pwl(0 {vdd*(1-powerup)} 1u {vdd})
+vripple supply supply_ramp dc 0 ac {ripple}
 rsupply supply vdd 2
 
 * control pins from the chip's level shifters

@@ -27,7 +27,9 @@ def ac():
     f0, q = measure.bandpass_f0_q(freq, table["bp"])
     error, output, where = measure.response_error_db(
         freq, {kind: table[kind] for kind in ("hp", "bp", "lp")}, f0, q)
-    print(f"measured f0 {f0 / 1e3:.2f} kHz, Q {q:.3f}; worst output {output} at {where / 1e3:.1f} kHz")
+    print(f"worst output {output} at {where / 1e3:.1f} kHz")
+    figure("f0_khz", f0 / 1e3)
+    figure("q", q)
     for kind, at in (("hp", 10 * f0), ("bp", f0), ("lp", f0 / 10)):
         gain = abs(np.interp(np.log(at), np.log(freq), np.abs(table[kind])))
         figure(f"{kind}_gain_db", 20 * math.log10(gain))
@@ -48,21 +50,20 @@ def tran():
 
 def q5ring():
     wave = measure.read_table(path("ring.txt"), ["bp"])
-    start = float(os.environ.get("RING_START", "301e-6"))
+    start = 2.1e-6
     q, ring = measure.ringdown_q(wave["scale"], wave["bp"], start)
     print(f"ring at {ring / 1e3:.1f} kHz")
     figure("q", q)
 
 
-def psrr():
-    wave = measure.read_table(path("psrr.txt"), ["rail", "bp"])
-    start, stop = 310e-6, 330e-6
-    rail = measure.phasor(wave["scale"], wave["rail"], 100e3, start, stop)
-    output = measure.phasor(wave["scale"], wave["bp"], 100e3, start, stop)
-    figure("psrr_db", -20 * math.log10(abs(output) / abs(rail)))
+def q5mc():
+    table = measure.read_table(path("q5.txt"), ["bp"], complex_values=True)
+    f0, q = measure.bandpass_f0_q(table["scale"].real, table["bp"])
+    print(f"measured f0 {f0 / 1e3:.2f} kHz")
+    figure("q", q)
 
 
-BENCHES = {"ac": ac, "tran": tran, "q5ring": q5ring, "psrr": psrr}
+BENCHES = {"ac": ac, "tran": tran, "q5ring": q5ring, "q5mc": q5mc}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

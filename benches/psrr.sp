@@ -1,15 +1,17 @@
 bp supply rejection at 100 khz
 .include benches/filter_bench.inc
-.param ripple=10m
+.include benches/operating_point.inc
+.param ripple=1
 vsignal signal 0 dc 0
 rsignal signal in 1k
 .option method=gear reltol=1e-4
 .control
+op
+.include benches/working_state.inc
 save bp vcm supply
-* newton does not converge on the whole filter, so the run starts at power-up
-tran 10n 330u 0 100n uic
-let bp_out = v(bp) - v(vcm)
-let rail = v(supply)
-wrdata psrr.txt rail bp_out
+ac lin 1 100k 100k
+let rejection = abs(v(supply)) / abs(v(bp) - v(vcm))
+let psrr_db = 20 * log10(rejection)
+echo "psrr_db = $&psrr_db"
 .endc
 .end

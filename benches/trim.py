@@ -11,35 +11,38 @@ sys.path.insert(0, ROOT)
 from dowsefilter import measure, trim  # noqa: E402
 
 RUN = os.environ.get("SIGNOFF_DIR", ".")
-TONES = (400e3, 600e3)
-SETTLED = 290e-6
+
+# ac sweeps with at least five points inside the -3 dB band at each q
+SWEEPS = {0.5: "ac dec 50 100k 2.5meg", 1: "ac dec 50 100k 2.5meg", 5: "ac dec 200 250k 1meg"}
 
 
-def simulate(name, code, q, sources, stop, nominal=False):
-    # newton does not converge on the whole filter, so every run starts at power-up
+def simulate(name, code, q, source, analysis, columns, nominal=False):
     conditions = ["alterparam vdd=3.3", "reset", "option temp=27"] if nominal else []
     text = [
         f"trim bench, {name}",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {ROOT}/benches/filter_bench.inc",
+        f".include {ROOT}/benches/operating_point.inc",
         f".param code={code} q={q}",
-        *sources,
+        source,
         "rsignal signal in 1k",
         ".option method=gear reltol=1e-4",
         ".control",
-        "save in bp vcm",
         *conditions,
-        f"tran 10n {stop:.9g} 0 50n uic",
-        "let bp_out = v(bp) - v(vcm)",
-        "let in_wave = v(in)",
-        f"wrdata {name}.txt in_wave bp_out",
+        "op",
+        f".include {ROOT}/benches/working_state.inc",
+        "save in bp vcm",
+        analysis,
+        *[f"let {column} = {expression}" for column, expression in columns],
+        f"wrdata {name}.txt {' '.join(column for column, _ in columns)}",
         ".endc",
         ".end",
     ]
     path = os.path.join(RUN, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write("\n".join(text) + "\n")
+    print(f"trim bench: {name}, code {code}, q {q}", flush=True)
     log = os.path.join(RUN, f"{name}.log")
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", path], cwd=RUN, stdout=handle, stderr=subprocess.STDOUT)
@@ -47,37 +50,36 @@ def simulate(name, code, q, sources, stop, nominal=False):
         failed = [line for line in handle if line.lower().startswith("error")]
     if result.returncode != 0 or failed:
         sys.exit(f"trim bench: ngspice failed in {name}, see {log}")
-    return measure.read_table(os.path.join(RUN, f"{name}.txt"), ["in", "bp"])
+    return os.path.join(RUN, f"{name}.txt")
 
 
-def two_tones(name, code, q=1, nominal=False):
-    # q=5 rings for about 3 us, so its window starts later and its tones are small
-    amplitude, start = (0.002, SETTLED + 30e-6) if q > 3 else (0.05, SETTLED + 20e-6)
-    stop = start + 10e-6
-    sources = [f"vfirst second 0 dc 0 sin(0 {amplitude} {TONES[0]:.6g} {SETTLED:.6g})",
-               f"vsecond signal second dc 0 sin(0 {amplitude} {TONES[1]:.6g} {SETTLED:.6g})"]
-    wave = simulate(name, code, q, sources, stop + 0.2e-6, nominal)
-    f0, quality, _ = measure.two_tone_bandpass(wave["scale"], wave["in"], wave["bp"], TONES, start, stop)
-    return f0, quality
+def response(name, code, q=1, nominal=False):
+    path = simulate(name, code, q, "vsignal signal 0 dc 0 ac 1", SWEEPS[q],
+                    [("bp_rel", "(v(bp) - v(vcm)) / v(in)")], nominal)
+    table = measure.read_table(path, ["bp"], complex_values=True)
+    return measure.bandpass_f0_q(table["scale"].real, table["bp"])
 
 
 def distortion(code, f0):
-    start = SETTLED + 20e-6
+    # from the operating point the band-pass settles in a few of its 2q/w0 time constants
+    start = 8e-6
     stop = start + 5 / f0
-    wave = simulate("distortion", code, 1, [f"vsignal signal 0 dc 0 sin(0 0.1 {f0:.6g} {SETTLED:.6g})"], stop)
+    path = simulate("distortion", code, 1, f"vsignal signal 0 dc 0 sin(0 0.1 {f0:.6g})",
+                    f"tran 10n {stop:.9g} 0 20n", [("in_wave", "v(in)"), ("bp_out", "v(bp) - v(vcm)")])
+    wave = measure.read_table(path, ["in", "bp"])
     # thd and tone judge the last five whole cycles, which end at the stop time
     level = measure.tone(wave["scale"], wave["in"], f0, cycles=5)[0]
     return measure.thd_db(wave["scale"], wave["bp"], f0, cycles=5), level
 
 
 def main():
-    f0_nominal, _ = two_tones("nominal", trim.NOMINAL_CODE, nominal=True)
+    f0_nominal, _ = response("nominal", trim.NOMINAL_CODE, nominal=True)
     code = trim.pick_code(f0_nominal)
 
-    f0_untrimmed, _ = two_tones("untrimmed", trim.NOMINAL_CODE)
-    f0, q = two_tones("trimmed", code)
-    f0_q05, q_q05 = two_tones("q05", code, q=0.5)
-    f0_q5, q_q5 = two_tones("q5", code, q=5)
+    f0_untrimmed, _ = response("untrimmed", trim.NOMINAL_CODE)
+    f0, q = response("trimmed", code)
+    f0_q05, q_q05 = response("q05", code, q=0.5)
+    f0_q5, q_q5 = response("q5", code, q=5)
     thd, level = distortion(code, f0)
 
     print(f"untrimmed f0 at 3.3 V and 27 C: {f0_nominal / 1e3:.2f} kHz; distortion input {level * 1e3:.1f} mV peak")

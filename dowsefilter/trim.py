@@ -9,7 +9,7 @@ TARGET_HZ = 500e3
 
 
 def ladder_ratio(code):
-    """Rb at a code relative to Rb at the nominal code."""
+    """R_ref at a code relative to R_ref at the nominal code."""
     if code not in CODES:
         raise ValueError(f"trim code {code!r} is not 0 to 31")
     return 1.325 - 0.0181 * code
