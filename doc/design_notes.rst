@@ -1,26 +1,55 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and
-the fix. Figures are from schematic simulations at the corner named.
+Each entry is a failure met while building the filter, with its cause and
+the fix. Figures are from schematic simulations at the corner named unless an
+entry says extracted.
 
 Whole filter
 ------------
 
 Operating point does not converge
-   Newton, gmin stepping and source stepping all fail on the whole filter at
-   every corner, and so do nodesets taken from a settled power-up transient.
-   The vdga loop alone, with ideal bias and an ideal vcm, converges only by
-   chance: adding the unconnected q_decoder stops it again. ngspice then
-   falls back to a 10 us transient operating point, which leaves the vcm
-   filter uncharged (vcm near 6 mV) and silently gives a dead circuit.
-   The 1 ms transient operating point (``optran 0 0 0 20u 1m 0``) works at
-   Q=1 at the typical corner only. A power-up transient from zero with a 1 us
-   supply ramp works everywhere it was tried, so the time-domain benches
-   (trim, tran, q5ring, q5mc, supply, offset, psrr) start at power-up and
-   measure after 290 us. The benches that need an ac operating point (ac,
-   noise) keep the 1 ms transient operating point and fail where it fails.
-   The cause inside the circuit is not found yet.
+   In the first cut Newton, gmin stepping and source stepping all failed on
+   the whole filter at every corner, and ngspice fell back to a transient
+   operating point that left the vcm filter uncharged, a dead circuit. Three
+   causes were found, in this order. In every gm_slice whose second output
+   is switched off, the nodes between the output mirrors and the switch (p2,
+   n2) had no DC path, so the matrix was singular from the first iteration.
+   Clamps to the rails now hold them while out2 is off. The constant-gm bias
+   core, placed in the filter, settled in its zero-current state. It now has
+   a start-up pull-up that is always on, so that state is no DC solution.
+   With the tuning loop in place Newton failed again as long as R_ref's
+   midpoint sat on vcm, and converged at once when it sat on any other
+   mid-supply source (typical, scratch runs with an ideal source, a 4 Mohm
+   divider and a 100 kohm resistor from vcm: only the last failed). The
+   ladder's midpoint now has a divider of its own. The benches state their
+   nodesets in one file and stop with an error unless the operating point is
+   the working one (vcm between 47 and 53% of the supply, hp, bp and lp within
+   50 mV of vcm, supply current 50 to 300 uA), a value that is not a number
+   included.
+
+Operating point at the cold corners
+   At slow_cold and fast_cold the whole filter's operating point is still
+   not found in useful time. Newton fails from the nodesets, and dynamic
+   gmin stepping ran for more than 15 minutes without an end (the same deck
+   converges in 20 to 40 s at typical, slow_hot and fast_hot). At fast_cold
+   one run finished the first op, and then the ac analysis's own op did not
+   finish. The tuning loop alone, one slice alone (enabled or off) and the
+   servo alone converge at -40 C in their own benches. At slow_cold, runs
+   with the vcm buffer replaced by an ideal source, with and without the
+   servo, were still in gmin stepping when stopped after 9 to 10 minutes, and
+   so was a run with clamps on the quad's source nodes of the idle slices
+   after 4 minutes, so the cause inside the filter is not found yet.
+   The rows that need the operating point at these two corners are listed as
+   unmet in the pending list, with the benches' time-outs as their failure.
+
+Benches measured the bench, not the filter
+   The first cut's transient operating point ran with the PWL supply at its
+   value at t = 0, 0 V, so the dead circuit it found was the bench's own. The
+   supply source now holds its working value unless a bench is about
+   power-up (startup, lpsettle, supply), which sets powerup=1. The noise
+   bench printed a figure when its working-state check failed, and took the
+   square root of onoise_total, which ngspice already gives as an rms value.
 
 Gear integration damps the Q=5 ring
    With a 1 us step limit the Q=5 ring-down read Q of 3.2 at 357 kHz, against
@@ -31,7 +60,19 @@ Excess phase at Q=5
    With the first 0.4 pF bridge capacitor the Q=5 ring-down gave Q of 6.24 at
    typical. The slices' mirror and shifter poles give about 39 mrad of lag
    each in gmA and gmB, against the 10 mrad that the plan assumed. Cb was
-   raised to 0.8 pF (23 um square), which gave Q of 4.94 at typical.
+   raised to 0.8 pF (23 um square), which gave Q of 4.94 at typical, but Q at
+   Q=1 then read 1.09 to 1.13, because Cb's lead shrinks with Q while the
+   mirror lag does not.
+
+Rz and Cb sized on the extracted slice
+   Rz in series with C2 lowers Q at every setting by the same share, and Cb
+   lowers Q at Q=5 far more than at Q=1, so Rz was set on Q at Q=1 and then Cb
+   on Q at Q=5. On the schematic slice 1.5 kohm and a 15 um Cb gave Q of 1.01
+   and 5.00 (ideal bias, typical). The drawn slice lags more (52 to 58 mrad
+   at 500 kHz against 34), so the sizes were set again on its extracted
+   netlist with the tuning loop in place, in scratch sweeps of both at
+   typical: 3.3 kohm and 20 um give Q of 1.00 at Q=1 and 5.04 at Q=5 in the
+   trim bench at typical.
 
 LP servo winds up at power-up
    At power-up the servo's integrator starts at 0 V, so the LP node rails at
@@ -42,6 +83,36 @@ LP servo winds up at power-up
 
 gm_slice
 --------
+
+Slice too weak for slow_hot
+   With the tuning loop, slow_hot at code 31 asks each slice for about
+   4.3 uS, and the first slice peaked at 3.55 uS at 3.0 V and 105 C, because
+   the level shifters' current sources ran out of headroom as the loop raised
+   the bias. Widening only the shifters or only their sources lowered gm per
+   ampere without raising the peak. The quad was widened by 1.5 and the
+   shifters and their sources by 2, which gives a peak of 5.04 uS at 1.2 to
+   1.5 uA of bias at slow_hot and 3.70 uS at 0.52 uA at typical, for 39 mrad
+   of lag at typical against 34 (schematic sweeps of one slice).
+
+Wiring capacitance of the first layout
+   The first drawn slice was one 261 by 45 um row with a track for every net
+   along the whole channel. Extraction gave 1.68 pF of wiring, 100 to 185 fF
+   on each internal node, and the slice lagged 789 mrad at 500 kHz with a
+   real gm of 2.15 uS, against 34 mrad and 3.65 uS on the schematic. With
+   every extracted capacitor removed it lagged 31 mrad. The slice was drawn
+   again in four short rows, 87 by 76 um, with tracks that run only between
+   a net's terminals and the static nets outside the signal channels: 207 fF
+   of wiring in all, under 8 fF on every internal node but the bias lines,
+   and 52 mrad of lag.
+
+Magic's MOS generator against the kit rules
+   The generator put gate-contact Metal1 0.177 um from source and drain
+   Metal1 (M1.b asks 0.18) and left 0.063 um^2 pads at W = 0.3 um (M1.d asks
+   0.09). The script draws its own gate contacts 0.25 um clear and pads
+   source and drain Metal1 to 0.30 by 0.34 um. A one-channel Metal2 riser of
+   0.08 um^2 broke M2.d (0.144), so risers are at least one track pitch long.
+   Rows with W of 0.6 um or less were shorter than a tie and its margins
+   (NW.e1), and P+ in long vdd wells was over 20 um from a well tie (LU.a).
 
 Top-sensed quad failed at slow_cold
    The ss pMOS threshold near 1.1 V put the quad nMOS gate at 2.8 to 2.9 V,
@@ -65,6 +136,138 @@ Excess phase and gm law not met
    against its 10 mrad target. Larger mirrors that bought the 2.8% gm spread
    cost 7 mrad of it. gm follows the bias as I^0.62 instead of sqrt(I),
    because the quad current is set by the balance of shifter and quad gates.
+
+Tuning loop
+-----------
+
+The loop holds gm*N*R_ref at 1 to within 0.5% at codes 0, 18 and 31 at every
+corner, with the replicas' compression at code 18 at most 0.11%, so the
+fixed-DeltaV form was not needed. The figures below come from the benches
+tunegm, tuneloop and startup run through ``signoff sim`` with the code swept
+(``--at code=0,18,31``), on the extracted slice, once outside CI.
+
+.. list-table:: gm*N*R_ref - 1 in percent, and tune_loop_pm in degrees with the crossover
+   :header-rows: 1
+
+   * - Corner
+     - code 0
+     - code 18
+     - code 31
+     - compression at 18
+     - margin at 0 / 18 / 31
+     - crossover at 0 / 18 / 31
+   * - typical
+     - -0.29
+     - +0.14
+     - +0.35
+     - -0.08
+     - 74.8 / 87.3 / 98.5
+     - 409 / 355 / 274 kHz
+   * - slow_cold
+     - -0.43
+     - +0.10
+     - +0.34
+     - -0.11
+     - 78.6 / 91.6 / 103.8
+     - 450 / 383 / 286 kHz
+   * - slow_hot
+     - -0.34
+     - +0.05
+     - +0.35
+     - +0.03
+     - 82.4 / 95.0 / 103.0
+     - 315 / 253 / 169 kHz
+   * - fast_cold
+     - -0.26
+     - +0.22
+     - +0.47
+     - -0.10
+     - 67.4 / 79.0 / 91.3
+     - 505 / 462 / 388 kHz
+   * - fast_hot
+     - -0.24
+     - +0.11
+     - +0.32
+     - -0.05
+     - 69.5 / 82.0 / 93.1
+     - 392 / 346 / 273 kHz
+
+gm*R_ref at code 18 and tt reads 0.25036 at -40 C, 0.25035 at 27 C and
+0.25018 at 105 C. The crossover at slow_hot and code 31 is 169 kHz, under the
+200 kHz that the plan asks, but the bias chain still settles in 14.6 us at
+most (bias_startup), so no preset was added. bias_core draws 2.0 to 3.3 uA
+and gm_tune 4.1 to 7.8 uA over the corners and codes.
+
+.. list-table:: Slice current and headroom at code 31 (V_DS minus saturation voltage)
+   :header-rows: 1
+
+   * - 
+     - slow_hot tuned
+     - slow_hot at the clamp
+     - slow_cold tuned
+     - slow_cold at the clamp
+   * - bank bias
+     - 0.925 uA
+     - 1.176 uA (1.27 times)
+     - 0.648 uA
+     - 0.931 uA (1.44 times)
+   * - slice current
+     - 6.24 uA
+     - 8.04 uA
+     - 3.92 uA
+     - 5.88 uA
+   * - replica output over I_r
+     - 1.003
+     - 1.14
+     - 1.004
+     - 1.29
+   * - Mcsa, Mcsb margin
+     - 0.152 V
+     - 0.064 V
+     - 0.265 V
+     - 0.178 V
+   * - Mq3a, Mq3b margin
+     - 0.177 V
+     - 0.104 V
+     - 0.343 V
+     - 0.269 V
+   * - Mcna, Mcnb margin
+     - 0.208 V
+     - 0.151 V
+     - 0.273 V
+     - 0.211 V
+
+The static error's spread over 30 mismatch samples at the slow and fast
+corners with the calculator has not been run.
+
+Clamp stopped the loop at slow_hot
+   The first clamp was a pMOS follower that acted only once its device was
+   in triode, so it tripped 1.6 times late. It now compares at mid-supply
+   and pulls the gate line down through a mirror. A later headroom clamp, a
+   quarter-scale copy of the slice's bias diode and shifter source, backs up
+   a current clamp at 1.1 I_r.
+
+Loop margin at the fast corners
+   The margin was 28 degrees at first, because the bank's 570 um^2 of gates
+   put a pole under 1 MHz, and 37 degrees at fast corners and code 0 with the
+   resized slice, whose larger bias diodes add poles near 600 kHz, because
+   the integrator's 130 kohm zero resistor was close to 1/gm of its input
+   pair. The bank units were halved and the zero set by 250 kohm with
+   3.6 pF.
+
+Start-up slow at slow_hot and aborted at slow_cold
+   The clamps and the integrator formed a limit cycle for about 30 us after
+   power-up at slow_hot, and with a tail of one I_r the integrator could not
+   slew its input, which started at 0 V. The tail is back at 2 I_r and CI is
+   3.6 pF. At slow_cold the uic start state stopped the transient at 0.1 ns
+   (timestep too small), so the start-up bench starts from the operating
+   point at zero supply instead.
+
+gm_tune over its budget
+   It drew 10.5 uA at fast_hot. The headroom clamp was scaled to a quarter,
+   the current clamp made smaller, the reference copy run at half I_r, and
+   the sb loop's tail set to a quarter I_r with its sinks four times its
+   diode, so that sb stays at vcm.
 
 bias_core
 ---------
@@ -147,6 +350,31 @@ vcm settling
    150 to 500 us after a supply ramp. A window-comparator assist reached 10 to
    90 us but was not adopted, because its own divider's mismatch left too
    little margin to its dead zone.
+
+LP servo at power-up
+   The first servo's integrator tail of 90 pA slewed at 9 V/s, so LP was
+   still off 700 us after power-up. The servo now has no branch below 1 nA
+   and a power-up mode: a timer capacitor charged at 40 nA adds 0.5 uA to the
+   integrator's tail through a diode copy of its own charging current, so the
+   fast tail fades as 1/t instead of stopping at once. A linear timer ramp
+   had switched the tail off within a few microseconds, and the lagging
+   mirror bumped LP by 10 to 17 mV with about 300 us of recovery. Part-way
+   through the fade the margin fell to 55.6 degrees, which RZ of 820 kohm
+   with CI of 40 pF fixed, and the servo bench now sweeps the timer node.
+   With an ideal bias in place of the tuning loop (schematic, scratch top),
+   LP settled within 1 mV in 363 to 948 us after the supply passed 90%, the
+   margin was 73.5 degrees at worst over both modes and the fade, and the
+   normal crossover was 1.9 to 4.6 kHz.
+
+Servo standing current
+   A 300 nA standing current railed LP in 1 of 30 mismatch samples, because
+   BP's offset of about 10 mV sigma reaches x through gmB as about 180 nA per
+   sigma. The standing current is 0.75 uA, with a degenerated sink.
+
+Servo timer held by leakage
+   With only leakage on the timer node at DC, Newton fell into a dead state
+   (vcm at 0 V) in 21 of 30 offset samples. A 1 nA source holds the timer at
+   vdd, and the benches set nodesets on the servo's nodes.
 
 Tools
 -----

@@ -153,3 +153,139 @@ Cases read after the plan
      - The trim bench also measures the Q=0.5 and Q=5 settings through the
        qsel pins, with the code trimmed at Q=1.
      - project rows f0_q05, q_at_q05, f0_q5 and q_at_q5 at five corners
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a netlist, run at the five corners, and its
+sign-off run was read row by row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At slow_hot the untrimmed f0 was 372.6 kHz and the calculator ran out
+       of ladder at code 31, so the trimmed f0 read 427.5 kHz. The quad's gm
+       follows its bias as I^0.62, so gm*Rb of the constant-gm core spread
+       over the corners and fell at -305 ppm/K.
+     - serious
+     - A tuning loop holds four replica slices at gm = 1/(N*R_ref) and
+       biases every slice from the same bank. R_ref is the trimmed ladder,
+       with 8% rhigh against rppd's coefficient.
+     - rows f0_trimmed, f0_q05, f0_q5 and f0_untrimmed (stretch) at five
+       corners, tune_loop_pm, bias_startup, the crossings
+   * - F2
+     - No DC operating point at any corner. The slices' switched-off second
+       outputs left p2 and n2 without a DC path, the bias core sat in its
+       zero-current state in context, the transient operating point ran with
+       the PWL supply at 0 V, and the noise bench printed a figure when its
+       working-state check failed.
+     - serious
+     - Clamps hold p2 and n2 at their rails while out2 is off, the bias core
+       is found from the bench's nodesets, the supply's DC value is the
+       working supply unless a bench is about power-up, and the working-state
+       check stops the run on any failure, a value that is not a number
+       included. At slow_cold and fast_cold the operating point is still not
+       found in useful time, which stays open in the pending list.
+     - rows bp_noise and response, every bench that starts from op
+   * - F3
+     - At power-up the servo's integrator slewed at 9 V/s from a 90 pA tail,
+       so LP was still off after 700 us and the offset row read 5.70 mV.
+     - serious
+     - No servo branch below 1 nA, and a power-up mode whose extra tail
+       fades as 1/t from a timer (see T5). The offset is read from the
+       settled state.
+     - project row lp_settle, rows lp_offset_sigma and lp_servo_pm
+   * - F4
+     - The slices' 38.6 mrad of lag at 500 kHz put Q 7 to 13% high at Q=0.5
+       and Q=1 (1.132 at slow_hot) and spread Q at Q=5 from 4.36 to 6.41.
+     - serious
+     - Rz in series with C2 cancels the mirror lag at every setting, Cb the
+       lag of w (see T6).
+     - rows q_at_q1, q_at_q05, q_at_q5, q5_sigma, project row q5_ringdown
+   * - F5
+     - Q from interpolated -3 dB crossings was 5% off on an exact biquad at
+       Q=5 with 20 points a decade.
+     - minor
+     - f0 and Q come from a least-squares fit of 1/abs(H)^2 over the -3 dB
+       band, which is exact on a biquad, and a sweep with fewer than five
+       points in the band, or a response that is not a band-pass, is refused.
+     - the measurement's own tests
+   * - F6
+     - The leaf schematics are grids of devices joined by labels, which a
+       reader cannot follow as circuits.
+     - minor
+     - Not fixed yet: each device table is to give a drawing place by branch.
+     - listed in the pending list
+
+Third reading
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A bias clamp at 1.5 times slow_cold's current leaves slow_hot 5 to 20%
+       short of gm.
+     - serious
+     - The clamp sits at about 1.3 times the slow_hot need at code 31, where
+       the replicas still deliver more than I_r, and headroom is checked at
+       both slow corners.
+     - row f0_trimmed at slow_hot, the crossings, the design notes' headroom
+       table
+   * - T2
+     - The replicas' compression grows as r^2 to r^4 over the code, so 2% at
+       code 18 puts f0 1.2 to 3.1% high at the fast corners.
+     - serious
+     - Compression at code 18 is held at 0.3% or less, and the tuned gm is
+       measured at codes 0, 18 and 31.
+     - row f0_trimmed, the tunegm run in the design notes
+   * - T3
+     - The replicas' static error, about 3% sigma with few replicas, against
+       3.0 and 2.4% of spare at the ladder's ends.
+     - serious
+     - Four replicas, each its own instance, and the static error's spread
+       over 30 mismatch samples at the slow and fast corners.
+     - the 30-sample run in the design notes
+   * - T4
+     - Slice poles at 80 MHz at a fixed gm sigma would need 178 to 238 uA.
+     - serious
+     - The slices keep about 3.5 to 4 uA, and Rz cancels their lag instead.
+     - rows supply_current, slice_gm_sigma, q_at_q1, project row q5_ringdown
+   * - T5
+     - The servo's injected current can change by about 0.2 nA/us at most,
+       so cancelling 50 to 110 nA takes 0.7 to 1.5 ms.
+     - serious
+     - A power-up mode with 17 to 27 times the normal crossover, fading out
+       within about a millisecond.
+     - project row lp_settle, row lp_servo_pm in each mode
+   * - T6
+     - Cb sized at Q=5 leaves 0.8 of the mirror lag at Q=1.
+     - minor
+     - Rz of R_ref's resistor mix in series with C2, sized on Q at Q=1, and
+       Cb sized on Q at Q=5.
+     - rows q_at_q1, q_at_q05 and q_at_q5
+   * - T7
+     - A 100 kHz loop crossover would miss the 20 us of bias_startup.
+     - minor
+     - Crossover of 200 kHz or more at the slowest corner.
+     - rows bias_startup and tune_loop_pm
+   * - T8
+     - The smallest ladder segments are too short for an rhigh piece, and the
+       switches' on-resistance rises 30% at 105 C.
+     - minor
+     - rhigh in the fixed part and the largest segments, switches held at
+       0.05% of R_ref.
+     - row f0_trimmed at five corners

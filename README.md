@@ -2,16 +2,16 @@
 
 dowsefilter is a continuous-time biquad for the receive channel of an inductive proximity sensor on IHP SG13G2. It selects the 500 kHz carrier of the sense coil and gives high-pass, band-pass and low-pass outputs at once. It is a voltage-mode filter built around one voltage differencing gain amplifier (VDGA), with sg13_hv devices only, on one 3.0 to 3.6 V supply from -40 to 105 C. The topology is that of "Dual-mode multifunction filter realized with a single voltage differencing gain amplifier (VDGA)", section 3.1, with the input current removed.
 
-f0 is trimmed through the common bias. A 5-bit code sets the rppd ladder of a constant-gm core, so every transconductance follows it. R1eff = R1 + 1/gmC is 70% 1/gmC, which follows the trim too, so Q holds near its ratio value over the trim range with no trim switch in the signal path. Q of 0.5, 1 and 5 is set by the count of gmC slices and R1's segments, in proportion.
+f0 is trimmed through the common bias. A tuning loop holds the gm of four replica slices at 1/(4 R_ref) and biases all 24 signal slices from the same bank, and a 5-bit code trims R_ref, an rppd ladder with an 8% rhigh share, so every transconductance follows R_ref and only R_ref*C and R1*C set f0. R1eff = R1 + 1/gmC is 70% 1/gmC, which follows the trim too, so Q holds near its ratio value over the trim range with no trim switch in the signal path. Q of 0.5, 1 and 5 is set by the count of gmC slices and R1's segments, in proportion. A resistor Rz of R_ref's mix in series with C2 cancels the slices' mirror lag at every Q setting, and Cb across R1 cancels the lag of node w.
 
 ```
  coil model -- in --||C1--+-- hp (n) --[gmA -]      gmA + -- vcm
-                          |               +-- bp (z) --||C2-- vss
+                          |               +-- bp (z) --Rz--||C2-- vss
                           +--R1--+             |
                                  |          [gmB]---- lp (x) --||C3-- vss
                                  |             |        +-- lp_servo (PI, to vcm)
                                  +-- w --------+--[gmC as 1/gmC]      Cb across R1
- bias_core: constant-gm on the trimmed Rb ladder, one current per slice    vcm_buffer -- vcm
+ tuning: bias_core, gm_tune (R_ref ladder, integrator, bank), 4 replicas    vcm_buffer -- vcm
  q_decoder: qsel[1:0], trim[4:0] -> R1 bypass, gmC slice enables, ladder switches
 ```
 
@@ -30,62 +30,70 @@ The input limits keep w, the largest internal swing, within 100 mV.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with the kit's junction areas and estimated wire loads, from the sign-off run named in the last column. "pending" marks a row that is not met yet, and signoff/pending gives the reason.
+Every figure below comes from one `signoff run signoff/dowsefilter.toml` on this commit, in which gm_slice (the 24 signal slices and the 4 replicas) is simulated from its extracted layout and every other block from its schematic. "pending" marks a row that is not met, and signoff/pending gives the reason. The corners are those of the specification (typical: tt, 3.3 V, 27 C; slow_cold and slow_hot: ss, 3.0 V, wcs passives, -40 and 105 C; fast_cold and fast_hot: ff, 3.6 V, bcs passives, -40 and 105 C). At slow_cold and fast_cold ngspice does not find the whole filter's operating point before the benches' time-outs, so every row that starts from it has no value there.
 
-| Row | Limit | Result | Where | Status |
+| Row | Limit | Result | Worst | Status |
 |---|---|---|---|---|
-| f0 at Q=1, trimmed (f0_trimmed) | 485 to 515 kHz | 427.5 to 524.0 kHz, 497.4 at typical | worst slow_hot | pending: missed at slow_hot, slow_cold, fast_cold |
-| Q at Q=1, trimmed (q_at_q1) | 0.88 to 1.12 | 1.090 to 1.132, 1.105 at typical | worst slow_hot | pending: missed at slow_hot |
-| sigma Q/Q at Q=5 (q5_sigma) | at most 4% | 3.25% | typical, 30 samples | met |
-| LP offset sigma (lp_offset_sigma) | at most 3 mV | 5.70 mV | typical, 30 samples | pending: servo wind-up |
-| BP noise at Q=1, 1 kHz to 5 MHz (bp_noise) | at most 250 uV | not measured | typical | pending: no operating point |
-| BP THD at Q=1, 100 mV at f0 (bp_thd) | at most -30 dB | -59.5 to -42.3 dB | worst slow_hot | met |
-| supply current (supply_current) | at most 180 uA | 116.1 uA at Q=0.5, 97.1 at Q=1, 81.9 at Q=5 | typical | met |
-| BP PSRR at 100 kHz (bp_psrr, stretch) | at least 40 dB | 44.4 to 46.5 dB | worst slow_cold | met |
-| untrimmed f0 (f0_untrimmed, stretch) | 375 to 625 kHz | 372.6 to 646.7 kHz | worst fast_cold | missed |
-| BP gain from the coil drive (bp_transient) | at most 0.5 dB | 0.33 dB | typical | met |
-| HP, BP, LP against the ideal (response) | at most 1 dB | not measured | every corner | pending: no operating point |
-| bias start-up from zero (bias_startup) | at most 20 us | 0 to 9.9 us | worst slow_hot, 1 us ramp | met |
-| vcm buffer phase margin (vcm_buffer_pm) | at least 60 deg | 83.2 to 96.3 deg | worst fast_hot | met |
-| LP servo phase margin (lp_servo_pm) | at least 60 deg | 92.4 to 107.4 deg | worst slow_hot | met |
+| f0 at Q=1, trimmed (f0_trimmed) | 485 to 515 kHz | 493.5 to 499.8 kHz (codes 2 to 30) | fast_hot | pending: no value at the cold corners |
+| Q at Q=1, trimmed (q_at_q1) | 0.88 to 1.12 | 0.995 to 1.018 | fast_hot | pending: no value at the cold corners |
+| sigma Q/Q at Q=5 (q5_sigma) | at most 4% | 9.6% over 24 of 30 samples | typical | pending: missed, and 6 samples without an operating point |
+| LP offset sigma (lp_offset_sigma) | at most 3 mV | 1.68 mV over 24 of 30 samples | typical | pending: 6 samples without an operating point |
+| BP noise at Q=1, 1 kHz to 5 MHz (bp_noise) | at most 250 uV | 172.5 uV | typical | met |
+| BP THD at Q=1, 100 mV at f0 (bp_thd) | at most -30 dB | -55.3 to -57.3 dB | slow_hot | pending: no value at the cold corners |
+| supply current (supply_current) | at most 180 uA | 125.3 uA at Q=0.5, 108.5 at Q=1, 95.1 at Q=5 | typical | met |
+| BP PSRR at 100 kHz (bp_psrr, stretch) | at least 40 dB | 47.6 to 48.0 dB | fast_hot | no value at the cold corners |
+| untrimmed f0 (f0_untrimmed, stretch) | 375 to 625 kHz | 407.2 to 615.7 kHz | fast_hot | no value at the cold corners |
+| BP gain from the coil drive (bp_transient) | at most 0.5 dB | 0.17 dB | typical | met |
+| HP, BP, LP against the ideal (response) | at most 1 dB | 0.56 to 0.67 dB | slow_hot | pending: no value at the cold corners |
+| bias start-up (bias_startup) | at most 20 us | 8.6 to 14.6 us | slow_hot, 100 us ramp | met |
+| vcm buffer phase margin (vcm_buffer_pm) | at least 60 deg | 83.2 to 96.3 deg | fast_hot | met |
+| LP servo phase margin (lp_servo_pm) | at least 60 deg | 71.8 to 85.1 deg, worst over both modes and the fade | fast_hot | met |
+| tuning loop phase margin (tune_loop_pm) | at least 60 deg | 79.0 to 95.0 deg at code 18 | fast_cold | met |
 | model f0 against the transistors (model_f0) | at most 2% | not built | | pending |
 | logic bench, reset test and flow rows | | not built | | pending |
-| Q=5 ring-down at code 18 (q5_ringdown, own) | 4 to 6 | 4.58 to 5.19 | every corner | met |
-| one slice's gm sigma/mean (slice_gm_sigma, own) | at most 3% | 2.82% | typical, 30 samples | met |
-| f0 at Q=0.5, trimmed (f0_q05, own) | 475 to 525 kHz | 429.8 to 521.7 kHz | worst slow_hot | pending |
-| Q at Q=0.5, trimmed (q_at_q05, own) | 0.44 to 0.56 | 0.534 to 0.559 | worst slow_hot | met |
-| f0 at Q=5, trimmed (f0_q5, own) | 475 to 525 kHz | 435.4 to 526.3 kHz | worst slow_hot | pending |
-| Q at Q=5, trimmed (q_at_q5, own) | 4 to 6 | 4.36 to 6.41 | worst fast_hot | pending |
+| Q=5 ring-down at code 18 (q5_ringdown, own) | 4 to 6 | 4.40 to 5.54 | slow_hot | pending: no value at the cold corners |
+| LP settling after power-up (lp_settle, own) | at most 1000 us | 354 to 662 us | slow_hot | met |
+| one slice's gm sigma/mean (slice_gm_sigma, own) | at most 3% | 2.72% | typical, 30 samples | met |
+| f0 at Q=0.5, trimmed (f0_q05, own) | 475 to 525 kHz | 515.0 to 520.9 kHz | slow_hot | pending: no value at the cold corners |
+| Q at Q=0.5, trimmed (q_at_q05, own) | 0.44 to 0.56 | 0.480 to 0.493 | fast_hot | pending: no value at the cold corners |
+| f0 at Q=5, trimmed (f0_q5, own) | 475 to 525 kHz | 478.7 to 490.5 kHz | fast_hot | pending: no value at the cold corners |
+| Q at Q=5, trimmed (q_at_q5, own) | 4 to 6 | 3.85 to 7.09 | slow_hot and fast_hot | pending: missed |
 
-The run was `signoff run signoff/dowsefilter.toml` on this commit's schematics, at the five corners of the specification (typical: tt, 3.3 V, 27 C; slow_cold and slow_hot: ss, 3.0 V, wcs passives, -40 and 105 C; fast_cold and fast_hot: ff, 3.6 V, bcs passives, -40 and 105 C). Its verdict is SIGNOFF OPEN: every failing row is in signoff/pending. The same run in a clean clone under .ci/run took 24 minutes on 8 cores. Trim codes picked by the calculator: 20 at typical, 31 at both slow corners, 3 at both fast corners.
+The slice's own configuration, `signoff run signoff/gm_slice.toml`, passes: DRC zero, LVS match, extracted gm at 0.5 uA of bias 2.92 to 4.45 uS over the five corners, and the planted layout fault caught by LVS. The project's kit-rule script (scripts/kit_rules.py) measures LU.b and the wide-metal spacing rules on the slice's GDS and finds no violation.
+
+The whole filter's run above took 26 minutes on 8 cores in the working tree, most of it in the cold corners' time-outs.
 
 ## Blocks
 
 | Cell | Source | Contents |
 |---|---|---|
-| gm_slice | xschem/gm_slice.sch | unit cross-coupled n/p quad with level shifters, mirrored output, second output, enable |
+| gm_slice | xschem/gm_slice.sch, layout/gm_slice.tcl | unit cross-coupled n/p quad with level shifters, mirrored output, second output, enable; drawn in Magic by the script, 87 by 76 um |
 | vdga | spice/vdga.spice | gmA (9 slices), gmB (5, second output to lp), gmC (10, 5 or 1 enabled) |
-| bias_core | xschem/bias_core.sch | constant-gm core with start-up, 5-bit rppd Rb ladder, 26 current outputs |
+| bias_core | xschem/bias_core.sch | constant-gm reference on a fixed rppd Rb, with start-up: I_r and the currents of vcm_buffer and lp_servo |
+| gm_tune | xschem/gm_tune.sch | the tuning loop less its replicas: trimmed R_ref ladder, I_r copies, integrator with clamps, bias bank of 28 outputs |
+| tuning | spice/tuning.spice | bias_core, gm_tune and four replica gm_slices |
 | r1_string | xschem/r1_string.sch | R1's rppd segments with the Q=0.5 and Q=1 bypass switches |
 | q_decoder | xschem/q_decoder.sch | static decode of qsel and buffered trim bits |
 | vcm_buffer | xschem/vcm_buffer.sch | filtered rhigh divider and two-stage Miller follower |
 | lp_servo | xschem/lp_servo.sch | PI DC servo that holds lp at vcm |
-| dowsefilter | spice/dowsefilter.spice | the top, with C1, C2, C3 and Cb as cap_cmim |
+| dowsefilter | spice/dowsefilter.spice | the top, with C1, C2 with Rz, C3 and Cb as cap_cmim, and the ladder's mid-supply divider |
 
 The leaf schematics are typed out by the Python file of the same name in xschem/ (its device table holds the sizes and their reasons), and a test checks that each committed .sch is what its table types out.
 
 ## Running it
 
-The sign-off tool `signoff` is a tool this project needs: `signoff run` judges every configuration in signoff/ and prints a verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. ngspice 45, xschem, the ihp-sg13g2 kit under $PDK_ROOT and Python 3 with the packages in requirements.txt are needed too.
+The sign-off tool `signoff` is a tool this project needs: `signoff run` judges every configuration in signoff/ and prints a verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. ngspice 45, xschem, Magic, KLayout with its Python module ($PYTHON_EXE), the ihp-sg13g2 kit under $PDK_ROOT and Python 3 with the packages in requirements.txt are needed too.
 
 On a fresh machine:
 
 ```
 make filter     # the whole filter at the typical corner: f0, Q, code, THD and output gains
-make test       # pytest, then signoff run on each configuration, then signoff/pending
+make test       # pytest, the kit-rule script, signoff run on each configuration, signoff/pending
+make crossings  # each block's shortest bench at the corners' crossings, outside CI
+make layout     # gm_slice's layout into build/layout (make layout-png for its picture)
 ```
 
-Both targets first install the Python packages of requirements.txt. `.ci/run` checks that the tools are there and runs `make test` from a clean build. `make plots` writes the datasheet's plots into doc/plots (it needs matplotlib).
+Both targets first install the Python packages of requirements.txt and build the netlists and the slice's layout, and `make filter` says what it runs as it goes. `.ci/run` checks that the tools are there and runs `make test` from a clean build. `make plots` writes the datasheet's plots into doc/plots (it needs matplotlib).
 
 ## Documents
 
