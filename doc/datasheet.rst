@@ -65,10 +65,12 @@ The input limits keep w, which carries Q^2 times the input at f0, within
 Trim
 ----
 
-The 5-bit code shorts binary-weighted segments of the rppd ladder Rb in the
-constant-gm core, so that Rb at a code is r = 1.325 - 0.0181 code times Rb at
-code 18, the nominal and reset code. Every gm goes as 1/r. 1/gmC is 70% of
-R1eff and follows the code, while R1's rppd part does not, so
+The tuning loop holds every slice's gm at 1/(4 R_ref). The 5-bit code shorts
+binary-weighted segments of the R_ref ladder (rppd with an 8% rhigh share in
+its fixed part and two largest segments), so that R_ref at a code is
+r = 1.325 - 0.0181 code times R_ref at code 18, the nominal and reset code.
+Every gm goes as 1/r. 1/gmC is 70% of R1eff and follows the code, while R1's
+rppd part does not, so
 
 .. math::
 
@@ -90,33 +92,31 @@ f0 error after trim at Q=1, per corner, as planned:
    * - Contribution
      - slow corners
      - fast corners
-   * - half a trim step (r = 0.80 slow, 1.28 fast)
-     - +/-0.93%
-     - +/-0.62%
-   * - temperature drift left after a centred target, gm*Rb coefficient known to +/-100 ppm/K
-     - +/-0.7%
-     - +/-0.7%
-   * - trim law against the real gm*Rb of the code (unit-count law)
-     - +/-0.7%
-     - +/-0.7%
-   * - gm*Rb over supply, 3.3 V against 3.0 or 3.6 V
-     - +/-0.4%
-     - +/-0.4%
+   * - half a trim step (r = 0.788 slow, 1.294 fast)
+     - +/-0.95%
+     - +/-0.61%
+   * - temperature drift against 27 C, R_ref's rhigh share cancelling rppd
+     - +/-0.23%
+     - +/-0.23%
+   * - replica tracking over temperature and supply
+     - +/-0.5%
+     - +/-0.5%
+   * - trim law against the unit-count law, switch resistance
+     - +/-0.3%
+     - +/-0.3%
+   * - supply, 3.3 V against 3.0 or 3.6 V
+     - +/-0.3%
+     - +/-0.3%
    * - MOS capacitance at n, z, x and w against MIM
      - +/-0.5%
      - +/-0.5%
-   * - worst sum, unit-count law
-     - 3.2%
-     - 2.9%
-   * - worst sum, with the model's law (+/-0.2%)
-     - 2.7%
+   * - worst sum
+     - 2.8%
      - 2.4%
 
-The temperature line assumes that gm*Rb rises by about +200 ppm/K, which
-cancels rppd's drift (170 ppm/K, 0.4 ppm/K^2) through f0's (gm*Rb)^0.85
-dependence. The first-cut bias core has gm*Rb falling at about -305 ppm/K
-(its own bench, typical), so the drift line is larger than planned until the
-core's inversion level is set for it.
+The tuning loop holds gm*N*R_ref within -0.43 to +0.47% of 1 at codes 0, 18
+and 31 at every corner (tunegm runs on the extracted slice, design notes), so
+only R_ref*C and R1*C set f0.
 
 .. list-table:: Design targets against the specification
    :header-rows: 1
@@ -146,87 +146,97 @@ core's inversion level is set for it.
 Measured figures
 ----------------
 
-All figures are from the schematic with the kit's junction areas and
-estimated wire loads, from the sign-off run whose table is in the README. No
-block is drawn yet.
+All figures are from the sign-off run whose table is in the README, with
+gm_slice (the signal slices and the replicas) simulated from its extracted
+layout and every other block from its schematic. At slow_cold and fast_cold
+the whole filter's operating point is not found before the benches'
+time-outs, so those corners have no figure in the rows that need it.
 
-.. list-table:: Measured on the schematic, sign-off run of this cut
+.. list-table:: Measured, extracted slice, sign-off run of this cut
    :header-rows: 1
 
    * - Figure
      - typical
-     - worst corner
+     - worst of slow_hot and fast_hot
      - limit
    * - f0 at Q=1, trimmed
-     - 497.4 kHz (code 20)
-     - 427.5 kHz at slow_hot (code 31)
+     - 498.1 kHz (code 18)
+     - 493.5 kHz at fast_hot (code 2)
      - 485 to 515 kHz
    * - Q at Q=1, trimmed
-     - 1.105
-     - 1.132 at slow_hot
+     - 1.000
+     - 1.018 at fast_hot
      - 0.88 to 1.12
    * - untrimmed f0 (code 18)
-     - 481.6 kHz
-     - 372.6 (slow_hot) and 646.7 kHz (fast_cold)
+     - 498.1 kHz
+     - 407.2 (slow_hot) and 615.7 kHz (fast_hot)
      - 375 to 625 kHz (stretch)
    * - f0 and Q at Q=0.5, trimmed
-     - 495.9 kHz, 0.546
-     - 429.8 kHz, 0.559 at slow_hot
+     - 518.4 kHz, 0.485
+     - 520.9 kHz at slow_hot, 0.480 at fast_hot
      - 475 to 525 kHz, 0.44 to 0.56
    * - f0 and Q at Q=5, trimmed
-     - 501.3 kHz, 5.16
-     - 435.4 kHz at slow_hot, 6.41 at fast_hot
+     - 485.8 kHz, 5.04
+     - 478.7 kHz at fast_hot, Q 3.85 (slow_hot) and 7.09 (fast_hot)
      - 475 to 525 kHz, 4 to 6
    * - Q=5 ring-down, code 18
-     - 4.94 (signoff sim) 
-     - 4.58 at slow_cold
+     - 4.80
+     - 4.40 at slow_hot
      - 4 to 6
    * - sigma Q/Q at Q=5
-     - 3.25%
+     - 9.6% over 24 of 30 samples
      - (typical only)
      - 4%
    * - BP THD, 100 mV at f0
-     - -57.9 dB
-     - -42.3 dB at slow_hot
+     - -56.5 dB
+     - -55.3 dB at slow_hot
      - -30 dB
    * - BP gain error, coil drive
-     - 0.33 dB
+     - 0.17 dB
      - (typical only)
      - 0.5 dB
+   * - BP noise, 1 kHz to 5 MHz
+     - 172.5 uV
+     - (typical only)
+     - 250 uV
    * - supply current, Q=0.5 / 1 / 5
-     - 116.1 / 97.1 / 81.9 uA
+     - 125.3 / 108.5 / 95.1 uA
      - (typical only)
      - 180 uA
    * - BP PSRR at 100 kHz
-     - 46.5 dB
-     - 44.4 dB at slow_cold
+     - 48.0 dB
+     - 47.6 dB at fast_hot
      - 40 dB (stretch)
    * - LP offset sigma
-     - 5.70 mV
+     - 1.68 mV over 24 of 30 samples
      - (typical only)
      - 3 mV
-
-The Q=5 ring-down at typical (4.94) is from `signoff sim` of the q5ring bench;
-the rest is from the whole sign-off run.
+   * - LP settling after power-up
+     - 420 us
+     - 662 us at slow_hot
+     - 1000 us (own row)
 
 Plots
 -----
 
-The plots in doc/plots are written by scripts/plots.py from the typical-corner
-schematic runs.
+The plots in doc/plots are written by scripts/plots.py from typical-corner
+runs. distortion.png and ringdown.png are still those of the first cut's
+schematic and have not been drawn again for this cut. gm_slice_layout.png is
+the slice's layout as the script draws it.
 
 .. image:: plots/distortion.png
 
 .. image:: plots/ringdown.png
 
+.. image:: plots/gm_slice_layout.png
+
 Limitations of this cut
 -----------------------
 
-- The whole filter has no operating point that ngspice's Newton iteration
-  finds, so the benches start at power-up and measure after 290 us. The ac
-  and noise benches, which need an operating point, use a 1 ms transient
-  operating point and fail where it fails.
-- The LP servo winds up at power-up and needs far longer than a bench's
-  window to bring x back to vcm, so the LP figures of this cut are not valid.
+- At slow_cold and fast_cold ngspice does not find the whole filter's
+  operating point in useful time, and 6 of 30 mismatch samples at typical
+  fall into a dead state (vcm near 0 V), which the benches refuse.
+- Q at the Q=5 setting moves from 3.85 to 7.09 over the hot corners, and its
+  mismatch sigma is 9.6%.
 - vcm settles to 1% in 150 to 500 us after a supply ramp.
 - Current-mode outputs are not part of this IP yet.

@@ -33,7 +33,7 @@ xc2a c2 vss cap_cmim w=58.6u l=58.6u m=1
 xc2b c2 vss cap_cmim w=58.6u l=58.6u m=1
 
 * rz leads by w0*rz*c2 at every q setting and cancels the slices' mirror lag, sized on q at q=1
-* rppd with 8% rhigh as in r_ref, so that the lead follows the trim
+* rppd with 8% rhigh as in r_ref, so that its phase advance follows the trim
 * four 13.2 kohm units in parallel, because one 3.3 kohm unit leaves its rhigh too short to draw
 xrz0 bp rz0 vss rppd w=0.5e-6 l=23.64e-6 b=0 m=1
 xrzh0 rz0 c2 vss rhigh w=1e-6 l=0.61e-6 b=0 m=1
