@@ -43,6 +43,18 @@ Operating point at the cold corners
    The rows that need the operating point at these two corners are listed as
    unmet in the pending list, with the benches' time-outs as their failure.
 
+Crossings of the corners
+   ``make crossings`` ran each block's shortest bench once at four crossings
+   (ss at -40 C and 3.0 V with typical passives, ff at 105 C and 3.0 V with
+   bcs passives, ss at 105 C and 3.0 V with bcs passives, ff at -40 C and
+   3.6 V with wcs passives), on the extracted slice. Every block bench met
+   its row: slicegm 2.92 to 4.45 uS, tuneloop 83.6 to 89.8 degrees (302 to
+   411 kHz), vcmbuf 82.4 to 97.8 degrees, servo 66.3 to 84.9 degrees worst
+   over its modes. The whole filter's ac met response at the two hot
+   crossings (0.62 and 0.68 dB, untrimmed f0 614 and 612 kHz) and had no
+   operating point within its 8-minute time-out at the two cold ones, the
+   same failure as at slow_cold and fast_cold.
+
 Benches measured the bench, not the filter
    The first cut's transient operating point ran with the PWL supply at its
    value at t = 0, 0 V, so the dead circuit it found was the bench's own. The
