@@ -15,7 +15,7 @@ s.ports([("iopin", "vdd"), ("iopin", "vss"), ("opin", "ib_buf"), ("opin", "ib_se
 
 s.text("constant-gm core", 0, -980, 0.3)
 s.pmos("MP1", 0, -860, "4u", "10u", 2, d="vn", g="vp", s="vdd", note="long channel for supply rejection")
-s.pmos("MP2", 200, -860, "4u", "10u", 2, d="vp", g="vp", s="vdd")
+s.pmos("MP2", 200, -860, "4u", "10u", 2, d="vp", g="vp", s="vdd", note="matched to mp1")
 s.nmos("MN1", 0, -700, "4u", "8u", 2, d="vn", g="vn", s="vss", note="unit of every output copy")
 s.nmos("MN2", 200, -700, "16u", "8u", 8, d="vp", g="vn", s="rb", note="k = 4")
 s.rppd("RB", 200, -540, "0.5e-6", length(RB), p="rb", m="vss", note="fixed rppd, sets i_r near 1 ua")

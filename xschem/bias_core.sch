@@ -23,6 +23,7 @@ C {lab_pin.sym} 220 -830 0 1 {name=l5 lab=vp}
 C {lab_pin.sym} 180 -860 0 0 {name=l6 lab=vp}
 C {lab_pin.sym} 220 -890 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 220 -860 0 1 {name=l8 lab=vdd}
+T {matched to mp1} 240 -820 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -700 0 0 {name=MN1 l=8u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -730 0 1 {name=l9 lab=vn}
 C {lab_pin.sym} -20 -700 0 0 {name=l10 lab=vn}

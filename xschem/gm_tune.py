@@ -39,8 +39,8 @@ s.text("replicas on sa see +dv and on sb see -dv, so their output offset cancels
 
 s.text("sb held at vcm", 800, -1480, 0.3)
 s.pmos("MPC", 800, -1360, "1u", "10u", 1, d="ctail", g="irp", s="vdd", note="quarter i_r tail")
-s.pmos("MC1", 800, -1200, "8u", "2u", 2, d="vss", g="sb", s="ctail", b="ctail")
-s.pmos("MC2", 1000, -1200, "8u", "2u", 2, d="cg", g="vcm", s="ctail", b="ctail")
+s.pmos("MC1", 800, -1200, "8u", "2u", 2, d="vss", g="sb", s="ctail", b="ctail", note="16 um2 pair, low offset of sb")
+s.pmos("MC2", 1000, -1200, "8u", "2u", 2, d="cg", g="vcm", s="ctail", b="ctail", note="matched to mc1")
 s.nmos("MCD", 1000, -1040, "1u", "4u", 1, d="cg", g="cg", s="vss", note="quarter of the sink, keeps the pair near balance")
 s.nmos("MCA", 1200, -1040, "4u", "4u", 1, d="sa", g="cg", s="vss", note="takes the sb current out of sa")
 s.nmos("MCB", 1400, -1040, "4u", "4u", 1, d="sb", g="cg", s="vss", note="matched to mca")
@@ -60,7 +60,8 @@ for k, i in enumerate(range(4, -1, -1)):
         s.rppd(f"RS{i}", x, -1310, "0.5e-6", ppd(segments[i]), p=top, m=bottom)
     s.nmos(f"MSN{i}", x + 60, -1140, "120u", "0.45u", 24, d=top, g=f"t{i}", s=bottom,
            note="under 34 ohm with its pmos at 3.0 v, 105 c" if i == 4 else None)
-    s.pmos(f"MSP{i}", x + 60, -1000, "240u", "0.4u", 48, d=top, g=f"t{i}_b", s=bottom)
+    s.pmos(f"MSP{i}", x + 60, -1000, "240u", "0.4u", 48, d=top, g=f"t{i}_b", s=bottom,
+           note="twice the nmos width for equal on-resistance" if i == 4 else None)
 share = RHIGH_SHARE * fixed
 s.rppd("RFU", 3100, -1360, "0.5e-6", ppd(upper), p="n0", m="vcm", note="fixed part above the tap")
 s.rppd("RFL", 3100, -1200, "0.5e-6", ppd(lower - share), p="vcm", m="hf", note="half of r_ref at code 18 below the tap")
@@ -69,9 +70,9 @@ s.rhigh("RHF", 3100, -1100, "1e-6", high(share), p="hf", m="rb", note="rhigh sha
 s.text("error integrator", 3500, -1480, 0.3)
 s.pmos("MPA", 3500, -1360, "8u", "10u", 4, d="tail", g="irp", s="vdd", note="two i_r, slews the gate line at power-up")
 s.pmos("MA1", 3500, -1200, "20u", "2u", 4, d="vg", g="ia", s="tail", b="tail", note="weak inversion for gm")
-s.pmos("MA2", 3700, -1200, "20u", "2u", 4, d="dn", g="vcm", s="tail", b="tail")
-s.nmos("MA3", 3500, -1040, "2u", "4u", 1, d="vg", g="dn", s="vss")
-s.nmos("MA4", 3700, -1040, "2u", "4u", 1, d="dn", g="dn", s="vss")
+s.pmos("MA2", 3700, -1200, "20u", "2u", 4, d="dn", g="vcm", s="tail", b="tail", note="40 um2 pair, integrator offset")
+s.nmos("MA3", 3500, -1040, "2u", "4u", 1, d="vg", g="dn", s="vss", note="mirror load, long for gain")
+s.nmos("MA4", 3700, -1040, "2u", "4u", 1, d="dn", g="dn", s="vss", note="matched to ma3")
 s.mim("CI", 3900, -1260, "48e-6", "48e-6", p="vg", m="zi", note="3.6 pf, zero under the slice bias poles")
 s.rppd("RZ", 3900, -1100, "0.5e-6", ppd(RZ), p="zi", m="ia", note="sets the crossover, well above 1/gm of the pair")
 
@@ -80,7 +81,7 @@ s.text("the comparison sits at mid-supply, where mcl is saturated, so the trip f
 s.pmos("MPL", 4200, -1360, "1.1u", "10u", 1, d="cl", g="irp", s="vdd", note="0.275 i_r")
 s.nmos("MCL", 4200, -1040, "0.35u", "7u", 1, d="cl", g="vg", s="vss", note="quarter bank unit, trips at 1.1 i_r")
 s.pmos("MLI", 4400, -1360, "1u", "2u", 1, d="clb", g="cl", s="vdd", note="on once cl falls")
-s.nmos("MLD", 4400, -1040, "1u", "2u", 1, d="clb", g="clb", s="vss")
+s.nmos("MLD", 4400, -1040, "1u", "2u", 1, d="clb", g="clb", s="vss", note="clamp mirror diode")
 s.nmos("MLM", 4600, -1040, "2u", "2u", 1, d="vg", g="clb", s="vss", note="pulls vg down")
 
 s.text("headroom clamp", 4900, -1480, 0.3)
@@ -90,12 +91,12 @@ s.nmos("MBH", 4900, -1040, "0.35u", "7u", 1, d="ph", g="vg", s="vss", note="quar
 s.pmos("MPH", 4900, -1360, "2u", "16u", 1, d="ph", g="ph", s="vdd", note="quarter of the slice's bias diode")
 s.pmos("MH1", 5100, -1360, "0.9u", "16u", 1, d="gh", g="ph", s="vdd", note="quarter of the slice's shifter source")
 s.pmos("MLH", 5100, -1200, "0.3u", "6u", 1, d="dh", g="vcm", s="gh", b="gh", note="quarter of the slice's shifter by w/l")
-s.nmos("MDH", 5100, -1040, "1u", "4u", 1, d="dh", g="dh", s="vss")
-s.nmos("MNH", 5300, -1040, "1u", "4u", 1, d="ch", g="dh", s="vss")
+s.nmos("MDH", 5100, -1040, "1u", "4u", 1, d="dh", g="dh", s="vss", note="headroom sense diode")
+s.nmos("MNH", 5300, -1040, "1u", "4u", 1, d="ch", g="dh", s="vss", note="copies the headroom sense into ch")
 s.pmos("MH2", 5300, -1360, "0.875u", "16u", 1, d="ch", g="ph", s="vdd", note="trips at 3% loss in mh1")
 s.pmos("MPK", 5500, -1360, "0.4u", "40u", 1, d="kd", g="irp", s="vdd", note="small pull-down, no clamp at zero bias")
-s.nmos("MKD", 5500, -1040, "0.5u", "4u", 1, d="kd", g="kd", s="vss")
-s.nmos("MKN", 5700, -1040, "0.5u", "4u", 1, d="ch", g="kd", s="vss")
+s.nmos("MKD", 5500, -1040, "0.5u", "4u", 1, d="kd", g="kd", s="vss", note="small reference for the ch pull-down")
+s.nmos("MKN", 5700, -1040, "0.5u", "4u", 1, d="ch", g="kd", s="vss", note="current-mode pull-down on ch")
 s.nmos("MKC", 5900, -1040, "0.3u", "8u", 1, d="ch", g="ch", s="vss", note="diode, keeps ch a low-impedance node")
 s.nmos("MLK", 6100, -1040, "15u", "2u", 3, d="vg", g="ch", s="vss", note="two hundred times mkc, a sharp clamp")
 

@@ -84,11 +84,13 @@ C {lab_pin.sym} 820 -1170 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 780 -1200 0 0 {name=l18 lab=sb}
 C {lab_pin.sym} 820 -1230 0 1 {name=l19 lab=ctail}
 C {lab_pin.sym} 820 -1200 0 1 {name=l20 lab=ctail}
+T {16 um2 pair, low offset of sb} 840 -1160 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -1200 0 0 {name=MC2 l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -1170 0 1 {name=l21 lab=cg}
 C {lab_pin.sym} 980 -1200 0 0 {name=l22 lab=vcm}
 C {lab_pin.sym} 1020 -1230 0 1 {name=l23 lab=ctail}
 C {lab_pin.sym} 1020 -1200 0 1 {name=l24 lab=ctail}
+T {matched to mc1} 1040 -1160 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -1040 0 0 {name=MCD l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -1070 0 1 {name=l25 lab=cg}
 C {lab_pin.sym} 980 -1040 0 0 {name=l26 lab=cg}
@@ -131,6 +133,7 @@ C {lab_pin.sym} 1780 -970 0 1 {name=l47 lab=ra}
 C {lab_pin.sym} 1740 -1000 0 0 {name=l48 lab=t4_b}
 C {lab_pin.sym} 1780 -1030 0 1 {name=l49 lab=n4}
 C {lab_pin.sym} 1780 -1000 0 1 {name=l50 lab=vdd}
+T {twice the nmos width for equal on-resistance} 1800 -960 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1960 -1360 0 0 {name=RS3 w=0.5e-6 l=17.46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1960 -1390 0 1 {name=l51 lab=n4}
 C {lab_pin.sym} 1960 -1330 0 1 {name=l52 lab=h3}
@@ -217,16 +220,19 @@ C {lab_pin.sym} 3720 -1170 0 1 {name=l107 lab=dn}
 C {lab_pin.sym} 3680 -1200 0 0 {name=l108 lab=vcm}
 C {lab_pin.sym} 3720 -1230 0 1 {name=l109 lab=tail}
 C {lab_pin.sym} 3720 -1200 0 1 {name=l110 lab=tail}
+T {40 um2 pair, integrator offset} 3740 -1160 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3500 -1040 0 0 {name=MA3 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 -1070 0 1 {name=l111 lab=vg}
 C {lab_pin.sym} 3480 -1040 0 0 {name=l112 lab=dn}
 C {lab_pin.sym} 3520 -1010 0 1 {name=l113 lab=vss}
 C {lab_pin.sym} 3520 -1040 0 1 {name=l114 lab=vss}
+T {mirror load, long for gain} 3540 -1000 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3700 -1040 0 0 {name=MA4 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3720 -1070 0 1 {name=l115 lab=dn}
 C {lab_pin.sym} 3680 -1040 0 0 {name=l116 lab=dn}
 C {lab_pin.sym} 3720 -1010 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 3720 -1040 0 1 {name=l118 lab=vss}
+T {matched to ma3} 3740 -1000 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 3900 -1260 0 0 {name=CI model=cap_cmim w=48e-6 l=48e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3900 -1290 0 1 {name=l119 lab=vg}
 C {lab_pin.sym} 3900 -1230 0 1 {name=l120 lab=zi}
@@ -260,6 +266,7 @@ C {lab_pin.sym} 4420 -1070 0 1 {name=l135 lab=clb}
 C {lab_pin.sym} 4380 -1040 0 0 {name=l136 lab=clb}
 C {lab_pin.sym} 4420 -1010 0 1 {name=l137 lab=vss}
 C {lab_pin.sym} 4420 -1040 0 1 {name=l138 lab=vss}
+T {clamp mirror diode} 4440 -1000 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4600 -1040 0 0 {name=MLM l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4620 -1070 0 1 {name=l139 lab=vg}
 C {lab_pin.sym} 4580 -1040 0 0 {name=l140 lab=clb}
@@ -298,11 +305,13 @@ C {lab_pin.sym} 5120 -1070 0 1 {name=l159 lab=dh}
 C {lab_pin.sym} 5080 -1040 0 0 {name=l160 lab=dh}
 C {lab_pin.sym} 5120 -1010 0 1 {name=l161 lab=vss}
 C {lab_pin.sym} 5120 -1040 0 1 {name=l162 lab=vss}
+T {headroom sense diode} 5140 -1000 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5300 -1040 0 0 {name=MNH l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5320 -1070 0 1 {name=l163 lab=ch}
 C {lab_pin.sym} 5280 -1040 0 0 {name=l164 lab=dh}
 C {lab_pin.sym} 5320 -1010 0 1 {name=l165 lab=vss}
 C {lab_pin.sym} 5320 -1040 0 1 {name=l166 lab=vss}
+T {copies the headroom sense into ch} 5340 -1000 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5300 -1360 0 0 {name=MH2 l=16u w=0.875u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5320 -1330 0 1 {name=l167 lab=ch}
 C {lab_pin.sym} 5280 -1360 0 0 {name=l168 lab=ph}
@@ -320,11 +329,13 @@ C {lab_pin.sym} 5520 -1070 0 1 {name=l175 lab=kd}
 C {lab_pin.sym} 5480 -1040 0 0 {name=l176 lab=kd}
 C {lab_pin.sym} 5520 -1010 0 1 {name=l177 lab=vss}
 C {lab_pin.sym} 5520 -1040 0 1 {name=l178 lab=vss}
+T {small reference for the ch pull-down} 5540 -1000 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5700 -1040 0 0 {name=MKN l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5720 -1070 0 1 {name=l179 lab=ch}
 C {lab_pin.sym} 5680 -1040 0 0 {name=l180 lab=kd}
 C {lab_pin.sym} 5720 -1010 0 1 {name=l181 lab=vss}
 C {lab_pin.sym} 5720 -1040 0 1 {name=l182 lab=vss}
+T {current-mode pull-down on ch} 5740 -1000 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5900 -1040 0 0 {name=MKC l=8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5920 -1070 0 1 {name=l183 lab=ch}
 C {lab_pin.sym} 5880 -1040 0 0 {name=l184 lab=ch}
