@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 PYTHON ?= python3
 
-.PHONY: all deps netlists test filter crossings plots clean
+.PHONY: all deps netlists test filter crossings nodesets plots clean
 
 all: netlists layout
 
@@ -44,6 +44,11 @@ filter: deps netlists layout
 	@echo "filter: extracting the slice, then at typical the trim bench (untrimmed ac, code, ac at each q, thd)"
 	@echo "filter: and the ac response against the ideal biquad, side by side; about 5 minutes"
 	signoff sim signoff/dowsefilter.toml trim ac --corner typical -j 2 --out build/filter
+
+# benches/operating_point.inc from the whole filter's typical operating point at each q;
+# run again after a change to any block, and commit the file with the change
+nodesets: deps netlists layout
+	$(PYTHON) scripts/nodesets.py
 
 # each block's shortest bench at the crossings of the corners, outside CI
 crossings: deps netlists layout

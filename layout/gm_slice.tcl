@@ -14,7 +14,7 @@ set bands {
         {}
     }
     {
-        {n {{space 5400} tap Msga {dummy Mq1a} Mq1a Mq1b {dummy Mq1b} Msgb tap Msea Mseb
+        {n {{space 5400} tap Msga {dummy Mq1a} Mq1a Mq1b {dummy Mq1b} Msgb tap Msea Mseb Mssa Mssb tap
             {dummy Mno1} Mno1 Mna Mnb Mnax Mno2 {dummy Mno2} tap}}
         {p {{space 4400} {tap Msha} {tap Mq3a} {Mq3b tap}
             {tap Mshb Msfa {dummy Mpo1} Mpo1 Mpf Mpo2 {dummy Mpo2} Mc2p Ms2p tap}}}

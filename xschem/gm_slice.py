@@ -58,6 +58,8 @@ groups = [
   ("Msea", N, 'ea', 'enb', 'vss', 'vss', '0.3u', '0.5u', 'minimum size, static gate'),
   ("Mseb", N, 'eb', 'enb', 'vss', 'vss', '0.3u', '0.5u', 'minimum size, static gate'),
   ("Msfa", P, 'fa', 'en', 'vdd', 'vdd', '0.3u', '0.5u', 'minimum size, static gate'),
+  ("Mssa", N, 'sa', 'enb', 'vss', 'vss', '0.3u', '0.5u', 'holds sa, else open between two off devices at -40 c'),
+  ("Mssb", N, 'sb', 'enb', 'vss', 'vss', '0.3u', '0.5u', 'holds sb, else open between two off devices at -40 c'),
  ]),
 ]
 ports = [('iopin', 'vdd'), ('iopin', 'vss'), ('ipin', 'inp'), ('ipin', 'inn'),

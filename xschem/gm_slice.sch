@@ -267,3 +267,15 @@ C {lab_pin.sym} 2060 1320 0 0 {name=l162 lab=en}
 C {lab_pin.sym} 2100 1290 0 1 {name=l163 lab=vdd}
 C {lab_pin.sym} 2100 1320 0 1 {name=l164 lab=vdd}
 T {minimum size, static gate} 2120 1360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2340 1320 0 0 {name=Mssa l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2360 1290 0 1 {name=l165 lab=sa}
+C {lab_pin.sym} 2320 1320 0 0 {name=l166 lab=enb}
+C {lab_pin.sym} 2360 1350 0 1 {name=l167 lab=vss}
+C {lab_pin.sym} 2360 1320 0 1 {name=l168 lab=vss}
+T {holds sa, else open between two off devices at -40 c} 2380 1360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 1320 0 0 {name=Mssb l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 1290 0 1 {name=l169 lab=sb}
+C {lab_pin.sym} 2580 1320 0 0 {name=l170 lab=enb}
+C {lab_pin.sym} 2620 1350 0 1 {name=l171 lab=vss}
+C {lab_pin.sym} 2620 1320 0 1 {name=l172 lab=vss}
+T {holds sb, else open between two off devices at -40 c} 2640 1360 0 0 0.15 0.15 {}

@@ -83,6 +83,8 @@ s.nmos("MCL", 4200, -1040, "0.35u", "7u", 1, d="cl", g="vg", s="vss", note="quar
 s.pmos("MLI", 4400, -1360, "1u", "2u", 1, d="clb", g="cl", s="vdd", note="on once cl falls")
 s.nmos("MLD", 4400, -1040, "1u", "2u", 1, d="clb", g="clb", s="vss", note="clamp mirror diode")
 s.nmos("MLM", 4600, -1040, "2u", "2u", 1, d="vg", g="clb", s="vss", note="pulls vg down")
+s.pmos("MLA", 4500, -1360, "0.4u", "80u", 1, d="clb", g="irp", s="vdd",
+       note="0.0125 i_r keeps mld a biased diode; with mli's leakage alone clb was near open at -40 c")
 
 s.text("headroom clamp", 4900, -1480, 0.3)
 s.text("a quarter-scale copy of the slice's bias input and level shifter source, so the clamp follows the slice's own headroom", 4900, -1450)

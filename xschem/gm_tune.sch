@@ -273,276 +273,282 @@ C {lab_pin.sym} 4580 -1040 0 0 {name=l140 lab=clb}
 C {lab_pin.sym} 4620 -1010 0 1 {name=l141 lab=vss}
 C {lab_pin.sym} 4620 -1040 0 1 {name=l142 lab=vss}
 T {pulls vg down} 4640 -1000 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 -1360 0 0 {name=MLA l=80u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 -1330 0 1 {name=l143 lab=clb}
+C {lab_pin.sym} 4480 -1360 0 0 {name=l144 lab=irp}
+C {lab_pin.sym} 4520 -1390 0 1 {name=l145 lab=vdd}
+C {lab_pin.sym} 4520 -1360 0 1 {name=l146 lab=vdd}
+T {0.0125 i_r keeps mld a biased diode; with mli's leakage alone clb was near open at -40 c} 4540 -1320 0 0 0.15 0.15 {}
 T {headroom clamp} 4900 -1480 0 0 0.3 0.3 {}
 T {a quarter-scale copy of the slice's bias input and level shifter source, so the clamp follows the slice's own headroom} 4900 -1450 0 0 0.2 0.2 {}
 T {once mh1 leaves saturation the excess of mh2 flows into mkc and mlk takes two hundred times it from vg} 4900 -1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4900 -1040 0 0 {name=MBH l=7u w=0.35u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4920 -1070 0 1 {name=l143 lab=ph}
-C {lab_pin.sym} 4880 -1040 0 0 {name=l144 lab=vg}
-C {lab_pin.sym} 4920 -1010 0 1 {name=l145 lab=vss}
-C {lab_pin.sym} 4920 -1040 0 1 {name=l146 lab=vss}
+C {lab_pin.sym} 4920 -1070 0 1 {name=l147 lab=ph}
+C {lab_pin.sym} 4880 -1040 0 0 {name=l148 lab=vg}
+C {lab_pin.sym} 4920 -1010 0 1 {name=l149 lab=vss}
+C {lab_pin.sym} 4920 -1040 0 1 {name=l150 lab=vss}
 T {quarter bank unit} 4940 -1000 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4900 -1360 0 0 {name=MPH l=16u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4920 -1330 0 1 {name=l147 lab=ph}
-C {lab_pin.sym} 4880 -1360 0 0 {name=l148 lab=ph}
-C {lab_pin.sym} 4920 -1390 0 1 {name=l149 lab=vdd}
-C {lab_pin.sym} 4920 -1360 0 1 {name=l150 lab=vdd}
+C {lab_pin.sym} 4920 -1330 0 1 {name=l151 lab=ph}
+C {lab_pin.sym} 4880 -1360 0 0 {name=l152 lab=ph}
+C {lab_pin.sym} 4920 -1390 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 4920 -1360 0 1 {name=l154 lab=vdd}
 T {quarter of the slice's bias diode} 4940 -1320 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5100 -1360 0 0 {name=MH1 l=16u w=0.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 5120 -1330 0 1 {name=l151 lab=gh}
-C {lab_pin.sym} 5080 -1360 0 0 {name=l152 lab=ph}
-C {lab_pin.sym} 5120 -1390 0 1 {name=l153 lab=vdd}
-C {lab_pin.sym} 5120 -1360 0 1 {name=l154 lab=vdd}
+C {lab_pin.sym} 5120 -1330 0 1 {name=l155 lab=gh}
+C {lab_pin.sym} 5080 -1360 0 0 {name=l156 lab=ph}
+C {lab_pin.sym} 5120 -1390 0 1 {name=l157 lab=vdd}
+C {lab_pin.sym} 5120 -1360 0 1 {name=l158 lab=vdd}
 T {quarter of the slice's shifter source} 5140 -1320 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5100 -1200 0 0 {name=MLH l=6u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 5120 -1170 0 1 {name=l155 lab=dh}
-C {lab_pin.sym} 5080 -1200 0 0 {name=l156 lab=vcm}
-C {lab_pin.sym} 5120 -1230 0 1 {name=l157 lab=gh}
-C {lab_pin.sym} 5120 -1200 0 1 {name=l158 lab=gh}
+C {lab_pin.sym} 5120 -1170 0 1 {name=l159 lab=dh}
+C {lab_pin.sym} 5080 -1200 0 0 {name=l160 lab=vcm}
+C {lab_pin.sym} 5120 -1230 0 1 {name=l161 lab=gh}
+C {lab_pin.sym} 5120 -1200 0 1 {name=l162 lab=gh}
 T {quarter of the slice's shifter by w/l} 5140 -1160 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5100 -1040 0 0 {name=MDH l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5120 -1070 0 1 {name=l159 lab=dh}
-C {lab_pin.sym} 5080 -1040 0 0 {name=l160 lab=dh}
-C {lab_pin.sym} 5120 -1010 0 1 {name=l161 lab=vss}
-C {lab_pin.sym} 5120 -1040 0 1 {name=l162 lab=vss}
+C {lab_pin.sym} 5120 -1070 0 1 {name=l163 lab=dh}
+C {lab_pin.sym} 5080 -1040 0 0 {name=l164 lab=dh}
+C {lab_pin.sym} 5120 -1010 0 1 {name=l165 lab=vss}
+C {lab_pin.sym} 5120 -1040 0 1 {name=l166 lab=vss}
 T {headroom sense diode} 5140 -1000 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5300 -1040 0 0 {name=MNH l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5320 -1070 0 1 {name=l163 lab=ch}
-C {lab_pin.sym} 5280 -1040 0 0 {name=l164 lab=dh}
-C {lab_pin.sym} 5320 -1010 0 1 {name=l165 lab=vss}
-C {lab_pin.sym} 5320 -1040 0 1 {name=l166 lab=vss}
+C {lab_pin.sym} 5320 -1070 0 1 {name=l167 lab=ch}
+C {lab_pin.sym} 5280 -1040 0 0 {name=l168 lab=dh}
+C {lab_pin.sym} 5320 -1010 0 1 {name=l169 lab=vss}
+C {lab_pin.sym} 5320 -1040 0 1 {name=l170 lab=vss}
 T {copies the headroom sense into ch} 5340 -1000 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5300 -1360 0 0 {name=MH2 l=16u w=0.875u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 5320 -1330 0 1 {name=l167 lab=ch}
-C {lab_pin.sym} 5280 -1360 0 0 {name=l168 lab=ph}
-C {lab_pin.sym} 5320 -1390 0 1 {name=l169 lab=vdd}
-C {lab_pin.sym} 5320 -1360 0 1 {name=l170 lab=vdd}
+C {lab_pin.sym} 5320 -1330 0 1 {name=l171 lab=ch}
+C {lab_pin.sym} 5280 -1360 0 0 {name=l172 lab=ph}
+C {lab_pin.sym} 5320 -1390 0 1 {name=l173 lab=vdd}
+C {lab_pin.sym} 5320 -1360 0 1 {name=l174 lab=vdd}
 T {trips at 3% loss in mh1} 5340 -1320 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5500 -1360 0 0 {name=MPK l=40u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 5520 -1330 0 1 {name=l171 lab=kd}
-C {lab_pin.sym} 5480 -1360 0 0 {name=l172 lab=irp}
-C {lab_pin.sym} 5520 -1390 0 1 {name=l173 lab=vdd}
-C {lab_pin.sym} 5520 -1360 0 1 {name=l174 lab=vdd}
+C {lab_pin.sym} 5520 -1330 0 1 {name=l175 lab=kd}
+C {lab_pin.sym} 5480 -1360 0 0 {name=l176 lab=irp}
+C {lab_pin.sym} 5520 -1390 0 1 {name=l177 lab=vdd}
+C {lab_pin.sym} 5520 -1360 0 1 {name=l178 lab=vdd}
 T {small pull-down, no clamp at zero bias} 5540 -1320 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5500 -1040 0 0 {name=MKD l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5520 -1070 0 1 {name=l175 lab=kd}
-C {lab_pin.sym} 5480 -1040 0 0 {name=l176 lab=kd}
-C {lab_pin.sym} 5520 -1010 0 1 {name=l177 lab=vss}
-C {lab_pin.sym} 5520 -1040 0 1 {name=l178 lab=vss}
+C {lab_pin.sym} 5520 -1070 0 1 {name=l179 lab=kd}
+C {lab_pin.sym} 5480 -1040 0 0 {name=l180 lab=kd}
+C {lab_pin.sym} 5520 -1010 0 1 {name=l181 lab=vss}
+C {lab_pin.sym} 5520 -1040 0 1 {name=l182 lab=vss}
 T {small reference for the ch pull-down} 5540 -1000 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5700 -1040 0 0 {name=MKN l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5720 -1070 0 1 {name=l179 lab=ch}
-C {lab_pin.sym} 5680 -1040 0 0 {name=l180 lab=kd}
-C {lab_pin.sym} 5720 -1010 0 1 {name=l181 lab=vss}
-C {lab_pin.sym} 5720 -1040 0 1 {name=l182 lab=vss}
+C {lab_pin.sym} 5720 -1070 0 1 {name=l183 lab=ch}
+C {lab_pin.sym} 5680 -1040 0 0 {name=l184 lab=kd}
+C {lab_pin.sym} 5720 -1010 0 1 {name=l185 lab=vss}
+C {lab_pin.sym} 5720 -1040 0 1 {name=l186 lab=vss}
 T {current-mode pull-down on ch} 5740 -1000 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5900 -1040 0 0 {name=MKC l=8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5920 -1070 0 1 {name=l183 lab=ch}
-C {lab_pin.sym} 5880 -1040 0 0 {name=l184 lab=ch}
-C {lab_pin.sym} 5920 -1010 0 1 {name=l185 lab=vss}
-C {lab_pin.sym} 5920 -1040 0 1 {name=l186 lab=vss}
+C {lab_pin.sym} 5920 -1070 0 1 {name=l187 lab=ch}
+C {lab_pin.sym} 5880 -1040 0 0 {name=l188 lab=ch}
+C {lab_pin.sym} 5920 -1010 0 1 {name=l189 lab=vss}
+C {lab_pin.sym} 5920 -1040 0 1 {name=l190 lab=vss}
 T {diode, keeps ch a low-impedance node} 5940 -1000 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6100 -1040 0 0 {name=MLK l=2u w=15u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 6120 -1070 0 1 {name=l187 lab=vg}
-C {lab_pin.sym} 6080 -1040 0 0 {name=l188 lab=ch}
-C {lab_pin.sym} 6120 -1010 0 1 {name=l189 lab=vss}
-C {lab_pin.sym} 6120 -1040 0 1 {name=l190 lab=vss}
+C {lab_pin.sym} 6120 -1070 0 1 {name=l191 lab=vg}
+C {lab_pin.sym} 6080 -1040 0 0 {name=l192 lab=ch}
+C {lab_pin.sym} 6120 -1010 0 1 {name=l193 lab=vss}
+C {lab_pin.sym} 6120 -1040 0 1 {name=l194 lab=vss}
 T {two hundred times mkc, a sharp clamp} 6140 -1000 0 0 0.15 0.15 {}
 T {bias bank, one unit per slice and replica} 0 -800 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -660 0 0 {name=MB0 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -690 0 1 {name=l191 lab=ib0}
-C {lab_pin.sym} -20 -660 0 0 {name=l192 lab=vg}
-C {lab_pin.sym} 20 -630 0 1 {name=l193 lab=vss}
-C {lab_pin.sym} 20 -660 0 1 {name=l194 lab=vss}
+C {lab_pin.sym} 20 -690 0 1 {name=l195 lab=ib0}
+C {lab_pin.sym} -20 -660 0 0 {name=l196 lab=vg}
+C {lab_pin.sym} 20 -630 0 1 {name=l197 lab=vss}
+C {lab_pin.sym} 20 -660 0 1 {name=l198 lab=vss}
 T {10 um2, 0.9% of gm, half the gate line load} 40 -620 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 160 -660 0 0 {name=MB1 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 -690 0 1 {name=l195 lab=ib1}
-C {lab_pin.sym} 140 -660 0 0 {name=l196 lab=vg}
-C {lab_pin.sym} 180 -630 0 1 {name=l197 lab=vss}
-C {lab_pin.sym} 180 -660 0 1 {name=l198 lab=vss}
+C {lab_pin.sym} 180 -690 0 1 {name=l199 lab=ib1}
+C {lab_pin.sym} 140 -660 0 0 {name=l200 lab=vg}
+C {lab_pin.sym} 180 -630 0 1 {name=l201 lab=vss}
+C {lab_pin.sym} 180 -660 0 1 {name=l202 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 -660 0 0 {name=MB2 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 -690 0 1 {name=l199 lab=ib2}
-C {lab_pin.sym} 300 -660 0 0 {name=l200 lab=vg}
-C {lab_pin.sym} 340 -630 0 1 {name=l201 lab=vss}
-C {lab_pin.sym} 340 -660 0 1 {name=l202 lab=vss}
+C {lab_pin.sym} 340 -690 0 1 {name=l203 lab=ib2}
+C {lab_pin.sym} 300 -660 0 0 {name=l204 lab=vg}
+C {lab_pin.sym} 340 -630 0 1 {name=l205 lab=vss}
+C {lab_pin.sym} 340 -660 0 1 {name=l206 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 -660 0 0 {name=MB3 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 -690 0 1 {name=l203 lab=ib3}
-C {lab_pin.sym} 460 -660 0 0 {name=l204 lab=vg}
-C {lab_pin.sym} 500 -630 0 1 {name=l205 lab=vss}
-C {lab_pin.sym} 500 -660 0 1 {name=l206 lab=vss}
+C {lab_pin.sym} 500 -690 0 1 {name=l207 lab=ib3}
+C {lab_pin.sym} 460 -660 0 0 {name=l208 lab=vg}
+C {lab_pin.sym} 500 -630 0 1 {name=l209 lab=vss}
+C {lab_pin.sym} 500 -660 0 1 {name=l210 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 -660 0 0 {name=MB4 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 -690 0 1 {name=l207 lab=ib4}
-C {lab_pin.sym} 620 -660 0 0 {name=l208 lab=vg}
-C {lab_pin.sym} 660 -630 0 1 {name=l209 lab=vss}
-C {lab_pin.sym} 660 -660 0 1 {name=l210 lab=vss}
+C {lab_pin.sym} 660 -690 0 1 {name=l211 lab=ib4}
+C {lab_pin.sym} 620 -660 0 0 {name=l212 lab=vg}
+C {lab_pin.sym} 660 -630 0 1 {name=l213 lab=vss}
+C {lab_pin.sym} 660 -660 0 1 {name=l214 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -660 0 0 {name=MB5 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -690 0 1 {name=l211 lab=ib5}
-C {lab_pin.sym} 780 -660 0 0 {name=l212 lab=vg}
-C {lab_pin.sym} 820 -630 0 1 {name=l213 lab=vss}
-C {lab_pin.sym} 820 -660 0 1 {name=l214 lab=vss}
+C {lab_pin.sym} 820 -690 0 1 {name=l215 lab=ib5}
+C {lab_pin.sym} 780 -660 0 0 {name=l216 lab=vg}
+C {lab_pin.sym} 820 -630 0 1 {name=l217 lab=vss}
+C {lab_pin.sym} 820 -660 0 1 {name=l218 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 -660 0 0 {name=MB6 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 -690 0 1 {name=l215 lab=ib6}
-C {lab_pin.sym} 940 -660 0 0 {name=l216 lab=vg}
-C {lab_pin.sym} 980 -630 0 1 {name=l217 lab=vss}
-C {lab_pin.sym} 980 -660 0 1 {name=l218 lab=vss}
+C {lab_pin.sym} 980 -690 0 1 {name=l219 lab=ib6}
+C {lab_pin.sym} 940 -660 0 0 {name=l220 lab=vg}
+C {lab_pin.sym} 980 -630 0 1 {name=l221 lab=vss}
+C {lab_pin.sym} 980 -660 0 1 {name=l222 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1120 -660 0 0 {name=MB7 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1140 -690 0 1 {name=l219 lab=ib7}
-C {lab_pin.sym} 1100 -660 0 0 {name=l220 lab=vg}
-C {lab_pin.sym} 1140 -630 0 1 {name=l221 lab=vss}
-C {lab_pin.sym} 1140 -660 0 1 {name=l222 lab=vss}
+C {lab_pin.sym} 1140 -690 0 1 {name=l223 lab=ib7}
+C {lab_pin.sym} 1100 -660 0 0 {name=l224 lab=vg}
+C {lab_pin.sym} 1140 -630 0 1 {name=l225 lab=vss}
+C {lab_pin.sym} 1140 -660 0 1 {name=l226 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -660 0 0 {name=MB8 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 -690 0 1 {name=l223 lab=ib8}
-C {lab_pin.sym} 1260 -660 0 0 {name=l224 lab=vg}
-C {lab_pin.sym} 1300 -630 0 1 {name=l225 lab=vss}
-C {lab_pin.sym} 1300 -660 0 1 {name=l226 lab=vss}
+C {lab_pin.sym} 1300 -690 0 1 {name=l227 lab=ib8}
+C {lab_pin.sym} 1260 -660 0 0 {name=l228 lab=vg}
+C {lab_pin.sym} 1300 -630 0 1 {name=l229 lab=vss}
+C {lab_pin.sym} 1300 -660 0 1 {name=l230 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 -660 0 0 {name=MB9 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 -690 0 1 {name=l227 lab=ib9}
-C {lab_pin.sym} 1420 -660 0 0 {name=l228 lab=vg}
-C {lab_pin.sym} 1460 -630 0 1 {name=l229 lab=vss}
-C {lab_pin.sym} 1460 -660 0 1 {name=l230 lab=vss}
+C {lab_pin.sym} 1460 -690 0 1 {name=l231 lab=ib9}
+C {lab_pin.sym} 1420 -660 0 0 {name=l232 lab=vg}
+C {lab_pin.sym} 1460 -630 0 1 {name=l233 lab=vss}
+C {lab_pin.sym} 1460 -660 0 1 {name=l234 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -660 0 0 {name=MB10 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -690 0 1 {name=l231 lab=ib10}
-C {lab_pin.sym} 1580 -660 0 0 {name=l232 lab=vg}
-C {lab_pin.sym} 1620 -630 0 1 {name=l233 lab=vss}
-C {lab_pin.sym} 1620 -660 0 1 {name=l234 lab=vss}
+C {lab_pin.sym} 1620 -690 0 1 {name=l235 lab=ib10}
+C {lab_pin.sym} 1580 -660 0 0 {name=l236 lab=vg}
+C {lab_pin.sym} 1620 -630 0 1 {name=l237 lab=vss}
+C {lab_pin.sym} 1620 -660 0 1 {name=l238 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1760 -660 0 0 {name=MB11 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 -690 0 1 {name=l235 lab=ib11}
-C {lab_pin.sym} 1740 -660 0 0 {name=l236 lab=vg}
-C {lab_pin.sym} 1780 -630 0 1 {name=l237 lab=vss}
-C {lab_pin.sym} 1780 -660 0 1 {name=l238 lab=vss}
+C {lab_pin.sym} 1780 -690 0 1 {name=l239 lab=ib11}
+C {lab_pin.sym} 1740 -660 0 0 {name=l240 lab=vg}
+C {lab_pin.sym} 1780 -630 0 1 {name=l241 lab=vss}
+C {lab_pin.sym} 1780 -660 0 1 {name=l242 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1920 -660 0 0 {name=MB12 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 -690 0 1 {name=l239 lab=ib12}
-C {lab_pin.sym} 1900 -660 0 0 {name=l240 lab=vg}
-C {lab_pin.sym} 1940 -630 0 1 {name=l241 lab=vss}
-C {lab_pin.sym} 1940 -660 0 1 {name=l242 lab=vss}
+C {lab_pin.sym} 1940 -690 0 1 {name=l243 lab=ib12}
+C {lab_pin.sym} 1900 -660 0 0 {name=l244 lab=vg}
+C {lab_pin.sym} 1940 -630 0 1 {name=l245 lab=vss}
+C {lab_pin.sym} 1940 -660 0 1 {name=l246 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2080 -660 0 0 {name=MB13 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 -690 0 1 {name=l243 lab=ib13}
-C {lab_pin.sym} 2060 -660 0 0 {name=l244 lab=vg}
-C {lab_pin.sym} 2100 -630 0 1 {name=l245 lab=vss}
-C {lab_pin.sym} 2100 -660 0 1 {name=l246 lab=vss}
+C {lab_pin.sym} 2100 -690 0 1 {name=l247 lab=ib13}
+C {lab_pin.sym} 2060 -660 0 0 {name=l248 lab=vg}
+C {lab_pin.sym} 2100 -630 0 1 {name=l249 lab=vss}
+C {lab_pin.sym} 2100 -660 0 1 {name=l250 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -460 0 0 {name=MB14 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -490 0 1 {name=l247 lab=ib14}
-C {lab_pin.sym} -20 -460 0 0 {name=l248 lab=vg}
-C {lab_pin.sym} 20 -430 0 1 {name=l249 lab=vss}
-C {lab_pin.sym} 20 -460 0 1 {name=l250 lab=vss}
+C {lab_pin.sym} 20 -490 0 1 {name=l251 lab=ib14}
+C {lab_pin.sym} -20 -460 0 0 {name=l252 lab=vg}
+C {lab_pin.sym} 20 -430 0 1 {name=l253 lab=vss}
+C {lab_pin.sym} 20 -460 0 1 {name=l254 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 160 -460 0 0 {name=MB15 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 -490 0 1 {name=l251 lab=ib15}
-C {lab_pin.sym} 140 -460 0 0 {name=l252 lab=vg}
-C {lab_pin.sym} 180 -430 0 1 {name=l253 lab=vss}
-C {lab_pin.sym} 180 -460 0 1 {name=l254 lab=vss}
+C {lab_pin.sym} 180 -490 0 1 {name=l255 lab=ib15}
+C {lab_pin.sym} 140 -460 0 0 {name=l256 lab=vg}
+C {lab_pin.sym} 180 -430 0 1 {name=l257 lab=vss}
+C {lab_pin.sym} 180 -460 0 1 {name=l258 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 -460 0 0 {name=MB16 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 -490 0 1 {name=l255 lab=ib16}
-C {lab_pin.sym} 300 -460 0 0 {name=l256 lab=vg}
-C {lab_pin.sym} 340 -430 0 1 {name=l257 lab=vss}
-C {lab_pin.sym} 340 -460 0 1 {name=l258 lab=vss}
+C {lab_pin.sym} 340 -490 0 1 {name=l259 lab=ib16}
+C {lab_pin.sym} 300 -460 0 0 {name=l260 lab=vg}
+C {lab_pin.sym} 340 -430 0 1 {name=l261 lab=vss}
+C {lab_pin.sym} 340 -460 0 1 {name=l262 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 -460 0 0 {name=MB17 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 -490 0 1 {name=l259 lab=ib17}
-C {lab_pin.sym} 460 -460 0 0 {name=l260 lab=vg}
-C {lab_pin.sym} 500 -430 0 1 {name=l261 lab=vss}
-C {lab_pin.sym} 500 -460 0 1 {name=l262 lab=vss}
+C {lab_pin.sym} 500 -490 0 1 {name=l263 lab=ib17}
+C {lab_pin.sym} 460 -460 0 0 {name=l264 lab=vg}
+C {lab_pin.sym} 500 -430 0 1 {name=l265 lab=vss}
+C {lab_pin.sym} 500 -460 0 1 {name=l266 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 -460 0 0 {name=MB18 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 -490 0 1 {name=l263 lab=ib18}
-C {lab_pin.sym} 620 -460 0 0 {name=l264 lab=vg}
-C {lab_pin.sym} 660 -430 0 1 {name=l265 lab=vss}
-C {lab_pin.sym} 660 -460 0 1 {name=l266 lab=vss}
+C {lab_pin.sym} 660 -490 0 1 {name=l267 lab=ib18}
+C {lab_pin.sym} 620 -460 0 0 {name=l268 lab=vg}
+C {lab_pin.sym} 660 -430 0 1 {name=l269 lab=vss}
+C {lab_pin.sym} 660 -460 0 1 {name=l270 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -460 0 0 {name=MB19 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -490 0 1 {name=l267 lab=ib19}
-C {lab_pin.sym} 780 -460 0 0 {name=l268 lab=vg}
-C {lab_pin.sym} 820 -430 0 1 {name=l269 lab=vss}
-C {lab_pin.sym} 820 -460 0 1 {name=l270 lab=vss}
+C {lab_pin.sym} 820 -490 0 1 {name=l271 lab=ib19}
+C {lab_pin.sym} 780 -460 0 0 {name=l272 lab=vg}
+C {lab_pin.sym} 820 -430 0 1 {name=l273 lab=vss}
+C {lab_pin.sym} 820 -460 0 1 {name=l274 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 -460 0 0 {name=MB20 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 -490 0 1 {name=l271 lab=ib20}
-C {lab_pin.sym} 940 -460 0 0 {name=l272 lab=vg}
-C {lab_pin.sym} 980 -430 0 1 {name=l273 lab=vss}
-C {lab_pin.sym} 980 -460 0 1 {name=l274 lab=vss}
+C {lab_pin.sym} 980 -490 0 1 {name=l275 lab=ib20}
+C {lab_pin.sym} 940 -460 0 0 {name=l276 lab=vg}
+C {lab_pin.sym} 980 -430 0 1 {name=l277 lab=vss}
+C {lab_pin.sym} 980 -460 0 1 {name=l278 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1120 -460 0 0 {name=MB21 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1140 -490 0 1 {name=l275 lab=ib21}
-C {lab_pin.sym} 1100 -460 0 0 {name=l276 lab=vg}
-C {lab_pin.sym} 1140 -430 0 1 {name=l277 lab=vss}
-C {lab_pin.sym} 1140 -460 0 1 {name=l278 lab=vss}
+C {lab_pin.sym} 1140 -490 0 1 {name=l279 lab=ib21}
+C {lab_pin.sym} 1100 -460 0 0 {name=l280 lab=vg}
+C {lab_pin.sym} 1140 -430 0 1 {name=l281 lab=vss}
+C {lab_pin.sym} 1140 -460 0 1 {name=l282 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -460 0 0 {name=MB22 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 -490 0 1 {name=l279 lab=ib22}
-C {lab_pin.sym} 1260 -460 0 0 {name=l280 lab=vg}
-C {lab_pin.sym} 1300 -430 0 1 {name=l281 lab=vss}
-C {lab_pin.sym} 1300 -460 0 1 {name=l282 lab=vss}
+C {lab_pin.sym} 1300 -490 0 1 {name=l283 lab=ib22}
+C {lab_pin.sym} 1260 -460 0 0 {name=l284 lab=vg}
+C {lab_pin.sym} 1300 -430 0 1 {name=l285 lab=vss}
+C {lab_pin.sym} 1300 -460 0 1 {name=l286 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 -460 0 0 {name=MB23 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 -490 0 1 {name=l283 lab=ib23}
-C {lab_pin.sym} 1420 -460 0 0 {name=l284 lab=vg}
-C {lab_pin.sym} 1460 -430 0 1 {name=l285 lab=vss}
-C {lab_pin.sym} 1460 -460 0 1 {name=l286 lab=vss}
+C {lab_pin.sym} 1460 -490 0 1 {name=l287 lab=ib23}
+C {lab_pin.sym} 1420 -460 0 0 {name=l288 lab=vg}
+C {lab_pin.sym} 1460 -430 0 1 {name=l289 lab=vss}
+C {lab_pin.sym} 1460 -460 0 1 {name=l290 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -460 0 0 {name=MBR0 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -490 0 1 {name=l287 lab=ibr0}
-C {lab_pin.sym} 1580 -460 0 0 {name=l288 lab=vg}
-C {lab_pin.sym} 1620 -430 0 1 {name=l289 lab=vss}
-C {lab_pin.sym} 1620 -460 0 1 {name=l290 lab=vss}
+C {lab_pin.sym} 1620 -490 0 1 {name=l291 lab=ibr0}
+C {lab_pin.sym} 1580 -460 0 0 {name=l292 lab=vg}
+C {lab_pin.sym} 1620 -430 0 1 {name=l293 lab=vss}
+C {lab_pin.sym} 1620 -460 0 1 {name=l294 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1760 -460 0 0 {name=MBR1 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 -490 0 1 {name=l291 lab=ibr1}
-C {lab_pin.sym} 1740 -460 0 0 {name=l292 lab=vg}
-C {lab_pin.sym} 1780 -430 0 1 {name=l293 lab=vss}
-C {lab_pin.sym} 1780 -460 0 1 {name=l294 lab=vss}
+C {lab_pin.sym} 1780 -490 0 1 {name=l295 lab=ibr1}
+C {lab_pin.sym} 1740 -460 0 0 {name=l296 lab=vg}
+C {lab_pin.sym} 1780 -430 0 1 {name=l297 lab=vss}
+C {lab_pin.sym} 1780 -460 0 1 {name=l298 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1920 -460 0 0 {name=MBR2 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 -490 0 1 {name=l295 lab=ibr2}
-C {lab_pin.sym} 1900 -460 0 0 {name=l296 lab=vg}
-C {lab_pin.sym} 1940 -430 0 1 {name=l297 lab=vss}
-C {lab_pin.sym} 1940 -460 0 1 {name=l298 lab=vss}
+C {lab_pin.sym} 1940 -490 0 1 {name=l299 lab=ibr2}
+C {lab_pin.sym} 1900 -460 0 0 {name=l300 lab=vg}
+C {lab_pin.sym} 1940 -430 0 1 {name=l301 lab=vss}
+C {lab_pin.sym} 1940 -460 0 1 {name=l302 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2080 -460 0 0 {name=MBR3 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 -490 0 1 {name=l299 lab=ibr3}
-C {lab_pin.sym} 2060 -460 0 0 {name=l300 lab=vg}
-C {lab_pin.sym} 2100 -430 0 1 {name=l301 lab=vss}
-C {lab_pin.sym} 2100 -460 0 1 {name=l302 lab=vss}
+C {lab_pin.sym} 2100 -490 0 1 {name=l303 lab=ibr3}
+C {lab_pin.sym} 2060 -460 0 0 {name=l304 lab=vg}
+C {lab_pin.sym} 2100 -430 0 1 {name=l305 lab=vss}
+C {lab_pin.sym} 2100 -460 0 1 {name=l306 lab=vss}
 C {capa.sym} 2500 -600 0 0 {name=CW1 m=1 value=2f}
-C {lab_pin.sym} 2500 -630 0 1 {name=l303 lab=tail}
-C {lab_pin.sym} 2500 -570 0 1 {name=l304 lab=vss}
+C {lab_pin.sym} 2500 -630 0 1 {name=l307 lab=tail}
+C {lab_pin.sym} 2500 -570 0 1 {name=l308 lab=vss}
 T {wire load estimate} 2520 -610 0 0 0.2 0.2 {}
 C {capa.sym} 2620 -600 0 0 {name=CW2 m=1 value=2f}
-C {lab_pin.sym} 2620 -630 0 1 {name=l305 lab=dn}
-C {lab_pin.sym} 2620 -570 0 1 {name=l306 lab=vss}
+C {lab_pin.sym} 2620 -630 0 1 {name=l309 lab=dn}
+C {lab_pin.sym} 2620 -570 0 1 {name=l310 lab=vss}
 T {wire load estimate} 2640 -610 0 0 0.2 0.2 {}
 C {capa.sym} 2740 -600 0 0 {name=CW3 m=1 value=2f}
-C {lab_pin.sym} 2740 -630 0 1 {name=l307 lab=cl}
-C {lab_pin.sym} 2740 -570 0 1 {name=l308 lab=vss}
+C {lab_pin.sym} 2740 -630 0 1 {name=l311 lab=cl}
+C {lab_pin.sym} 2740 -570 0 1 {name=l312 lab=vss}
 T {wire load estimate} 2760 -610 0 0 0.2 0.2 {}
 C {capa.sym} 2860 -600 0 0 {name=CW4 m=1 value=2f}
-C {lab_pin.sym} 2860 -630 0 1 {name=l309 lab=clb}
-C {lab_pin.sym} 2860 -570 0 1 {name=l310 lab=vss}
+C {lab_pin.sym} 2860 -630 0 1 {name=l313 lab=clb}
+C {lab_pin.sym} 2860 -570 0 1 {name=l314 lab=vss}
 T {wire load estimate} 2880 -610 0 0 0.2 0.2 {}
 C {capa.sym} 2980 -600 0 0 {name=CW5 m=1 value=2f}
-C {lab_pin.sym} 2980 -630 0 1 {name=l311 lab=irp}
-C {lab_pin.sym} 2980 -570 0 1 {name=l312 lab=vss}
+C {lab_pin.sym} 2980 -630 0 1 {name=l315 lab=irp}
+C {lab_pin.sym} 2980 -570 0 1 {name=l316 lab=vss}
 T {wire load estimate} 3000 -610 0 0 0.2 0.2 {}
 C {capa.sym} 3100 -600 0 0 {name=CW6 m=1 value=2f}
-C {lab_pin.sym} 3100 -630 0 1 {name=l313 lab=ctail}
-C {lab_pin.sym} 3100 -570 0 1 {name=l314 lab=vss}
+C {lab_pin.sym} 3100 -630 0 1 {name=l317 lab=ctail}
+C {lab_pin.sym} 3100 -570 0 1 {name=l318 lab=vss}
 T {wire load estimate} 3120 -610 0 0 0.2 0.2 {}
 C {capa.sym} 3220 -600 0 0 {name=CW7 m=1 value=2f}
-C {lab_pin.sym} 3220 -630 0 1 {name=l315 lab=cg}
-C {lab_pin.sym} 3220 -570 0 1 {name=l316 lab=vss}
+C {lab_pin.sym} 3220 -630 0 1 {name=l319 lab=cg}
+C {lab_pin.sym} 3220 -570 0 1 {name=l320 lab=vss}
 T {wire load estimate} 3240 -610 0 0 0.2 0.2 {}
 C {capa.sym} 3340 -600 0 0 {name=CW8 m=1 value=2f}
-C {lab_pin.sym} 3340 -630 0 1 {name=l317 lab=vg}
-C {lab_pin.sym} 3340 -570 0 1 {name=l318 lab=vss}
+C {lab_pin.sym} 3340 -630 0 1 {name=l321 lab=vg}
+C {lab_pin.sym} 3340 -570 0 1 {name=l322 lab=vss}
 T {wire load estimate} 3360 -610 0 0 0.2 0.2 {}
 C {capa.sym} 3460 -600 0 0 {name=CW9 m=1 value=2f}
-C {lab_pin.sym} 3460 -630 0 1 {name=l319 lab=zi}
-C {lab_pin.sym} 3460 -570 0 1 {name=l320 lab=vss}
+C {lab_pin.sym} 3460 -630 0 1 {name=l323 lab=zi}
+C {lab_pin.sym} 3460 -570 0 1 {name=l324 lab=vss}
 T {wire load estimate} 3480 -610 0 0 0.2 0.2 {}
 C {capa.sym} 3580 -600 0 0 {name=CW10 m=1 value=2f}
-C {lab_pin.sym} 3580 -630 0 1 {name=l321 lab=ph}
-C {lab_pin.sym} 3580 -570 0 1 {name=l322 lab=vss}
+C {lab_pin.sym} 3580 -630 0 1 {name=l325 lab=ph}
+C {lab_pin.sym} 3580 -570 0 1 {name=l326 lab=vss}
 T {wire load estimate} 3600 -610 0 0 0.2 0.2 {}
 C {capa.sym} 3700 -600 0 0 {name=CW11 m=1 value=2f}
-C {lab_pin.sym} 3700 -630 0 1 {name=l323 lab=gh}
-C {lab_pin.sym} 3700 -570 0 1 {name=l324 lab=vss}
+C {lab_pin.sym} 3700 -630 0 1 {name=l327 lab=gh}
+C {lab_pin.sym} 3700 -570 0 1 {name=l328 lab=vss}
 T {wire load estimate} 3720 -610 0 0 0.2 0.2 {}
 C {capa.sym} 3820 -600 0 0 {name=CW12 m=1 value=2f}
-C {lab_pin.sym} 3820 -630 0 1 {name=l325 lab=dh}
-C {lab_pin.sym} 3820 -570 0 1 {name=l326 lab=vss}
+C {lab_pin.sym} 3820 -630 0 1 {name=l329 lab=dh}
+C {lab_pin.sym} 3820 -570 0 1 {name=l330 lab=vss}
 T {wire load estimate} 3840 -610 0 0 0.2 0.2 {}
 C {capa.sym} 3940 -600 0 0 {name=CW13 m=1 value=2f}
-C {lab_pin.sym} 3940 -630 0 1 {name=l327 lab=ch}
-C {lab_pin.sym} 3940 -570 0 1 {name=l328 lab=vss}
+C {lab_pin.sym} 3940 -630 0 1 {name=l331 lab=ch}
+C {lab_pin.sym} 3940 -570 0 1 {name=l332 lab=vss}
 T {wire load estimate} 3960 -610 0 0 0.2 0.2 {}
 C {capa.sym} 4060 -600 0 0 {name=CW14 m=1 value=2f}
-C {lab_pin.sym} 4060 -630 0 1 {name=l329 lab=kd}
-C {lab_pin.sym} 4060 -570 0 1 {name=l330 lab=vss}
+C {lab_pin.sym} 4060 -630 0 1 {name=l333 lab=kd}
+C {lab_pin.sym} 4060 -570 0 1 {name=l334 lab=vss}
 T {wire load estimate} 4080 -610 0 0 0.2 0.2 {}

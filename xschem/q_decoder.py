@@ -28,6 +28,10 @@ def nand(x, y, a, b, out):
     s.pmos(f"MD{n}PB", x + 120, y, WP, L, 1, d=out, g=b, s="vdd")
     s.nmos(f"MD{n}NA", x, y + 100, "1u", L, 1, d=out, g=a, s=f"stack{n}")
     s.nmos(f"MD{n}NB", x, y + 200, "1u", L, 1, d=f"stack{n}", g=b, s="vss")
+    # with b low both nmos are off and the stack node is held only by leakage, near open
+    # at -40 c; this pull-up holds it at vdd then, where the output already is
+    s.pmos(f"MD{n}PS", x + 120, y + 100, WP, L, 1, d=f"stack{n}", g=b, s="vdd",
+           note="holds the stack node while b is low" if n == 1 else None)
 
 
 s.text("q select decode", 0, -380, 0.3)
