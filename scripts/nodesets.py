@@ -3,9 +3,10 @@ its bench, from the typical operating point at each Q setting.
 
 Newton reached the working state at -40 C only from nodesets on every node;
 from nodesets on the forty nodes of the loops alone it fell into gmin
-stepping there (doc/design_notes.rst, operating point at the cold corners).
+stepping there (design notes, Operating point at the cold corners).
 The values are written against the supply, so that the same file serves 3.0,
 3.3 and 3.6 V, and against the Q setting where the enabled slices differ.
+The run starts from the hand-written seed, benches/operating_point_seed.inc.
 """
 
 import pathlib
@@ -16,6 +17,7 @@ import numpy
 
 OUT = pathlib.Path("build/nodesets")
 TARGET = pathlib.Path("benches/operating_point.inc")
+SEED = pathlib.Path("benches/operating_point_seed.inc")
 SETTINGS = {"0.5": "q < 0.75", "5.0": "q > 3", "1.0": None}
 VDD = 3.3          # the typical corner's supply
 SAME = 0.05        # V; a node closer than this over the settings gets one value
@@ -47,9 +49,12 @@ def against_supply(value):
 def main():
     command = ["signoff", "sim", "signoff/dowsefilter.toml", "opstate", "--corner", "typical",
                "--at", "q=" + ",".join(SETTINGS), "-j", "3", "--out", str(OUT)]
+    # start from the hand-written seed, since the last generated file may name nodes
+    # that a changed circuit no longer has, and ngspice stops on those
+    TARGET.write_text(SEED.read_text())
     print("nodesets: the whole filter's operating point at typical, q = 0.5, 1 and 5", flush=True)
     if subprocess.run(command).returncode != 0:
-        sys.exit("nodesets: the operating point run failed")
+        sys.exit("nodesets: the operating point run failed; benches/operating_point.inc holds the seed")
     states = {}
     for q in SETTINGS:
         raw = OUT / "spec" / "opstate" / f"typical_q_{q}" / "opstate.raw"
