@@ -4,7 +4,7 @@ R_REF18 = 67.6e3     # r_ref at code 18, gm = 1/(4 r_ref); the top level scales 
 RHIGH_SHARE = 0.081  # of the fixed part and the two largest segments
 RON = 13.2           # on-resistance of one shorting switch at mid-supply, typical
 STEP = 0.0181 * R_REF18
-RZ = 250e3
+RZ = 180e3
 
 PPD_HEAD, PPD_PER_UM = 140.0, 507.8     # rppd at 0.5 um width, typical
 HIGH_HEAD, HIGH_PER_UM = 161.0, 1478.2  # rhigh at 1 um width, typical
@@ -33,17 +33,17 @@ s.ports(ports, x=-700, y=-1500)
 
 s.text("i_r copies", 0, -1480, 0.3)
 s.pmos("MPR", 0, -1360, "2u", "10u", 1, d="irp", g="irp", s="vdd", note="half i_r from the core, copies are two to one")
-s.pmos("MPT", 200, -1360, "4u", "10u", 2, d="ra", g="irp", s="vdd", note="i_r into the ladder top")
-s.pmos("MPS", 400, -1360, "4u", "10u", 2, d="sb", g="irp", s="vdd", note="the i_r that the replicas must match")
+s.pmos("MPT", 200, -1360, "6u", "10u", 3, d="ra", g="irp", s="vdd", note="1.5 i_r into the ladder top, so the replicas' offset weighs less")
+s.pmos("MPS", 400, -1360, "6u", "10u", 3, d="sb", g="irp", s="vdd", note="the 1.5 i_r that the replicas must match")
 s.text("replicas on sa see +dv and on sb see -dv, so their output offset cancels in sa - sb", 0, -1180)
 
 s.text("sb held at vcm", 800, -1480, 0.3)
 s.pmos("MPC", 800, -1360, "1u", "10u", 1, d="ctail", g="irp", s="vdd", note="quarter i_r tail")
 s.pmos("MC1", 800, -1200, "8u", "2u", 2, d="vss", g="sb", s="ctail", b="ctail", note="16 um2 pair, low offset of sb")
 s.pmos("MC2", 1000, -1200, "8u", "2u", 2, d="cg", g="vcm", s="ctail", b="ctail", note="matched to mc1")
-s.nmos("MCD", 1000, -1040, "1u", "4u", 1, d="cg", g="cg", s="vss", note="quarter of the sink, keeps the pair near balance")
-s.nmos("MCA", 1200, -1040, "4u", "4u", 1, d="sa", g="cg", s="vss", note="takes the sb current out of sa")
-s.nmos("MCB", 1400, -1040, "4u", "4u", 1, d="sb", g="cg", s="vss", note="matched to mca")
+s.nmos("MCD", 1000, -1040, "1u", "4u", 1, d="cg", g="cg", s="vss", note="a sixth of the sink, keeps the pair near balance")
+s.nmos("MCA", 1200, -1040, "6u", "4u", 1, d="sa", g="cg", s="vss", note="takes the sb current out of sa")
+s.nmos("MCB", 1400, -1040, "6u", "4u", 1, d="sb", g="cg", s="vss", note="matched to mca")
 s.mim("CSB", 1400, -1260, "11e-6", "11e-6", p="sb", m="vss", note="0.19 pf, sb pole well below the cg pole")
 
 s.text("r_ref ladder", 1700, -1480, 0.3)
@@ -73,7 +73,7 @@ s.pmos("MA1", 3500, -1200, "20u", "2u", 4, d="vg", g="ia", s="tail", b="tail", n
 s.pmos("MA2", 3700, -1200, "20u", "2u", 4, d="dn", g="vcm", s="tail", b="tail", note="40 um2 pair, integrator offset")
 s.nmos("MA3", 3500, -1040, "2u", "4u", 1, d="vg", g="dn", s="vss", note="mirror load, long for gain")
 s.nmos("MA4", 3700, -1040, "2u", "4u", 1, d="dn", g="dn", s="vss", note="matched to ma3")
-s.mim("CI", 3900, -1260, "48e-6", "48e-6", p="vg", m="zi", note="3.6 pf, zero under the slice bias poles")
+s.mim("CI", 3900, -1260, "54e-6", "54e-6", p="vg", m="zi", note="4.5 pf, zero under the slice bias poles, start-up within 20 us")
 s.rppd("RZ", 3900, -1100, "0.5e-6", ppd(RZ), p="zi", m="ia", note="sets the crossover, well above 1/gm of the pair")
 
 s.text("current clamp", 4200, -1480, 0.3)

@@ -59,18 +59,18 @@ C {lab_pin.sym} -20 -1360 0 0 {name=l2 lab=irp}
 C {lab_pin.sym} 20 -1390 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -1360 0 1 {name=l4 lab=vdd}
 T {half i_r from the core, copies are two to one} 40 -1320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -1360 0 0 {name=MPT l=10u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -1360 0 0 {name=MPT l=10u w=6u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -1330 0 1 {name=l5 lab=ra}
 C {lab_pin.sym} 180 -1360 0 0 {name=l6 lab=irp}
 C {lab_pin.sym} 220 -1390 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 220 -1360 0 1 {name=l8 lab=vdd}
-T {i_r into the ladder top} 240 -1320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -1360 0 0 {name=MPS l=10u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {1.5 i_r into the ladder top, so the replicas' offset weighs less} 240 -1320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -1360 0 0 {name=MPS l=10u w=6u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -1330 0 1 {name=l9 lab=sb}
 C {lab_pin.sym} 380 -1360 0 0 {name=l10 lab=irp}
 C {lab_pin.sym} 420 -1390 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 420 -1360 0 1 {name=l12 lab=vdd}
-T {the i_r that the replicas must match} 440 -1320 0 0 0.15 0.15 {}
+T {the 1.5 i_r that the replicas must match} 440 -1320 0 0 0.15 0.15 {}
 T {replicas on sa see +dv and on sb see -dv, so their output offset cancels in sa - sb} 0 -1180 0 0 0.2 0.2 {}
 T {sb held at vcm} 800 -1480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -1360 0 0 {name=MPC l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -96,14 +96,14 @@ C {lab_pin.sym} 1020 -1070 0 1 {name=l25 lab=cg}
 C {lab_pin.sym} 980 -1040 0 0 {name=l26 lab=cg}
 C {lab_pin.sym} 1020 -1010 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1020 -1040 0 1 {name=l28 lab=vss}
-T {quarter of the sink, keeps the pair near balance} 1040 -1000 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -1040 0 0 {name=MCA l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {a sixth of the sink, keeps the pair near balance} 1040 -1000 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -1040 0 0 {name=MCA l=4u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -1070 0 1 {name=l29 lab=sa}
 C {lab_pin.sym} 1180 -1040 0 0 {name=l30 lab=cg}
 C {lab_pin.sym} 1220 -1010 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1220 -1040 0 1 {name=l32 lab=vss}
 T {takes the sb current out of sa} 1240 -1000 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -1040 0 0 {name=MCB l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -1040 0 0 {name=MCB l=4u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -1070 0 1 {name=l33 lab=sb}
 C {lab_pin.sym} 1380 -1040 0 0 {name=l34 lab=cg}
 C {lab_pin.sym} 1420 -1010 0 1 {name=l35 lab=vss}
@@ -233,11 +233,11 @@ C {lab_pin.sym} 3680 -1040 0 0 {name=l116 lab=dn}
 C {lab_pin.sym} 3720 -1010 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 3720 -1040 0 1 {name=l118 lab=vss}
 T {matched to ma3} 3740 -1000 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 3900 -1260 0 0 {name=CI model=cap_cmim w=48e-6 l=48e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3900 -1260 0 0 {name=CI model=cap_cmim w=54e-6 l=54e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3900 -1290 0 1 {name=l119 lab=vg}
 C {lab_pin.sym} 3900 -1230 0 1 {name=l120 lab=zi}
-T {3.6 pf, zero under the slice bias poles} 3940 -1220 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 3900 -1100 0 0 {name=RZ w=0.5e-6 l=492.04e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {4.5 pf, zero under the slice bias poles, start-up within 20 us} 3940 -1220 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 3900 -1100 0 0 {name=RZ w=0.5e-6 l=354.19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3900 -1130 0 1 {name=l121 lab=zi}
 C {lab_pin.sym} 3900 -1070 0 1 {name=l122 lab=ia}
 T {sets the crossover, well above 1/gm of the pair} 3940 -1060 0 0 0.15 0.15 {}
