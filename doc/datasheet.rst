@@ -114,9 +114,12 @@ f0 error after trim at Q=1, per corner, as planned:
      - 2.8%
      - 2.4%
 
-The tuning loop holds gm*N*R_ref within -0.43 to +0.47% of 1 at codes 0, 18
-and 31 at every corner (tunegm runs on the extracted slice, design notes), so
-only R_ref*C and R1*C set f0.
+The tuning loop holds gm*N*R_ref within -1.07 to +0.54% of 1 at codes 0, 18
+and 31 at every corner, most of it the replicas' compression at code 0
+(tunegm runs on the extracted slice, design notes), so only R_ref*C and R1*C
+set f0. Over mismatch the replicas add a static error of about 5% sigma
+(tunegm over 30 samples at slow_hot and fast_hot), fixed for a given die, so
+it is trimmed out with f0 but takes from the ladder's spare.
 
 .. list-table:: Design targets against the specification
    :header-rows: 1
@@ -148,51 +151,49 @@ Measured figures
 
 All figures are from the sign-off run whose table is in the README, with
 gm_slice (the signal slices and the replicas) simulated from its extracted
-layout and every other block from its schematic. At slow_cold and fast_cold
-the whole filter's operating point is not found before the benches'
-time-outs, so those corners have no figure in the rows that need it.
+layout and every other block from its schematic.
 
 .. list-table:: Measured, extracted slice, sign-off run of this cut
    :header-rows: 1
 
    * - Figure
      - typical
-     - worst of slow_hot and fast_hot
+     - worst of the four other corners
      - limit
    * - f0 at Q=1, trimmed
-     - 498.1 kHz (code 18)
-     - 493.5 kHz at fast_hot (code 2)
+     - 497.9 kHz (code 18)
+     - 501.2 kHz at slow_cold
      - 485 to 515 kHz
    * - Q at Q=1, trimmed
-     - 1.000
-     - 1.018 at fast_hot
+     - 1.001
+     - 1.021 at fast_hot, 0.984 at slow_cold
      - 0.88 to 1.12
    * - untrimmed f0 (code 18)
-     - 498.1 kHz
-     - 407.2 (slow_hot) and 615.7 kHz (fast_hot)
+     - 497.9 kHz
+     - 407.3 (slow_hot) and 619.6 kHz (fast_cold)
      - 375 to 625 kHz (stretch)
    * - f0 and Q at Q=0.5, trimmed
      - 518.4 kHz, 0.485
-     - 520.9 kHz at slow_hot, 0.480 at fast_hot
+     - 522.0 kHz at slow_hot, 0.478 at fast_cold
      - 475 to 525 kHz, 0.44 to 0.56
    * - f0 and Q at Q=5, trimmed
-     - 485.8 kHz, 5.04
-     - 478.7 kHz at fast_hot, Q 3.85 (slow_hot) and 7.09 (fast_hot)
+     - 485.5 kHz, 5.08
+     - 483.9 kHz at fast_hot, Q 3.84 (slow_cold) and 7.13 (fast_hot)
      - 475 to 525 kHz, 4 to 6
    * - Q=5 ring-down, code 18
-     - 4.80
-     - 4.40 at slow_hot
+     - 4.85
+     - 4.36 at slow_cold, 5.59 at fast_hot
      - 4 to 6
    * - sigma Q/Q at Q=5
-     - 9.6% over 24 of 30 samples
+     - 6.33% over 30 samples
      - (typical only)
      - 4%
    * - BP THD, 100 mV at f0
-     - -56.5 dB
-     - -55.3 dB at slow_hot
+     - -56.4 dB
+     - -54.5 dB at fast_cold
      - -30 dB
    * - BP gain error, coil drive
-     - 0.17 dB
+     - 0.16 dB
      - (typical only)
      - 0.5 dB
    * - BP noise, 1 kHz to 5 MHz
@@ -200,15 +201,15 @@ time-outs, so those corners have no figure in the rows that need it.
      - (typical only)
      - 250 uV
    * - supply current, Q=0.5 / 1 / 5
-     - 125.3 / 108.5 / 95.1 uA
+     - 126.5 / 109.7 / 96.3 uA
      - (typical only)
      - 180 uA
    * - BP PSRR at 100 kHz
-     - 48.0 dB
-     - 47.6 dB at fast_hot
+     - 47.7 dB
+     - 47.1 dB at fast_cold
      - 40 dB (stretch)
    * - LP offset sigma
-     - 1.68 mV over 24 of 30 samples
+     - 1.26 mV over 30 samples
      - (typical only)
      - 3 mV
    * - LP settling after power-up
@@ -233,10 +234,7 @@ the slice's layout as the script draws it.
 Limitations of this cut
 -----------------------
 
-- At slow_cold and fast_cold ngspice does not find the whole filter's
-  operating point in useful time, and 6 of 30 mismatch samples at typical
-  fall into a dead state (vcm near 0 V), which the benches refuse.
-- Q at the Q=5 setting moves from 3.85 to 7.09 over the hot corners, and its
-  mismatch sigma is 9.6%.
+- Q at the Q=5 setting moves from 3.84 to 7.13 over the corners, with the
+  process corner's trim code, and its mismatch sigma is 6.33%.
 - vcm settles to 1% in 150 to 500 us after a supply ramp.
 - Current-mode outputs are not part of this IP yet.

@@ -29,31 +29,62 @@ Operating point does not converge
    included.
 
 Operating point at the cold corners
-   At slow_cold and fast_cold the whole filter's operating point is still
-   not found in useful time. Newton fails from the nodesets, and dynamic
-   gmin stepping ran for more than 15 minutes without an end (the same deck
-   converges in 20 to 40 s at typical, slow_hot and fast_hot). At fast_cold
-   one run finished the first op, and then the ac analysis's own op did not
-   finish. The tuning loop alone, one slice alone (enabled or off) and the
-   servo alone converge at -40 C in their own benches. At slow_cold, runs
-   with the vcm buffer replaced by an ideal source, with and without the
-   servo, were still in gmin stepping when stopped after 9 to 10 minutes, and
-   so was a run with clamps on the quad's source nodes of the idle slices
-   after 4 minutes, so the cause inside the filter is not found yet.
-   The rows that need the operating point at these two corners are listed as
-   unmet in the pending list, with the benches' time-outs as their failure.
+   At slow_cold and fast_cold the whole filter's operating point was not
+   found in useful time: Newton failed from the benches' nodesets, on about
+   forty nodes of the loops, and dynamic gmin stepping stalled near
+   8e-9 S for more than 15 minutes. The same decks converged in 20 to 40 s
+   at typical, slow_hot and fast_hot; six of the 30 mismatch samples at
+   typical fell through to ngspice's transient operating point, which left
+   vcm near 6 mV, so their "dead state" was the same failure.
+
+   Cause. Scratch runs at slow_cold, Q=1, found that Newton converged in
+   20 s from nodesets on all 631 nodes, taken from a settled 1 ms power-up
+   transient, and failed when any one of several groups of them was taken
+   back to the bench's values or left unset: the bias core's rb moved by
+   12 mV, or the vcm buffer's or the slices' inner nodes unset. Which subsets
+   failed was not monotonic, so no small set of nodesets was enough. A
+   script listed the nodes of the converged state whose every channel
+   terminal belongs to an off device and that touch no resistor: the quad
+   source nodes sa and sb of every idle slice (between Mq1 and Mq3, both
+   off), the current clamp's mirror diode clb in gm_tune (Mli off, Mld at
+   leakage current), and, at Q=0.5 and Q=5, one stack node of the
+   decoder's NAND gates. At -40 C their only conductance is leakage,
+   orders below gmin, so a small residual at any of them moved Newton far
+   off; at 27 C and above the leakage is three orders larger. With either
+   the idle slices' sa and sb or clb given a path of its own (1 Gohm, or
+   an ideal 2 nA), the failing deck converged in 30 s.
+
+   Fix. Each of those nodes now has a path in the state that left it open:
+   Mssa and Mssb hold sa and sb at vss while the slice is off (the drawn
+   slice is now 92 by 77 um, DRC 0, LVS match, kit rules pass), Mla feeds
+   clb 0.0125 I_r so that Mld stays a biased diode, and a pMOS holds each
+   NAND stack node at vdd while its lower input is low. The benches'
+   nodesets now cover every node: scripts/nodesets.py (``make nodesets``)
+   writes benches/operating_point.inc from the typical operating point at
+   Q=0.5, 1 and 5, each value against the supply and, where the enabled
+   slices differ, against the Q setting. Neither part alone was enough in
+   the scratch runs at slow_cold: the mended circuit from the old forty
+   nodesets was still in gmin stepping after 400 s, and the unmended
+   circuit from the full nodesets failed at Q=1 and Q=5, and so did it with
+   the clb feed alone. With both, the
+   opstate bench (``signoff sim signoff/dowsefilter.toml opstate --at
+   q=0.5,1,5``) found the working state at slow_cold and fast_cold at every
+   Q setting (slow_cold after a short dynamic gmin stepping, fast_cold
+   directly), and the offset bench found it in all 30 mismatch samples at
+   typical (lp_offset_mv sigma 1.75 mV, schematic blocks with the
+   extracted slice).
 
 Crossings of the corners
    ``make crossings`` ran each block's shortest bench once at four crossings
    (ss at -40 C and 3.0 V with typical passives, ff at 105 C and 3.0 V with
    bcs passives, ss at 105 C and 3.0 V with bcs passives, ff at -40 C and
-   3.6 V with wcs passives), on the extracted slice. Every block bench met
-   its row: slicegm 2.92 to 4.45 uS, tuneloop 83.6 to 89.8 degrees (302 to
-   411 kHz), vcmbuf 82.4 to 97.8 degrees, servo 66.3 to 84.9 degrees worst
-   over its modes. The whole filter's ac met response at the two hot
-   crossings (0.62 and 0.68 dB, untrimmed f0 614 and 612 kHz) and had no
-   operating point within its 8-minute time-out at the two cold ones, the
-   same failure as at slow_cold and fast_cold.
+   3.6 V with wcs passives), on the extracted slice. Every bench met its row
+   at every crossing: slicegm 2.92 to 4.45 uS, tuneloop 83.6 to 89.8 degrees
+   (302 to 411 kHz), vcmbuf 82.4 to 97.8 degrees, servo 66.3 to 93.7 degrees
+   worst over its modes, and the whole filter's ac response 0.55 to
+   0.69 dB, with untrimmed f0 of 410 to 614 kHz and Q of 0.987 to 1.026.
+   The first run of it, before the cold operating point was mended, found
+   no operating point for the whole filter at the two cold crossings.
 
 Benches measured the bench, not the filter
    The first cut's transient operating point ran with the PWL supply at its
@@ -86,6 +117,61 @@ Rz and Cb sized on the extracted slice
    typical: 3.3 kohm and 20 um give Q of 1.00 at Q=1 and 5.04 at Q=5 in the
    trim bench at typical.
 
+Q at the Q=5 setting over the corners
+   Attempt 1 is the filter as it stands: Rz of 3.3 kohm and a 20 um Cb,
+   sized at typical as above. The whole signoff run (extracted slice) reads
+   q_at_q5 5.07 at typical, 3.84 and 3.87 at slow_cold and slow_hot, 6.90
+   and 7.18 at fast_cold and fast_hot, against 4 to 6 (5.08, 3.84, 3.86,
+   6.87 and 7.13 once the ladder carried 1.5 I_r, static error over
+   mismatch). Q follows the process
+   and hardly the temperature, and so does the code that the calculator
+   picks (30 or 31 at the slow corners, 2 to 6 at the fast ones). Rz and Cb
+   are not trimmed, so once the code brings f0 back to 500 kHz their leads
+   w0*Rz*C2 and w0*R1*Cb follow the corner's absolute R and C, larger at
+   the slow corners (wcs passives and a high code) and smaller at the fast
+   ones. A scratch ac run at Q=5 with Rz scaled by R_ref's code ratio
+   (0.765 at code 30, 1.30 at code 2) moved Q from 3.87 to 4.37 at
+   slow_hot and from 7.18 to 6.14 at fast_hot, so about half of the spread
+   is Rz's.
+
+   Attempt 2 trimmed Rz with the code: a copy of R_ref's ladder at 20 times
+   the width, with the ladder's switches, so Rz = R_ref(code)/20. The
+   switches' gate and junction capacitance on the Rz string moved the
+   untrimmed f0 at slow_hot from 407 to 367 kHz and Q at Q=1 to 0.87, and
+   with quarter-size switches f0_trimmed at slow_hot fell to 482.7 kHz at
+   code 31, the end of the ladder (trim bench, slow_hot and fast_hot).
+
+   Attempt 3 used switches of an eighth of the ladder's (106 ohm, each
+   segment lengthened to keep the code law) and Rz of R_ref(code)/23 and
+   R_ref(code)/25. The trim bench read q_q5 3.79, 4.66 and 5.65 (slow_hot,
+   typical, fast_hot) with /23 and 3.90, 4.82 and 5.89 with /25, Q at Q=1
+   0.96 to 0.98, but f0_q05 at fast_hot rose to 528.4 and 525.3 kHz, over
+   its 525 kHz. At slow_hot the five on switches add about 5 times their
+   hot, 3.0 V resistance to Rz at code 31, which undoes most of the trim
+   there, and larger switches load the string. Neither trimmed form was
+   kept; the filter keeps the fixed Rz of attempt 1, and q_at_q5 stays in
+   the pending list. A trimmed Rz would need its switches out of the
+   signal current's path.
+
+Q=5 spread over mismatch
+   q5_sigma is read at code 18, untrimmed, over the 30 samples at typical.
+   Attempt 1, the tuning loop as first built, read 9.6% over the 24 samples
+   that then had an operating point, and 7.74% over all 30 once the cold
+   operating point was mended. Scratch runs of 16 of those samples with
+   mismatch switched off block by block (mm_ok=0 on the devices of a copy
+   of the slice) gave sigma/mean of Q 1.8% with no slice mismatch at all,
+   3.5% with mismatch only in the ten gmC slices, 1.8% only in gmA and gmB,
+   and 8.2% with every block. The rest, about 7%, came from the four
+   replicas: their static error moves every slice's gm together, and Q at
+   Q=5 follows gm against the untrimmed R1, Rz and Cb (between the slow and
+   fast corners' codes in the Q=5 attempts above, Q went about as gm^1.2).
+   Attempt 2 raised the ladder current to 1.5 I_r, so that the replicas'
+   offset weighs less (static error over mismatch, tuning loop section):
+   q5_sigma 6.33%, Q 4.49 to 6.10 (signoff run). The row stays in the
+   pending list. The rest of the spread, about 4% from the slices other
+   than the replicas, is itself at the limit, so the row needs both a
+   smaller static error and leads that follow gm.
+
 LP servo winds up at power-up
    At power-up the servo's integrator starts at 0 V, so the LP node rails at
    3.2 V and the integrator, whose tail is 90 pA on 10 pF, slews at about
@@ -112,7 +198,8 @@ Wiring capacitance of the first layout
    on each internal node, and the slice lagged 789 mrad at 500 kHz with a
    real gm of 2.15 uS, against 34 mrad and 3.65 uS on the schematic. With
    every extracted capacitor removed it lagged 31 mrad. The slice was drawn
-   again in four short rows, 87 by 76 um, with tracks that run only between
+   again in four short rows, 87 by 76 um (92 by 77 um once the off-state
+   clamps of sa and sb were added), with tracks that run only between
    a net's terminals and the static nets outside the signal channels: 207 fF
    of wiring in all, under 8 fF on every internal node but the bias lines,
    and 52 mrad of lag.
@@ -152,11 +239,13 @@ Excess phase and gm law not met
 Tuning loop
 -----------
 
-The loop holds gm*N*R_ref at 1 to within 0.5% at codes 0, 18 and 31 at every
-corner, with the replicas' compression at code 18 at most 0.11%, so the
-fixed-DeltaV form was not needed. The figures below come from the benches
-tunegm, tuneloop and startup run through ``signoff sim`` with the code swept
-(``--at code=0,18,31``), on the extracted slice, once outside CI.
+The loop holds gm*N*R_ref at 1 to within 1.1% at codes 0, 18 and 31 at every
+corner, with the replicas' compression at code 18 at most 0.25%, so the
+fixed-DeltaV form was not needed. The ladder carries 1.5 I_r, which gives
+Delta V of 70 to 176 mV over the codes and corners (static error over
+mismatch, below). The figures come from the benches tunegm and tuneloop run
+through ``signoff sim`` with the code swept (``--at code=0,18,31``), on the
+extracted slice, once outside CI.
 
 .. list-table:: gm*N*R_ref - 1 in percent, and tune_loop_pm in degrees with the crossover
    :header-rows: 1
@@ -169,46 +258,48 @@ tunegm, tuneloop and startup run through ``signoff sim`` with the code swept
      - margin at 0 / 18 / 31
      - crossover at 0 / 18 / 31
    * - typical
-     - -0.29
-     - +0.14
-     - +0.35
-     - -0.08
-     - 74.8 / 87.3 / 98.5
-     - 409 / 355 / 274 kHz
+     - -0.77
+     - +0.04
+     - +0.37
+     - -0.17
+     - 69.6 / 81.3 / 92.1
+     - 411 / 366 / 296 kHz
    * - slow_cold
-     - -0.43
-     - +0.10
-     - +0.34
-     - -0.11
-     - 78.6 / 91.6 / 103.8
-     - 450 / 383 / 286 kHz
-   * - slow_hot
-     - -0.34
-     - +0.05
-     - +0.35
-     - +0.03
-     - 82.4 / 95.0 / 103.0
-     - 315 / 253 / 169 kHz
-   * - fast_cold
-     - -0.26
-     - +0.22
-     - +0.47
-     - -0.10
-     - 67.4 / 79.0 / 91.3
-     - 505 / 462 / 388 kHz
-   * - fast_hot
-     - -0.24
-     - +0.11
-     - +0.32
+     - -1.07
      - -0.05
-     - 69.5 / 82.0 / 93.1
-     - 392 / 346 / 273 kHz
+     - +0.35
+     - -0.25
+     - 75.3 / 87.1 / 98.1
+     - 442 / 386 / 302 kHz
+   * - slow_hot
+     - -0.70
+     - +0.02
+     - +0.54
+     - -0.07
+     - 76.6 / 88.5 / 97.1
+     - 317 / 265 / 185 kHz
+   * - fast_cold
+     - -0.84
+     - +0.09
+     - +0.47
+     - -0.24
+     - 62.4 / 73.4 / 85.1
+     - 509 / 476 / 411 kHz
+   * - fast_hot
+     - -0.57
+     - +0.07
+     - +0.38
+     - -0.10
+     - 63.0 / 75.1 / 86.3
+     - 402 / 364 / 299 kHz
 
 gm*R_ref at code 18 and tt reads 0.25036 at -40 C, 0.25035 at 27 C and
-0.25018 at 105 C. The crossover at slow_hot and code 31 is 169 kHz, under the
-200 kHz that the plan asks, but the bias chain still settles in 14.6 us at
-most (bias_startup), so no preset was added. bias_core draws 2.0 to 3.3 uA
-and gm_tune 4.1 to 7.8 uA over the corners and codes.
+0.25018 at 105 C (before the ladder current was raised). The crossover at
+slow_hot and code 31 is 185 kHz, under the 200 kHz that the plan asks, but
+the bias chain still settles in 13.1 us at most (startup bench), so no
+preset was added. Before the ladder current was raised, bias_core drew 2.0
+to 3.3 uA and gm_tune 4.1 to 7.8 uA over the corners and codes; the raise
+adds I_r (0.7 to 1.2 uA) to gm_tune.
 
 .. list-table:: Slice current and headroom at code 31 (V_DS minus saturation voltage)
    :header-rows: 1
@@ -249,8 +340,62 @@ and gm_tune 4.1 to 7.8 uA over the corners and codes.
      - 0.273 V
      - 0.211 V
 
-The static error's spread over 30 mismatch samples at the slow and fast
-corners with the calculator has not been run.
+Static error over mismatch
+   The tunegm bench ran over 30 mismatch samples at the calculator's code of
+   each hot corner (``signoff sim signoff/dowsefilter.toml tunegm --corner
+   slow_hot --samples 30 --at code=30``, and fast_hot at code=2), on the
+   extracted slice, outside CI. Its figure, gm*N*R_ref - 1 of one measured
+   slice, holds that slice's own gm mismatch (slice_gm_sigma, 2.4%) and its
+   bank unit's as well as the replicas' static error.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Ladder current, corner, code
+        - locked
+        - mean
+        - sigma
+        - range
+      * - I_r, slow_hot, 30
+        - 28 of 30
+        - -2.10%
+        - 7.29%
+        - -23.64 to +10.25%
+      * - I_r, fast_hot, 2
+        - 30 of 30
+        - -1.72%
+        - 5.96%
+        - -18.51 to +10.45%
+      * - 1.5 I_r, slow_hot, 30
+        - 29 of 30
+        - -0.99%
+        - 5.82%
+        - -18.51 to +9.65%
+      * - 1.5 I_r, fast_hot, 2
+        - 30 of 30
+        - -1.82%
+        - 4.95%
+        - -15.74 to +8.42%
+
+   With I_r in the ladder (Delta V of 110 to 119 mV at fast_hot), scratch
+   runs of the first 16 fast_hot samples with mismatch switched off in one
+   part at a time (mm_ok=0 on a copy of the part's devices) gave 4.20%
+   sigma with every part, 2.33% with the replicas free of mismatch, 4.49%
+   with the measured slice free of it and 4.59% with gm_tune and bias_core
+   free of it, so the replicas' own mismatch, their input offset against
+   Delta V, was the largest part. The ladder and the current that the
+   replicas must match were raised to 1.5 I_r (MPT, MPS and MOL 1.5 times
+   wider, MCA and MCB with them), which gave the last two rows. The
+   integrator's capacitor went from 3.6 to 4.5 pF and its zero resistor
+   from 250 to 180 kohm to hold the margin at code 0, where Delta V and
+   the loop gain are largest. At slow_hot sample 28 still does not lock: the
+   headroom clamp pulls the gate line down (ch 0.093 V against 0.06 to
+   0.08 V in the locked samples) and sa sits 0.40 V off vcm. The replicas'
+   share is still about 5% sigma against the 3% of the plan, and the run
+   was not made at the cold corners, so the item stays in the pending list
+   (replica_static_error). A static error common to all slices is trimmed
+   out with f0 at test, but it takes from the ladder's spare (3.0% and 2.4%
+   at the corners' codes) and moves Q at Q=5 (Q=5 spread over mismatch).
 
 Clamp stopped the loop at slow_hot
    The first clamp was a pMOS follower that acted only once its device was

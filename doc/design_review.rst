@@ -191,8 +191,10 @@ sign-off run was read row by row.
        is found from the bench's nodesets, the supply's DC value is the
        working supply unless a bench is about power-up, and the working-state
        check stops the run on any failure, a value that is not a number
-       included. At slow_cold and fast_cold the operating point is still not
-       found in useful time, which stays open in the pending list.
+       included. At -40 C the nodes held only by leakage (the idle slices'
+       quad sources, the current clamp's mirror diode, the decoder's NAND
+       stack nodes) each got a path to a rail, and the benches state a
+       nodeset on every node, generated from the typical operating point.
      - rows bp_noise and response, every bench that starts from op
    * - F3
      - At power-up the servo's integrator slewed at 9 V/s from a 90 pA tail,
@@ -257,7 +259,10 @@ Third reading
        3.0 and 2.4% of spare at the ladder's ends.
      - serious
      - Four replicas, each its own instance, and the static error's spread
-       over 30 mismatch samples at the slow and fast corners.
+       over 30 mismatch samples at slow_hot and fast_hot: 7.29% and 5.96%
+       sigma of one slice's gm against 1/(N R_ref), and 5.82% and 4.95%
+       once the ladder carried 1.5 I_r, still above the plan's 3% and
+       listed in the pending list.
      - the 30-sample run in the design notes
    * - T4
      - Slice poles at 80 MHz at a fixed gm sigma would need 178 to 238 uA.
@@ -280,7 +285,8 @@ Third reading
    * - T7
      - A 100 kHz loop crossover would miss the 20 us of bias_startup.
      - minor
-     - Crossover of 200 kHz or more at the slowest corner.
+     - Crossover of 200 kHz or more at the slowest corner, 185 kHz at
+       slow_hot and code 31, where the bias chain still settles in 13.1 us.
      - rows bias_startup and tune_loop_pm
    * - T8
      - The smallest ladder segments are too short for an rhigh piece, and the

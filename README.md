@@ -30,34 +30,34 @@ The input limits keep w, the largest internal swing, within 100 mV.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/dowsefilter.toml` on this commit, in which gm_slice (the 24 signal slices and the 4 replicas) is simulated from its extracted layout and every other block from its schematic. "pending" marks a row that is not met, and signoff/pending gives the reason. The corners are those of the specification (typical: tt, 3.3 V, 27 C; slow_cold and slow_hot: ss, 3.0 V, wcs passives, -40 and 105 C; fast_cold and fast_hot: ff, 3.6 V, bcs passives, -40 and 105 C). At slow_cold and fast_cold ngspice does not find the whole filter's operating point before the benches' time-outs, so every row that starts from it has no value there.
+Every figure below comes from one `signoff run signoff/dowsefilter.toml` on this commit, in which gm_slice (the 24 signal slices and the 4 replicas) is simulated from its extracted layout and every other block from its schematic; signoff's table calls these figures schematic because the other blocks are. "pending" marks a row that is not met, and signoff/pending gives the reason. The corners are those of the specification (typical: tt, 3.3 V, 27 C; slow_cold and slow_hot: ss, 3.0 V, wcs passives, -40 and 105 C; fast_cold and fast_hot: ff, 3.6 V, bcs passives, -40 and 105 C).
 
 | Row | Limit | Result | Worst | Status |
 |---|---|---|---|---|
-| f0 at Q=1, trimmed (f0_trimmed) | 485 to 515 kHz | 493.5 to 499.8 kHz (codes 2 to 30) | fast_hot | pending: no value at the cold corners |
-| Q at Q=1, trimmed (q_at_q1) | 0.88 to 1.12 | 0.995 to 1.018 | fast_hot | pending: no value at the cold corners |
-| sigma Q/Q at Q=5 (q5_sigma) | at most 4% | 9.6% over 24 of 30 samples | typical | pending: missed, and 6 samples without an operating point |
-| LP offset sigma (lp_offset_sigma) | at most 3 mV | 1.68 mV over 24 of 30 samples | typical | pending: 6 samples without an operating point |
+| f0 at Q=1, trimmed (f0_trimmed) | 485 to 515 kHz | 497.9 to 501.2 kHz | typical | met |
+| Q at Q=1, trimmed (q_at_q1) | 0.88 to 1.12 | 0.984 to 1.021 | fast_hot | met |
+| sigma Q/Q at Q=5 (q5_sigma) | at most 4% | 6.33% over 30 samples | typical | pending: missed |
+| LP offset sigma (lp_offset_sigma) | at most 3 mV | 1.26 mV over 30 samples | typical | met |
 | BP noise at Q=1, 1 kHz to 5 MHz (bp_noise) | at most 250 uV | 172.5 uV | typical | met |
-| BP THD at Q=1, 100 mV at f0 (bp_thd) | at most -30 dB | -55.3 to -57.3 dB | slow_hot | pending: no value at the cold corners |
-| supply current (supply_current) | at most 180 uA | 125.3 uA at Q=0.5, 108.5 at Q=1, 95.1 at Q=5 | typical | met |
-| BP PSRR at 100 kHz (bp_psrr, stretch) | at least 40 dB | 47.6 to 48.0 dB | fast_hot | no value at the cold corners |
-| untrimmed f0 (f0_untrimmed, stretch) | 375 to 625 kHz | 407.2 to 615.7 kHz | fast_hot | no value at the cold corners |
-| BP gain from the coil drive (bp_transient) | at most 0.5 dB | 0.17 dB | typical | met |
-| HP, BP, LP against the ideal (response) | at most 1 dB | 0.56 to 0.67 dB | slow_hot | pending: no value at the cold corners |
-| bias start-up (bias_startup) | at most 20 us | 8.6 to 14.6 us | slow_hot, 100 us ramp | met |
+| BP THD at Q=1, 100 mV at f0 (bp_thd) | at most -30 dB | -54.5 to -57.4 dB | fast_cold | met |
+| supply current (supply_current) | at most 180 uA | 126.5 uA at Q=0.5, 109.7 at Q=1, 96.3 at Q=5 | typical | met |
+| BP PSRR at 100 kHz (bp_psrr, stretch) | at least 40 dB | 47.1 to 47.7 dB | fast_cold | met |
+| untrimmed f0 (f0_untrimmed, stretch) | 375 to 625 kHz | 407.3 to 619.6 kHz | fast_cold | met |
+| BP gain from the coil drive (bp_transient) | at most 0.5 dB | 0.16 dB | typical | met |
+| HP, BP, LP against the ideal (response) | at most 1 dB | 0.48 to 0.67 dB | slow_hot | met |
+| bias start-up (bias_startup) | at most 20 us | 7.6 to 13.1 us | slow_hot, 100 us ramp | met |
 | vcm buffer phase margin (vcm_buffer_pm) | at least 60 deg | 83.2 to 96.3 deg | fast_hot | met |
 | LP servo phase margin (lp_servo_pm) | at least 60 deg | 71.8 to 85.1 deg, worst over both modes and the fade | fast_hot | met |
-| tuning loop phase margin (tune_loop_pm) | at least 60 deg | 79.0 to 95.0 deg at code 18 | fast_cold | met |
+| tuning loop phase margin (tune_loop_pm) | at least 60 deg | 73.4 to 88.5 deg at code 18 | fast_cold | met |
 | model f0 against the transistors (model_f0) | at most 2% | not built | | pending |
 | logic bench, reset test and flow rows | | not built | | pending |
-| Q=5 ring-down at code 18 (q5_ringdown, own) | 4 to 6 | 4.40 to 5.54 | slow_hot | pending: no value at the cold corners |
+| Q=5 ring-down at code 18 (q5_ringdown, own) | 4 to 6 | 4.36 to 5.59 | slow_cold | met |
 | LP settling after power-up (lp_settle, own) | at most 1000 us | 354 to 662 us | slow_hot | met |
-| one slice's gm sigma/mean (slice_gm_sigma, own) | at most 3% | 2.72% | typical, 30 samples | met |
-| f0 at Q=0.5, trimmed (f0_q05, own) | 475 to 525 kHz | 515.0 to 520.9 kHz | slow_hot | pending: no value at the cold corners |
-| Q at Q=0.5, trimmed (q_at_q05, own) | 0.44 to 0.56 | 0.480 to 0.493 | fast_hot | pending: no value at the cold corners |
-| f0 at Q=5, trimmed (f0_q5, own) | 475 to 525 kHz | 478.7 to 490.5 kHz | fast_hot | pending: no value at the cold corners |
-| Q at Q=5, trimmed (q_at_q5, own) | 4 to 6 | 3.85 to 7.09 | slow_hot and fast_hot | pending: missed |
+| one slice's gm sigma/mean (slice_gm_sigma, own) | at most 3% | 2.41% | typical, 30 samples | met |
+| f0 at Q=0.5, trimmed (f0_q05, own) | 475 to 525 kHz | 518.4 to 522.0 kHz | slow_hot | met |
+| Q at Q=0.5, trimmed (q_at_q05, own) | 0.44 to 0.56 | 0.478 to 0.493 | fast_cold | met |
+| f0 at Q=5, trimmed (f0_q5, own) | 475 to 525 kHz | 483.9 to 491.3 kHz | fast_hot | met |
+| Q at Q=5, trimmed (q_at_q5, own) | 4 to 6 | 3.84 to 7.13 | slow_cold and fast_hot | pending: missed |
 
 The slice's own configuration, `signoff run signoff/gm_slice.toml`, passes: DRC zero, LVS match, extracted gm at 0.5 uA of bias 2.92 to 4.45 uS over the five corners, and the planted layout fault caught by LVS. The project's kit-rule script (scripts/kit_rules.py) measures LU.b and the wide-metal spacing rules on the slice's GDS and finds no violation.
 
@@ -67,7 +67,7 @@ The whole CI run (`.ci/run` on a clean clone with an empty HOME: pytest, the kit
 
 | Cell | Source | Contents |
 |---|---|---|
-| gm_slice | xschem/gm_slice.sch, layout/gm_slice.tcl | unit cross-coupled n/p quad with level shifters, mirrored output, second output, enable; drawn in Magic by the script, 87 by 76 um |
+| gm_slice | xschem/gm_slice.sch, layout/gm_slice.tcl | unit cross-coupled n/p quad with level shifters, mirrored output, second output, enable; drawn in Magic by the script, 92 by 77 um |
 | vdga | spice/vdga.spice | gmA (9 slices), gmB (5, second output to lp), gmC (10, 5 or 1 enabled) |
 | bias_core | xschem/bias_core.sch | constant-gm reference on a fixed rppd Rb, with start-up: I_r and the currents of vcm_buffer and lp_servo |
 | gm_tune | xschem/gm_tune.sch | the tuning loop less its replicas: trimmed R_ref ladder, I_r copies, integrator with clamps, bias bank of 28 outputs |
@@ -90,6 +90,7 @@ On a fresh machine:
 make filter     # the whole filter at the typical corner: f0, Q, code, THD and output gains
 make test       # pytest, the kit-rule script, signoff run on each configuration, signoff/pending
 make crossings  # each block's shortest bench at the corners' crossings, outside CI
+make nodesets   # benches/operating_point.inc from the typical operating point, after a circuit change
 make layout     # gm_slice's layout into build/layout (make layout-png for its picture)
 ```
 
