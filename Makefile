@@ -42,7 +42,7 @@ test: deps netlists layout
 # the whole filter at the typical corner: f0, Q, code, THD and the output gains
 filter: deps netlists layout
 	@echo "filter: extracting the slice, then at typical the trim bench (untrimmed ac, code, ac at each q, thd)"
-	@echo "filter: and the ac response against the ideal biquad, side by side; about 5 minutes"
+	@echo "filter: and the ac response against the ideal biquad, side by side; about 2 minutes"
 	signoff sim signoff/dowsefilter.toml trim ac --corner typical -j 2 --out build/filter
 
 # benches/operating_point.inc from the whole filter's typical operating point at each q;

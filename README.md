@@ -61,7 +61,7 @@ Every figure below comes from one `signoff run signoff/dowsefilter.toml` on this
 
 The slice's own configuration, `signoff run signoff/gm_slice.toml`, passes: DRC zero, LVS match, extracted gm at 0.5 uA of bias 2.92 to 4.45 uS over the five corners, and the planted layout fault caught by LVS. The project's kit-rule script (scripts/kit_rules.py) measures LU.b and the wide-metal spacing rules on the slice's GDS and finds no violation.
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME: pytest, the kit-rule script, both sign-off runs) took 26 minutes on 8 cores and ended SIGNOFF OPEN for dowsefilter and SIGNOFF PASS for gm_slice; most of the time goes to the cold corners' time-outs. `make filter` took 5 minutes on a clean clone, layout and extraction included, and printed f0 498.1 kHz, Q 1.000, code 18, THD -56.5 dB and output gains of -0.34 (HP), -0.18 (BP) and -0.02 dB (LP) at typical.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME: pytest, the kit-rule script, both sign-off runs) took 8 minutes on 8 cores and ended SIGNOFF OPEN for dowsefilter and SIGNOFF PASS for gm_slice. `make filter` took 1.5 minutes on a clean clone, layout and extraction included, and printed f0 497.9 kHz, Q 1.001, code 18, THD -56.4 dB and output gains of -0.33 (HP), -0.17 (BP) and -0.03 dB (LP) at typical.
 
 ## Blocks
 
