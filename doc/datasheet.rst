@@ -117,9 +117,10 @@ f0 error after trim at Q=1, per corner, as planned:
 The tuning loop holds gm*N*R_ref within -1.07 to +0.54% of 1 at codes 0, 18
 and 31 at every corner, most of it the replicas' compression at code 0
 (tunegm runs on the extracted slice, design notes), so only R_ref*C and R1*C
-set f0. Over mismatch the replicas add a static error of about 5% sigma
-(tunegm over 30 samples at slow_hot and fast_hot), fixed for a given die, so
-it is trimmed out with f0 but takes from the ladder's spare.
+set f0. Over mismatch the replicas add a static error of 5 to 11% sigma
+(tunegm over 30 samples at each corner but typical), fixed for a given die,
+so it is trimmed out with f0 but takes from the ladder's spare, and at
+slow_cold 7 of 30 samples do not lock (design notes).
 
 .. list-table:: Design targets against the specification
    :header-rows: 1
@@ -236,5 +237,7 @@ Limitations of this cut
 
 - Q at the Q=5 setting moves from 3.84 to 7.13 over the corners, with the
   process corner's trim code, and its mismatch sigma is 6.33%.
+- At slow_cold the tuning loop does not lock in 7 of 30 mismatch samples,
+  whose replicas need more gm than the slice gives there.
 - vcm settles to 1% in 150 to 500 us after a supply ramp.
 - Current-mode outputs are not part of this IP yet.

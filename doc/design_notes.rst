@@ -342,9 +342,9 @@ adds I_r (0.7 to 1.2 uA) to gm_tune.
 
 Static error over mismatch
    The tunegm bench ran over 30 mismatch samples at the calculator's code of
-   each hot corner (``signoff sim signoff/dowsefilter.toml tunegm --corner
-   slow_hot --samples 30 --at code=30``, and fast_hot at code=2), on the
-   extracted slice, outside CI. Its figure, gm*N*R_ref - 1 of one measured
+   each corner but typical (for example ``signoff sim signoff/dowsefilter.toml
+   tunegm --corner slow_hot --samples 30 --at code=30``), on the extracted
+   slice, outside CI. Its figure, gm*N*R_ref - 1 of one measured
    slice, holds that slice's own gm mismatch (slice_gm_sigma, 2.4%) and its
    bank unit's as well as the replicas' static error.
 
@@ -376,6 +376,21 @@ Static error over mismatch
         - -1.82%
         - 4.95%
         - -15.74 to +8.42%
+      * - 1.5 I_r, fast_hot, 3
+        - 30 of 30
+        - -1.76%
+        - 4.95%
+        - -15.72 to +8.42%
+      * - 1.5 I_r, fast_cold, 3
+        - 30 of 30
+        - -3.27%
+        - 7.61%
+        - -22.23 to +13.86%
+      * - 1.5 I_r, slow_cold, 30
+        - 23 of 30
+        - -2.32%
+        - 11.35%
+        - -24.23 to +36.13%
 
    With I_r in the ladder (Delta V of 110 to 119 mV at fast_hot), scratch
    runs of the first 16 fast_hot samples with mismatch switched off in one
@@ -390,10 +405,16 @@ Static error over mismatch
    from 250 to 180 kohm to hold the margin at code 0, where Delta V and
    the loop gain are largest. At slow_hot sample 28 still does not lock: the
    headroom clamp pulls the gate line down (ch 0.093 V against 0.06 to
-   0.08 V in the locked samples) and sa sits 0.40 V off vcm. The replicas'
-   share is still about 5% sigma against the 3% of the plan, and the run
-   was not made at the cold corners, so the item stays in the pending list
-   (replica_static_error). A static error common to all slices is trimmed
+   0.08 V in the locked samples) and sa sits 0.40 V off vcm. The cold
+   corners were run last, at the codes that the calculator picks with the
+   final loop (30 at the slow corners, 3 at the fast ones). At slow_cold 7
+   of 30 samples do not lock, with neither clamp acting (cl 2.3 to 2.9 V,
+   ch under 0.07 V), sa 0.07 to 0.48 V under vcm and the slice drawing 5.0
+   to 5.8 uA against 3.4 uA in a locked sample: their replicas need more gm
+   than the slice gives at -40 C with the ss thresholds, and the loop has
+   passed the top of the slice's gm against its bias. The replicas' share
+   of the static error is still 5% sigma or more against the 3% of the
+   plan, so the item stays in the pending list (replica_static_error). A static error common to all slices is trimmed
    out with f0 at test, but it takes from the ladder's spare (3.0% and 2.4%
    at the corners' codes) and moves Q at Q=5 (Q=5 spread over mismatch).
 

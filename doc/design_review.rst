@@ -261,8 +261,8 @@ Third reading
      - Four replicas, each its own instance, and the static error's spread
        over 30 mismatch samples at slow_hot and fast_hot: 7.29% and 5.96%
        sigma of one slice's gm against 1/(N R_ref), and 5.82% and 4.95%
-       once the ladder carried 1.5 I_r, still above the plan's 3% and
-       listed in the pending list.
+       once the ladder carried 1.5 I_r, still above the plan's 3%. At
+       slow_cold 7 of 30 samples do not lock. Listed in the pending list.
      - the 30-sample run in the design notes
    * - T4
      - Slice poles at 80 MHz at a fixed gm sigma would need 178 to 238 uA.
