@@ -167,8 +167,13 @@ Q=5 spread over mismatch
    fast corners' codes in the Q=5 attempts above, Q went about as gm^1.2).
    Attempt 2 raised the ladder current to 1.5 I_r, so that the replicas'
    offset weighs less (static error over mismatch, tuning loop section):
-   q5_sigma 6.33%, Q 4.49 to 6.10 (signoff run). The row stays in the
-   pending list. The rest of the spread, about 4% from the slices other
+   q5_sigma 6.33%, Q 4.49 to 6.10 (signoff run). Attempt 3 raised it to
+   2 I_r (MPT, MPS, MOL, MCA and MCB twice their first widths): q5_sigma
+   5.90%, Q 4.51 to 6.12 (``signoff sim ... q5mc --samples 30``), but the
+   compression at code 18 reached 0.46% at slow_cold and 1.8% at code 0
+   (tunegm at codes 0, 18 and 31), over the 0.3% that the trim law allows,
+   and at slow_cold 8 of 30 tunegm samples still did not lock, so it was
+   not kept. The row stays in the pending list with 6.33%. The rest of the spread, about 4% from the slices other
    than the replicas, is itself at the limit, so the row needs both a
    smaller static error and leads that follow gm.
 
