@@ -209,7 +209,11 @@ sign-off run was read row by row.
        and Q=1 (1.132 at slow_hot) and spread Q at Q=5 from 4.36 to 6.41.
      - serious
      - Rz in series with C2 cancels the mirror lag at every setting, Cb the
-       lag of w (see T6).
+       lag of w (see T6). Q at Q=1 and Q=0.5 and the Q=5 ring-down are met
+       at every corner. Q at Q=5 still reads 3.84 to 7.13 over the corners,
+       because Rz and Cb do not follow the corner's trim code, and 6.33%
+       sigma over mismatch; both stay in the pending list after three
+       recorded attempts each.
      - rows q_at_q1, q_at_q05, q_at_q5, q5_sigma, project row q5_ringdown
    * - F5
      - Q from interpolated -3 dB crossings was 5% off on an exact biquad at
