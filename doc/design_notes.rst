@@ -78,11 +78,12 @@ Crossings of the corners
    ``make crossings`` ran each block's shortest bench once at four crossings
    (ss at -40 C and 3.0 V with typical passives, ff at 105 C and 3.0 V with
    bcs passives, ss at 105 C and 3.0 V with bcs passives, ff at -40 C and
-   3.6 V with wcs passives), on the extracted slice. Every bench met its row
-   at every crossing: slicegm 2.92 to 4.45 uS, tuneloop 83.6 to 89.8 degrees
-   (302 to 411 kHz), vcmbuf 82.4 to 97.8 degrees, servo 66.3 to 93.7 degrees
-   worst over its modes, and the whole filter's ac response 0.55 to
-   0.69 dB, with untrimmed f0 of 410 to 614 kHz and Q of 0.987 to 1.026.
+   3.6 V with wcs passives), on the extracted slice, with the final tuning
+   loop (1.5 I_r in the ladder). Every bench met its row at every crossing:
+   slicegm 2.92 to 4.45 uS, tuneloop 76.8 to 84.3 degrees (321 to
+   420 kHz), vcmbuf 82.4 to 97.8 degrees, servo 66.3 to 84.9 degrees worst
+   over its modes, and the whole filter's ac response 0.54 to 0.69 dB, with
+   untrimmed f0 of 409 to 614 kHz and Q of 0.987 to 1.026.
    The first run of it, before the cold operating point was mended, found
    no operating point for the whole filter at the two cold crossings.
 
