@@ -72,7 +72,9 @@ Operating point at the cold corners
    Q setting (slow_cold after a short dynamic gmin stepping, fast_cold
    directly), and the offset bench found it in all 30 mismatch samples at
    typical (lp_offset_mv sigma 1.75 mV, schematic blocks with the
-   extracted slice).
+   extracted slice). In the signoff run of the final filter every bench
+   that starts from op found the working state at all five corners and in
+   all 30 samples of q5mc and offset.
 
 Crossings of the corners
    ``make crossings`` ran each block's shortest bench once at four crossings
