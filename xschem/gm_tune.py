@@ -74,7 +74,7 @@ s.pmos("MA2", 3700, -1200, "20u", "2u", 4, d="dn", g="vcm", s="tail", b="tail", 
 s.nmos("MA3", 3500, -1040, "2u", "4u", 1, d="vg", g="dn", s="vss", note="mirror load, long for gain")
 s.nmos("MA4", 3700, -1040, "2u", "4u", 1, d="dn", g="dn", s="vss", note="matched to ma3")
 s.mim("CI", 3900, -1260, "54e-6", "54e-6", p="vg", m="zi", note="4.5 pf, zero under the slice bias poles, start-up within 20 us")
-s.rppd("RZ", 3900, -1100, "0.5e-6", ppd(RZ), p="zi", m="ia", note="sets the crossover, well above 1/gm of the pair")
+s.rppd("RZ", 3900, -1100, "0.5e-6", ppd(RZ), p="zi", m="ia", note="sets the crossover, 185 to 509 khz over the corners and codes with 1.5 i_r")
 
 s.text("current clamp", 4200, -1480, 0.3)
 s.text("the comparison sits at mid-supply, where mcl is saturated, so the trip follows the mirror ratio", 4200, -1450)

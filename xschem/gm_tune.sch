@@ -240,7 +240,7 @@ T {4.5 pf, zero under the slice bias poles, start-up within 20 us} 3940 -1220 0 
 C {sg13g2_pr/rppd.sym} 3900 -1100 0 0 {name=RZ w=0.5e-6 l=354.19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3900 -1130 0 1 {name=l121 lab=zi}
 C {lab_pin.sym} 3900 -1070 0 1 {name=l122 lab=ia}
-T {sets the crossover, well above 1/gm of the pair} 3940 -1060 0 0 0.15 0.15 {}
+T {sets the crossover, 185 to 509 khz over the corners and codes with 1.5 i_r} 3940 -1060 0 0 0.15 0.15 {}
 T {current clamp} 4200 -1480 0 0 0.3 0.3 {}
 T {the comparison sits at mid-supply, where mcl is saturated, so the trip follows the mirror ratio} 4200 -1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4200 -1360 0 0 {name=MPL l=10u w=1.1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
