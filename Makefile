@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 PYTHON ?= python3
 
-.PHONY: all deps netlists test filter crossings nodesets plots logic model_records model_residue records_tran clean
+.PHONY: all deps netlists test filter crossings nodesets plots logic model_records model_residue records_tran trimyield clean
 
 all: netlists layout
 
@@ -63,6 +63,11 @@ plots: deps netlists layout-png
 	signoff sim signoff/dowsefilter.toml plot_noise --corner typical --out build/plots/plot_noise
 	signoff sim signoff/dowsefilter.toml plot_thd --corner typical --out build/plots/plot_thd
 	$(PYTHON) scripts/plots.py build/plots
+
+# 30 mismatch samples at each slow and fast corner, each trimmed on its own f0, into
+# doc/records/trimyield.txt, outside CI
+trimyield: deps netlists layout
+	$(PYTHON) scripts/trimyield.py
 
 # bp thd over input level and code, and at q=0.5 and q=5, into doc/records/thd.txt (about 13 minutes)
 records_tran: deps netlists layout

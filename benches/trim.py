@@ -62,6 +62,18 @@ def distortion(code, f0):
     return measure.thd_db(wave["scale"], wave["bp"], f0, cycles=5), level
 
 
+def trim_yield():
+    # one die of a mismatch run: trimmed on its own f0, judged at the corner
+    f0_nominal, _ = response("nominal", trim.NOMINAL_CODE, nominal=True)
+    code = trim.pick_code(f0_nominal)
+    print(f"untrimmed f0 at 3.3 V and 27 C: {f0_nominal / 1e3:.2f} kHz", flush=True)
+    f0, q = response("trimmed", code)
+    # both runs stop unless the filter and its tuning loop are in their working state
+    for name, value in (("locked", 1), ("f0_nominal_khz", f0_nominal / 1e3), ("code", code), ("f0_khz", f0 / 1e3),
+                        ("q", q)):
+        print(f"{name} = {value:.6g}")
+
+
 def main():
     f0_nominal, _ = response("nominal", trim.NOMINAL_CODE, nominal=True)
     code = trim.pick_code(f0_nominal)
@@ -81,6 +93,11 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] == ["yield"]:
+            trim_yield()
+        elif sys.argv[1:]:
+            sys.exit(f"trim bench: unknown mode {' '.join(sys.argv[1:])}")
+        else:
+            main()
     except (measure.MeasureError, ngspice.SpiceError) as error:
         sys.exit(f"trim bench: {error}")
