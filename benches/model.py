@@ -113,10 +113,11 @@ WORKING = """let icore = v(xtune.xcore.rb)/100k
 let islice = i(vslice)
 let ibias = v(vdd) - v(ib0)
 let clamp = v(xtune.xloop.cl) - v(vdd)/2
-let offa = abs(v(xtune.sa) - v(vcm))
-let offb = abs(v(xtune.sb) - v(vcm))
+let offa = abs(v(xtune.sa) - v(xtune.ref))
+let offb = abs(v(xtune.sb) - v(xtune.ref))
+let rest = abs(v(xtune.xloop.zi) - v(xtune.sa))
 let vbufoff = abs(v(vbuf)/v(vdd) - 0.5)
-let good = (icore gt 0.5u) & (icore lt 2u) & (offa lt 20m) & (offb lt 50m) & (vbufoff lt 0.03)
+let good = (icore gt 0.5u) & (icore lt 2u) & (offa lt 20m) & (offb lt 50m) & (rest lt 100u) & (vbufoff lt 0.03)
 let good = good & (islice gt 1u) & (islice lt 12u) & (ibias gt 0.5) & (ibias lt 2.5)
 let good = good & (clamp gt 0) & (v(xtune.xloop.ch) lt 0.3)
 if good eq 1
@@ -137,7 +138,8 @@ def slice_deck(code, noise=False):
     for name in ("xload_vcm", "cvcm_wire", "cwcm"):
         lines.append(instance(loads[name], "buffer", {"vcm": "vbuf"}))
 
-    control = [".control"]
+    # a transient fallback long enough for the loops to settle, checked by the rest test
+    control = [".control", "optran 1 1 1 100n 300u 0"]
     if code != trim.NOMINAL_CODE:
         # start at the nominal code, then step, so that newton starts near the locked loop
         control += ["foreach pin vtrim0 vtrimb1 vtrim2 vtrim3 vtrimb4", "  alter $pin dc=0", "end",

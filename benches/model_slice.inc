@@ -1,6 +1,7 @@
 * tuned slice for the behavioural model: the tuning block at one code, one
 * slice on its bias bank with every terminal held through a source, and an
-* idle slice as the idle gmC slices sit at w, and the vcm buffer
+* idle slice as the idle gmC slices sit at w, and the vcm buffer; the slices'
+* vcm source stands for the buffer's output, while the tuning block makes its own reference
 .include spice/tuning.spice
 
 vsupply vdd 0 {vdd}
@@ -24,7 +25,7 @@ vtrimb3 t3_b 0 {(1 - b3)*vdd}
 vtrim4 t4 0 {b4*vdd}
 vtrimb4 t4_b 0 {(1 - b4)*vdd}
 
-xtune vdd 0 vcm t0 t0_b t1 t1_b t2 t2_b t3 t3_b t4 t4_b ib_buf ib_servo
+xtune vdd 0 t0 t0_b t1 t1_b t2 t2_b t3 t3_b t4 t4_b ib_buf ib_servo
 + ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11
 + ib12 ib13 ib14 ib15 ib16 ib17 ib18 ib19 ib20 ib21 ib22 ib23 tuning
 
@@ -76,10 +77,5 @@ xload23 ib23 ib23 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
 * small-signal current through the ladder, for r_ref
 iladder xtune.rb xtune.ra dc 0 ac 0
 
-.nodeset v(xtune.xcore.vn)=0.79 v(xtune.xcore.vp)={vdd-1.09} v(xtune.xcore.su)=0.005 v(xtune.xcore.rb)=0.1
-.nodeset v(xtune.irp)={vdd-1.1} v(xtune.ra)={vdd/2+0.04} v(xtune.rb)={vdd/2-0.036} v(xtune.sa)={vdd/2} v(xtune.sb)={vdd/2-0.008}
-.nodeset v(xtune.xloop.vg)=0.82 v(xtune.xloop.zi)={vdd/2} v(xtune.xloop.tail)={vdd/2+0.68} v(xtune.xloop.dn)=0.79
-.nodeset v(xtune.xloop.ctail)={vdd/2+0.62} v(xtune.xloop.cg)=0.66 v(xtune.xloop.cl)={vdd-0.08} v(xtune.xloop.clb)=0.15
-.nodeset v(xtune.xloop.ph)={vdd-0.93} v(xtune.xloop.gh)={vdd/2+0.9} v(xtune.xloop.dh)=0.62 v(xtune.xloop.ch)=0.05 v(xtune.xloop.kd)=0.6
-.nodeset v(xtune.ibr0)={vdd-0.94} v(xtune.ibr1)={vdd-0.94} v(xtune.ibr2)={vdd-0.94} v(xtune.ibr3)={vdd-0.94}
+.include benches/tuning_op.inc
 .nodeset v(ib0)={vdd-0.94}

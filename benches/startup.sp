@@ -1,12 +1,12 @@
 startup: the bias chain powered up with the supply ramped
-.param ramp_us=1
+.param ramp_us=1 code=18
 .csparam ramp_us={ramp_us}
 .include spice/tuning.spice
 .option method=gear reltol=1e-4
 
 vsupply vdd 0 dc {vdd} pwl(0 0 {ramp_us*1u} {vdd})
 
-* signal ground through the buffer's output resistance, following the supply
+* the slice's signal ground through the buffer's output resistance, following the supply
 vcmsource cmsrc 0 dc {vdd/2} pwl(0 0 {ramp_us*1u} {vdd/2})
 rcm cmsrc vcm 200
 
@@ -23,7 +23,7 @@ rtrimb3 high t3_b 1k
 rtrim4 high t4 1k
 rtrimb4 t4_b 0 1k
 
-xtune vdd 0 vcm t0 t0_b t1 t1_b t2 t2_b t3 t3_b t4 t4_b ib_buf ib_servo
+xtune vdd 0 t0 t0_b t1 t1_b t2 t2_b t3 t3_b t4 t4_b ib_buf ib_servo
 + ibs ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11
 + ib12 ib13 ib14 ib15 ib16 ib17 ib18 ib19 ib20 ib21 ib22 ib23 tuning
 
@@ -60,25 +60,24 @@ xload21 ib21 ib21 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
 xload22 ib22 ib22 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
 xload23 ib23 ib23 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
 
-.nodeset v(xtune.xcore.vn)=0.79 v(xtune.xcore.vp)={vdd-1.09} v(xtune.xcore.su)=0.005 v(xtune.xcore.rb)=0.1
-.nodeset v(xtune.irp)={vdd-1.1} v(xtune.ra)={vdd/2+0.04} v(xtune.rb)={vdd/2-0.036} v(xtune.sa)={vdd/2} v(xtune.sb)={vdd/2-0.008}
-.nodeset v(xtune.xloop.vg)=0.82 v(xtune.xloop.zi)={vdd/2} v(xtune.xloop.tail)={vdd/2+0.68} v(xtune.xloop.dn)=0.79
-.nodeset v(xtune.xloop.ctail)={vdd/2+0.62} v(xtune.xloop.cg)=0.66 v(xtune.xloop.cl)={vdd-0.08} v(xtune.xloop.clb)=0.15
-.nodeset v(xtune.xloop.ph)={vdd-0.93} v(xtune.xloop.gh)={vdd/2+0.9} v(xtune.xloop.dh)=0.62 v(xtune.xloop.ch)=0.05 v(xtune.xloop.kd)=0.6
-.nodeset v(xtune.ibr0)={vdd-0.94} v(xtune.ibr1)={vdd-0.94} v(xtune.ibr2)={vdd-0.94} v(xtune.ibr3)={vdd-0.94}
+.include benches/tuning_op.inc
 .nodeset v(ib0)={vdd-0.94}
-.save v(vdd) i(vsense) v(vcm) v(xtune.xcore.rb) v(xtune.sa) v(xtune.xloop.cl) v(xtune.xloop.ch)
+.save v(vdd) i(vsense) v(vcm) v(xtune.ref) v(xtune.xcore.rb) v(xtune.sa) v(xtune.xloop.zi) v(xtune.xloop.cl) v(xtune.xloop.ch)
 
 .control
+* where newton misses, ngspice falls back to a transient from zero; 300 us lets every loop
+* settle there, and the check on rz below tells an equilibrium from a slewing state
+optran 1 1 1 100n 300u 0
 op
 
 * final state: an operating point in the working state
 let icore = v(xtune.xcore.rb)/100k
 let ibias = i(vsense)
-let offa = abs(v(xtune.sa) - v(vcm))
+let offa = abs(v(xtune.sa) - v(xtune.ref))
+let rest = abs(v(xtune.xloop.zi) - v(xtune.sa))
 let clamp = v(xtune.xloop.cl) - v(vdd)/2
-let good = (icore gt 0.5u) & (icore lt 2u) & (offa lt 20m) & (ibias gt 0.2u) & (ibias lt 2u) & (clamp gt 0) & (v(xtune.xloop.ch) lt 0.3)
-echo "startup: core $&icore A, slice bias $&ibias A, sa $&v(xtune.sa) vcm $&v(vcm)"
+let good = (icore gt 0.5u) & (icore lt 2u) & (offa lt 20m) & (rest lt 100u) & (ibias gt 0.2u) & (ibias lt 2u) & (clamp gt 0) & (v(xtune.xloop.ch) lt 0.3)
+echo "startup: core $&icore A, slice bias $&ibias A, sa $&v(xtune.sa) ref $&v(xtune.ref)"
 if good eq 1
   echo "startup: working state"
 else

@@ -1,13 +1,11 @@
 tunegm: tuned gm of one slice against 1/(n r_ref) at one trim code
 .param code=18
-.csparam trimcode={code}
-.csparam supply={vdd}
 .include spice/tuning.spice
 .option method=gear reltol=1e-4
 
 vsupply vdd 0 {vdd}
 
-* signal ground through the buffer's output resistance
+* the measured slice's signal ground, through the buffer's output resistance
 vcmsource cmsrc 0 {vdd/2}
 rcm cmsrc vcm 200
 
@@ -28,7 +26,7 @@ vtrimb3 t3_b 0 {(1 - b3)*vdd}
 vtrim4 t4 0 {b4*vdd}
 vtrimb4 t4_b 0 {(1 - b4)*vdd}
 
-xtune vdd 0 vcm t0 t0_b t1 t1_b t2 t2_b t3 t3_b t4 t4_b ib_buf ib_servo
+xtune vdd 0 t0 t0_b t1 t1_b t2 t2_b t3 t3_b t4 t4_b ib_buf ib_servo
 + ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11
 + ib12 ib13 ib14 ib15 ib16 ib17 ib18 ib19 ib20 ib21 ib22 ib23 tuning
 
@@ -69,43 +67,27 @@ xload23 ib23 ib23 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
 * small-signal current through the ladder, for r_ref
 iladder xtune.rb xtune.ra dc 0 ac 0
 
-.nodeset v(xtune.xcore.vn)=0.79 v(xtune.xcore.vp)={vdd-1.09} v(xtune.xcore.su)=0.005 v(xtune.xcore.rb)=0.1
-.nodeset v(xtune.irp)={vdd-1.1} v(xtune.ra)={vdd/2+0.04} v(xtune.rb)={vdd/2-0.036} v(xtune.sa)={vdd/2} v(xtune.sb)={vdd/2-0.008}
-.nodeset v(xtune.xloop.vg)=0.82 v(xtune.xloop.zi)={vdd/2} v(xtune.xloop.tail)={vdd/2+0.68} v(xtune.xloop.dn)=0.79
-.nodeset v(xtune.xloop.ctail)={vdd/2+0.62} v(xtune.xloop.cg)=0.66 v(xtune.xloop.cl)={vdd-0.08} v(xtune.xloop.clb)=0.15
-.nodeset v(xtune.xloop.ph)={vdd-0.93} v(xtune.xloop.gh)={vdd/2+0.9} v(xtune.xloop.dh)=0.62 v(xtune.xloop.ch)=0.05 v(xtune.xloop.kd)=0.6
-.nodeset v(xtune.ibr0)={vdd-0.94} v(xtune.ibr1)={vdd-0.94} v(xtune.ibr2)={vdd-0.94} v(xtune.ibr3)={vdd-0.94}
+.include benches/tuning_op.inc
 .nodeset v(ib0)={vdd-0.94}
 
 .control
-* start at code 18, then step to the code, so that newton starts near the locked loop
-foreach pin vtrim0 vtrimb1 vtrim2 vtrim3 vtrimb4
-  alter $pin dc=0
-end
-foreach pin vtrimb0 vtrim1 vtrimb2 vtrimb3 vtrim4
-  alter $pin dc=$&supply
-end
-op
-let b = 0
-foreach bit 1 2 4 8 16
-  let level = supply*(floor(trimcode/$bit) - 2*floor(trimcode/(2*$bit)))
-  let inverse = supply - level
-  alter vtrim$&b dc=$&level
-  alter vtrimb$&b dc=$&inverse
-  let b = b + 1
-end
+* where newton misses, ngspice falls back to a transient from zero; 300 us lets every loop
+* settle there, and the check on rz below tells an equilibrium from a slewing state
+optran 1 1 1 100n 300u 0
 op
 
-* working state: core running, sa and sb at vcm, slice biased, bank off its clamp
+* working state: core running, sa and sb at the reference, slice biased, bank off its clamp;
+* a transient operating point, which ngspice falls back to, leaves current in ci and so in rz
 let icore = v(xtune.xcore.rb)/100k
 let islice = i(vslice)
 let ibias = v(vdd) - v(ib0)
 let clamp = v(xtune.xloop.cl) - v(vdd)/2
-let offa = abs(v(xtune.sa) - v(vcm))
-let offb = abs(v(xtune.sb) - v(vcm))
-let good = (icore gt 0.5u) & (icore lt 2u) & (offa lt 20m) & (offb lt 50m)
+let offa = abs(v(xtune.sa) - v(xtune.ref))
+let offb = abs(v(xtune.sb) - v(xtune.ref))
+let rest = abs(v(xtune.xloop.zi) - v(xtune.sa))
+let good = (icore gt 0.5u) & (icore lt 2u) & (offa lt 20m) & (offb lt 50m) & (rest lt 100u)
 let good = good & (islice gt 1u) & (islice lt 12u) & (ibias gt 0.5) & (ibias lt 2.5) & (clamp gt 0) & (v(xtune.xloop.ch) lt 0.3)
-echo "tunegm: core $&icore A, slice $&islice A, sa $&v(xtune.sa) sb $&v(xtune.sb) vcm $&v(vcm) cl $&v(xtune.xloop.cl) vg $&v(xtune.xloop.vg) ch $&v(xtune.xloop.ch) gh $&v(xtune.xloop.gh) ph $&v(xtune.xloop.ph)"
+echo "tunegm: core $&icore A, slice $&islice A, sa $&v(xtune.sa) sb $&v(xtune.sb) ref $&v(xtune.ref) rz $&rest V cl $&v(xtune.xloop.cl) vg $&v(xtune.xloop.vg) ch $&v(xtune.xloop.ch) gh $&v(xtune.xloop.gh) ph $&v(xtune.xloop.ph)"
 if good eq 1
   echo "tunegm: working state"
 else
@@ -145,8 +127,9 @@ alter vinn dc=$nhalf
 op
 let iplus = i(vout)
 let moved = abs(v(xtune.xloop.vg) - $gate)
-let offa = abs(v(xtune.sa) - v(vcm))
-if (moved lt 1m) & (offa lt 20m)
+let offa = abs(v(xtune.sa) - v(xtune.ref))
+let rest = abs(v(xtune.xloop.zi) - v(xtune.sa))
+if (moved lt 1m) & (offa lt 20m) & (rest lt 100u)
   echo "tunegm: loop still locked"
 else
   echo "tunegm: the loop left its working state in a measurement step, no figure"
@@ -158,8 +141,9 @@ alter vinn dc=$half
 op
 let iminus = i(vout)
 let moved = abs(v(xtune.xloop.vg) - $gate)
-let offa = abs(v(xtune.sa) - v(vcm))
-if (moved lt 1m) & (offa lt 20m)
+let offa = abs(v(xtune.sa) - v(xtune.ref))
+let rest = abs(v(xtune.xloop.zi) - v(xtune.sa))
+if (moved lt 1m) & (offa lt 20m) & (rest lt 100u)
   echo "tunegm: loop still locked"
 else
   echo "tunegm: the loop left its working state in a measurement step, no figure"

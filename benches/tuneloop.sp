@@ -1,12 +1,11 @@
-tuneloop: return ratio of the tuning loop, broken at the integrator input
+tuneloop: return ratio of the tuning loop, broken at the integrator input, at codes 0, 18 and 31
 .param code=18
-.csparam trimcode={code}
-.csparam supply={vdd}
+.include spice/tuning.spice
 .option method=gear reltol=1e-4
 
 vsupply vdd 0 {vdd}
 
-* signal ground through the buffer's output resistance
+* ac ground for the break, the buffer's output through its resistance
 vcmsource cmsrc 0 {vdd/2}
 rcm cmsrc vcm 200
 
@@ -29,8 +28,9 @@ vtrimb4 t4_b 0 {(1 - b4)*vdd}
 
 * the tuning level with its loop broken: the summing node sees an ac short,
 * the integrator input is fed through the large inductor at dc
+xref vdd 0 ref tuning_reference
 xcore vdd 0 ib_buf ib_servo irp rb bias_core
-xloop vdd 0 vcm t0 t0_b t1 t1_b t2 t2_b t3 t3_b t4 t4_b irp ra rb sum sb ia
+xloop vdd 0 ref t0 t0_b t1 t1_b t2 t2_b t3 t3_b t4 t4_b irp ra rb sum sb ia sb
 + ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11
 + ib12 ib13 ib14 ib15 ib16 ib17 ib18 ib19 ib20 ib21 ib22 ib23
 + ibr0 ibr1 ibr2 ibr3 gm_tune
@@ -72,68 +72,69 @@ xload21 ib21 ib21 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
 xload22 ib22 ib22 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
 xload23 ib23 ib23 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
 
+.nodeset v(ref)={vdd/2} v(xref.rtu)={vdd*3/4} v(xref.rtd)={vdd/4}
 .nodeset v(xcore.vn)=0.79 v(xcore.vp)={vdd-1.09} v(xcore.su)=0.005 v(xcore.rb)=0.1
-.nodeset v(irp)={vdd-1.1} v(ra)={vdd/2+0.04} v(rb)={vdd/2-0.036} v(sum)={vdd/2} v(ia)={vdd/2} v(sb)={vdd/2-0.008}
+.nodeset v(irp)={vdd-1.1} v(sum)={vdd/2} v(ia)={vdd/2} v(sb)={vdd/2-0.008}
+.nodeset v(ra)={vdd/2-0.0505+0.1073*(1.325-0.0181*code)} v(rb)={vdd/2-0.0505}
 .nodeset v(xloop.vg)=0.82 v(xloop.zi)={vdd/2} v(xloop.tail)={vdd/2+0.68} v(xloop.dn)=0.79
-.nodeset v(xloop.ctail)={vdd/2+0.62} v(xloop.cg)=0.66 v(xloop.cl)={vdd-0.08} v(xloop.clb)=0.15
+.nodeset v(xloop.ctail)={vdd/2+0.62} v(xloop.cg)=0.66 v(xloop.cl)={vdd-0.08} v(xloop.clb)=0.53
 .nodeset v(xloop.ph)={vdd-0.93} v(xloop.gh)={vdd/2+0.9} v(xloop.dh)=0.62 v(xloop.ch)=0.05 v(xloop.kd)=0.6
 .nodeset v(ibr0)={vdd-0.94} v(ibr1)={vdd-0.94} v(ibr2)={vdd-0.94} v(ibr3)={vdd-0.94}
 .nodeset v(ib0)={vdd-0.94}
 
 .control
-* start at code 18, then step to the code, so that newton starts near the locked loop
-foreach pin vtrim0 vtrimb1 vtrim2 vtrim3 vtrimb4
-  alter $pin dc=0
-end
-foreach pin vtrimb0 vtrim1 vtrimb2 vtrimb3 vtrim4
-  alter $pin dc=$&supply
-end
-op
-let b = 0
-foreach bit 1 2 4 8 16
-  let level = supply*(floor(trimcode/$bit) - 2*floor(trimcode/(2*$bit)))
-  let inverse = supply - level
-  alter vtrim$&b dc=$&level
-  alter vtrimb$&b dc=$&inverse
-  let b = b + 1
-end
-op
+* where newton misses, ngspice falls back to a transient from zero; 300 us lets every loop
+* settle there, and the check on rz below tells an equilibrium from a slewing state
+optran 1 1 1 100n 300u 0
+* each code from its own operating point; a run keeps its mismatch sample across reset
+set worst = 1000
+foreach code 0 18 31
+  alterparam code=$code
+  reset
+  op
 
-* working state: core running, sa and sb at vcm, bank biased and off its clamp
-let icore = v(xcore.rb)/100k
-let ibias = v(vdd) - v(ib0)
-let clamp = v(xloop.cl) - v(vdd)/2
-let offa = abs(v(ia) - v(vcm))
-let offb = abs(v(sb) - v(vcm))
-let good = (icore gt 0.5u) & (icore lt 2u) & (offa lt 20m) & (offb lt 50m)
-let good = good & (ibias gt 0.5) & (ibias lt 2.5) & (clamp gt 0) & (v(xloop.ch) lt 0.3)
-echo "tuneloop: core $&icore A, ia $&v(ia) sb $&v(sb) vcm $&v(vcm) vg $&v(xloop.vg)"
-if good eq 1
-  echo "tuneloop: working state"
-else
-  echo "tuneloop: operating point is not the working state, no figure"
-  quit 1
-end
+  * working state: core running, sa and sb at the reference, bank biased and off its clamp,
+  * and no current in ci, which a transient operating point would leave
+  let icore = v(xcore.rb)/100k
+  let ibias = v(vdd) - v(ib0)
+  let clamp = v(xloop.cl) - v(vdd)/2
+  let offa = abs(v(ia) - v(ref))
+  let offb = abs(v(sb) - v(ref))
+  let rest = abs(v(xloop.zi) - v(ia))
+  let good = (icore gt 0.5u) & (icore lt 2u) & (offa lt 20m) & (offb lt 50m) & (rest lt 100u)
+  let good = good & (ibias gt 0.5) & (ibias lt 2.5) & (clamp gt 0) & (v(xloop.ch) lt 0.3)
+  echo "tuneloop: code $code, core $&icore A, ia $&v(ia) sb $&v(sb) ref $&v(ref) vg $&v(xloop.vg)"
+  if good eq 1
+    echo "tuneloop: working state"
+  else
+    echo "tuneloop: operating point at code $code is not the working state, no figure"
+    quit 1
+  end
 
-ac dec 40 100 100meg
-let loop = -i(vreturn)
-let gain = db(loop)
-let phase = 180/pi*cph(loop)
-meas ac crossover when gain=0 fall=1
-meas ac phase_x find phase at=crossover
-meas ac phase_low find phase at=1k
+  ac dec 40 100 100meg
+  let loop = -i(vreturn)
+  let gain = db(loop)
+  let phase = 180/pi*cph(loop)
+  meas ac crossover when gain=0 fall=1
+  meas ac phase_x find phase at=crossover
+  meas ac phase_low find phase at=1k
 
-* an integrator reads -90 degrees well below the crossover; any other reading is a sign error
-let low = phase_low
-if (low gt -120) & (low lt -60)
-  echo "tuneloop: loop sign and integrator confirmed"
-else
-  echo "tuneloop: loop phase at 1 khz is $&low degrees, not an integrator"
-  quit 1
+  * an integrator reads -90 degrees well below the crossover; any other reading is a sign error
+  let low = phase_low
+  if (low gt -120) & (low lt -60)
+    echo "tuneloop: loop sign and integrator confirmed"
+  else
+    echo "tuneloop: loop phase at 1 khz is $&low degrees at code $code, not an integrator"
+    quit 1
+  end
+  let margin = 180 + phase_x
+  let crossover_khz = crossover/1e3
+  echo "pm_code{$code}_deg = $&margin"
+  echo "crossover_code{$code}_khz = $&crossover_khz"
+  if margin lt $worst
+    set worst = "$&margin"
+  end
 end
-let margin = 180 + phase_x
-let crossover_khz = crossover/1e3
-echo "phase_margin_deg = $&margin"
-echo "crossover_khz = $&crossover_khz"
+echo "phase_margin_deg = $worst"
 .endc
 .end

@@ -7,18 +7,10 @@ xdecode vdd vss qsel0 qsel1 trim0 trim1 trim2 trim3 trim4 q05 q05_b q1 q1_b gmc_
 + t0 t0_b t1 t1_b t2 t2_b t3 t3_b t4 t4_b q_decoder
 
 * tuned bias and signal ground
-xtune vdd vss tune_ref t0 t0_b t1 t1_b t2 t2_b t3 t3_b t4 t4_b ib_buf ib_servo
+xtune vdd vss t0 t0_b t1 t1_b t2 t2_b t3 t3_b t4 t4_b ib_buf ib_servo
 + ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 ib16 ib17 ib18 ib19
 + ib20 ib21 ib22 ib23 tuning
 xbuffer vdd vss vcm vcm ib_buf vcm_buffer
-
-* the ladder's midpoint sits on a stiff divider of its own, about 0.5 Mohm,
-* because with it on vcm or on a 2 Mohm divider newton found no operating point
-xrtu0 vdd rtu vss rhigh w=0.5e-6 l=169e-6 m=1 b=0
-xrtu1 rtu tune_ref vss rhigh w=0.5e-6 l=169e-6 m=1 b=0
-xrtd0 tune_ref rtd vss rhigh w=0.5e-6 l=169e-6 m=1 b=0
-xrtd1 rtd vss vss rhigh w=0.5e-6 l=169e-6 m=1 b=0
-xctu tune_ref vss cap_cmim w=20u l=20u m=1
 
 * biquad core: n is hp, z is bp, x is lp
 xvdga vdd vss vcm hp bp w lp gmc_en5 gmc_en10

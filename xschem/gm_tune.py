@@ -27,7 +27,7 @@ s = Sheet("gm_tune")
 ports = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "vcm")]
 for i in range(5):
     ports += [("ipin", f"t{i}"), ("ipin", f"t{i}_b")]
-ports += [("iopin", "irp"), ("opin", "ra"), ("opin", "rb"), ("iopin", "sa"), ("iopin", "sb"), ("ipin", "ia")]
+ports += [("iopin", "irp"), ("opin", "ra"), ("opin", "rb"), ("iopin", "sa"), ("iopin", "sb"), ("ipin", "ia"), ("ipin", "sb_sense")]
 ports += [("opin", f"ib{k}") for k in range(24)] + [("opin", f"ibr{k}") for k in range(4)]
 s.ports(ports, x=-700, y=-1500)
 
@@ -38,13 +38,13 @@ s.pmos("MPS", 400, -1360, "6u", "10u", 3, d="sb", g="irp", s="vdd", note="the 1.
 s.text("replicas on sa see +dv and on sb see -dv, so their output offset cancels in sa - sb", 0, -1180)
 
 s.text("sb held at vcm", 800, -1480, 0.3)
-s.pmos("MPC", 800, -1360, "1u", "10u", 1, d="ctail", g="irp", s="vdd", note="quarter i_r tail")
-s.pmos("MC1", 800, -1200, "8u", "2u", 2, d="vss", g="sb", s="ctail", b="ctail", note="16 um2 pair, low offset of sb")
+s.pmos("MPC", 800, -1360, "4u", "10u", 1, d="ctail", g="irp", s="vdd", note="i_r tail, so mcd carries two thirds of the sink")
+s.pmos("MC1", 800, -1200, "8u", "2u", 2, d="vss", g="sb_sense", s="ctail", b="ctail", note="16 um2 pair, low offset of sb")
 s.pmos("MC2", 1000, -1200, "8u", "2u", 2, d="cg", g="vcm", s="ctail", b="ctail", note="matched to mc1")
-s.nmos("MCD", 1000, -1040, "1u", "4u", 1, d="cg", g="cg", s="vss", note="a sixth of the sink, keeps the pair near balance")
+s.nmos("MCD", 1000, -1040, "4u", "4u", 1, d="cg", g="cg", s="vss", note="two thirds of mcb, cg pole well above the sb loop crossover")
 s.nmos("MCA", 1200, -1040, "6u", "4u", 1, d="sa", g="cg", s="vss", note="takes the sb current out of sa")
 s.nmos("MCB", 1400, -1040, "6u", "4u", 1, d="sb", g="cg", s="vss", note="matched to mca")
-s.mim("CSB", 1400, -1260, "11e-6", "11e-6", p="sb", m="vss", note="0.19 pf, sb pole well below the cg pole")
+s.mim("CSB", 1400, -1260, "13e-6", "13e-6", p="sb", m="vss", note="0.27 pf, sb loop crossover 2.5 to 3.8 mhz")
 
 s.text("r_ref ladder", 1700, -1480, 0.3)
 s.text("bit i high shorts segment i, which is 2^i steps plus the switch resistance", 1700, -1450)
@@ -73,7 +73,7 @@ s.pmos("MA1", 3500, -1200, "20u", "2u", 4, d="vg", g="ia", s="tail", b="tail", n
 s.pmos("MA2", 3700, -1200, "20u", "2u", 4, d="dn", g="vcm", s="tail", b="tail", note="40 um2 pair, integrator offset")
 s.nmos("MA3", 3500, -1040, "2u", "4u", 1, d="vg", g="dn", s="vss", note="mirror load, long for gain")
 s.nmos("MA4", 3700, -1040, "2u", "4u", 1, d="dn", g="dn", s="vss", note="matched to ma3")
-s.mim("CI", 3900, -1260, "54e-6", "54e-6", p="vg", m="zi", note="4.5 pf, zero under the slice bias poles, start-up within 20 us")
+s.mim("CI", 3900, -1260, "60e-6", "60e-6", p="vg", m="zi", note="5.5 pf, zero well under the crossover for margin at code 0, start-up within 20 us")
 s.rppd("RZ", 3900, -1100, "0.5e-6", ppd(RZ), p="zi", m="ia", note="sets the crossover, 185 to 509 khz over the corners and codes with 1.5 i_r")
 
 s.text("current clamp", 4200, -1480, 0.3)

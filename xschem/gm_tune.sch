@@ -24,34 +24,35 @@ C {opin.sym} -700 -1200 0 0 {name=p16 lab=rb}
 C {iopin.sym} -700 -1180 0 0 {name=p17 lab=sa}
 C {iopin.sym} -700 -1160 0 0 {name=p18 lab=sb}
 C {ipin.sym} -700 -1140 0 0 {name=p19 lab=ia}
-C {opin.sym} -700 -1120 0 0 {name=p20 lab=ib0}
-C {opin.sym} -700 -1100 0 0 {name=p21 lab=ib1}
-C {opin.sym} -700 -1080 0 0 {name=p22 lab=ib2}
-C {opin.sym} -700 -1060 0 0 {name=p23 lab=ib3}
-C {opin.sym} -700 -1040 0 0 {name=p24 lab=ib4}
-C {opin.sym} -700 -1020 0 0 {name=p25 lab=ib5}
-C {opin.sym} -700 -1000 0 0 {name=p26 lab=ib6}
-C {opin.sym} -700 -980 0 0 {name=p27 lab=ib7}
-C {opin.sym} -700 -960 0 0 {name=p28 lab=ib8}
-C {opin.sym} -700 -940 0 0 {name=p29 lab=ib9}
-C {opin.sym} -700 -920 0 0 {name=p30 lab=ib10}
-C {opin.sym} -700 -900 0 0 {name=p31 lab=ib11}
-C {opin.sym} -700 -880 0 0 {name=p32 lab=ib12}
-C {opin.sym} -700 -860 0 0 {name=p33 lab=ib13}
-C {opin.sym} -700 -840 0 0 {name=p34 lab=ib14}
-C {opin.sym} -700 -820 0 0 {name=p35 lab=ib15}
-C {opin.sym} -700 -800 0 0 {name=p36 lab=ib16}
-C {opin.sym} -700 -780 0 0 {name=p37 lab=ib17}
-C {opin.sym} -700 -760 0 0 {name=p38 lab=ib18}
-C {opin.sym} -700 -740 0 0 {name=p39 lab=ib19}
-C {opin.sym} -700 -720 0 0 {name=p40 lab=ib20}
-C {opin.sym} -700 -700 0 0 {name=p41 lab=ib21}
-C {opin.sym} -700 -680 0 0 {name=p42 lab=ib22}
-C {opin.sym} -700 -660 0 0 {name=p43 lab=ib23}
-C {opin.sym} -700 -640 0 0 {name=p44 lab=ibr0}
-C {opin.sym} -700 -620 0 0 {name=p45 lab=ibr1}
-C {opin.sym} -700 -600 0 0 {name=p46 lab=ibr2}
-C {opin.sym} -700 -580 0 0 {name=p47 lab=ibr3}
+C {ipin.sym} -700 -1120 0 0 {name=p20 lab=sb_sense}
+C {opin.sym} -700 -1100 0 0 {name=p21 lab=ib0}
+C {opin.sym} -700 -1080 0 0 {name=p22 lab=ib1}
+C {opin.sym} -700 -1060 0 0 {name=p23 lab=ib2}
+C {opin.sym} -700 -1040 0 0 {name=p24 lab=ib3}
+C {opin.sym} -700 -1020 0 0 {name=p25 lab=ib4}
+C {opin.sym} -700 -1000 0 0 {name=p26 lab=ib5}
+C {opin.sym} -700 -980 0 0 {name=p27 lab=ib6}
+C {opin.sym} -700 -960 0 0 {name=p28 lab=ib7}
+C {opin.sym} -700 -940 0 0 {name=p29 lab=ib8}
+C {opin.sym} -700 -920 0 0 {name=p30 lab=ib9}
+C {opin.sym} -700 -900 0 0 {name=p31 lab=ib10}
+C {opin.sym} -700 -880 0 0 {name=p32 lab=ib11}
+C {opin.sym} -700 -860 0 0 {name=p33 lab=ib12}
+C {opin.sym} -700 -840 0 0 {name=p34 lab=ib13}
+C {opin.sym} -700 -820 0 0 {name=p35 lab=ib14}
+C {opin.sym} -700 -800 0 0 {name=p36 lab=ib15}
+C {opin.sym} -700 -780 0 0 {name=p37 lab=ib16}
+C {opin.sym} -700 -760 0 0 {name=p38 lab=ib17}
+C {opin.sym} -700 -740 0 0 {name=p39 lab=ib18}
+C {opin.sym} -700 -720 0 0 {name=p40 lab=ib19}
+C {opin.sym} -700 -700 0 0 {name=p41 lab=ib20}
+C {opin.sym} -700 -680 0 0 {name=p42 lab=ib21}
+C {opin.sym} -700 -660 0 0 {name=p43 lab=ib22}
+C {opin.sym} -700 -640 0 0 {name=p44 lab=ib23}
+C {opin.sym} -700 -620 0 0 {name=p45 lab=ibr0}
+C {opin.sym} -700 -600 0 0 {name=p46 lab=ibr1}
+C {opin.sym} -700 -580 0 0 {name=p47 lab=ibr2}
+C {opin.sym} -700 -560 0 0 {name=p48 lab=ibr3}
 T {i_r copies} 0 -1480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -1360 0 0 {name=MPR l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -1330 0 1 {name=l1 lab=irp}
@@ -73,15 +74,15 @@ C {lab_pin.sym} 420 -1360 0 1 {name=l12 lab=vdd}
 T {the 1.5 i_r that the replicas must match} 440 -1320 0 0 0.15 0.15 {}
 T {replicas on sa see +dv and on sb see -dv, so their output offset cancels in sa - sb} 0 -1180 0 0 0.2 0.2 {}
 T {sb held at vcm} 800 -1480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -1360 0 0 {name=MPC l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -1360 0 0 {name=MPC l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -1330 0 1 {name=l13 lab=ctail}
 C {lab_pin.sym} 780 -1360 0 0 {name=l14 lab=irp}
 C {lab_pin.sym} 820 -1390 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 820 -1360 0 1 {name=l16 lab=vdd}
-T {quarter i_r tail} 840 -1320 0 0 0.15 0.15 {}
+T {i_r tail, so mcd carries two thirds of the sink} 840 -1320 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -1200 0 0 {name=MC1 l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -1170 0 1 {name=l17 lab=vss}
-C {lab_pin.sym} 780 -1200 0 0 {name=l18 lab=sb}
+C {lab_pin.sym} 780 -1200 0 0 {name=l18 lab=sb_sense}
 C {lab_pin.sym} 820 -1230 0 1 {name=l19 lab=ctail}
 C {lab_pin.sym} 820 -1200 0 1 {name=l20 lab=ctail}
 T {16 um2 pair, low offset of sb} 840 -1160 0 0 0.15 0.15 {}
@@ -91,12 +92,12 @@ C {lab_pin.sym} 980 -1200 0 0 {name=l22 lab=vcm}
 C {lab_pin.sym} 1020 -1230 0 1 {name=l23 lab=ctail}
 C {lab_pin.sym} 1020 -1200 0 1 {name=l24 lab=ctail}
 T {matched to mc1} 1040 -1160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -1040 0 0 {name=MCD l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -1040 0 0 {name=MCD l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -1070 0 1 {name=l25 lab=cg}
 C {lab_pin.sym} 980 -1040 0 0 {name=l26 lab=cg}
 C {lab_pin.sym} 1020 -1010 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1020 -1040 0 1 {name=l28 lab=vss}
-T {a sixth of the sink, keeps the pair near balance} 1040 -1000 0 0 0.15 0.15 {}
+T {two thirds of mcb, cg pole well above the sb loop crossover} 1040 -1000 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -1040 0 0 {name=MCA l=4u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -1070 0 1 {name=l29 lab=sa}
 C {lab_pin.sym} 1180 -1040 0 0 {name=l30 lab=cg}
@@ -109,10 +110,10 @@ C {lab_pin.sym} 1380 -1040 0 0 {name=l34 lab=cg}
 C {lab_pin.sym} 1420 -1010 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 1420 -1040 0 1 {name=l36 lab=vss}
 T {matched to mca} 1440 -1000 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 -1260 0 0 {name=CSB model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 -1260 0 0 {name=CSB model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -1290 0 1 {name=l37 lab=sb}
 C {lab_pin.sym} 1400 -1230 0 1 {name=l38 lab=vss}
-T {0.19 pf, sb pole well below the cg pole} 1440 -1220 0 0 0.15 0.15 {}
+T {0.27 pf, sb loop crossover 2.5 to 3.8 mhz} 1440 -1220 0 0 0.15 0.15 {}
 T {r_ref ladder} 1700 -1480 0 0 0.3 0.3 {}
 T {bit i high shorts segment i, which is 2^i steps plus the switch resistance} 1700 -1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1700 -1360 0 0 {name=RS4 w=0.5e-6 l=35.18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -233,10 +234,10 @@ C {lab_pin.sym} 3680 -1040 0 0 {name=l116 lab=dn}
 C {lab_pin.sym} 3720 -1010 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 3720 -1040 0 1 {name=l118 lab=vss}
 T {matched to ma3} 3740 -1000 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 3900 -1260 0 0 {name=CI model=cap_cmim w=54e-6 l=54e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3900 -1260 0 0 {name=CI model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3900 -1290 0 1 {name=l119 lab=vg}
 C {lab_pin.sym} 3900 -1230 0 1 {name=l120 lab=zi}
-T {4.5 pf, zero under the slice bias poles, start-up within 20 us} 3940 -1220 0 0 0.15 0.15 {}
+T {5.5 pf, zero well under the crossover for margin at code 0, start-up within 20 us} 3940 -1220 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 3900 -1100 0 0 {name=RZ w=0.5e-6 l=354.19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3900 -1130 0 1 {name=l121 lab=zi}
 C {lab_pin.sym} 3900 -1070 0 1 {name=l122 lab=ia}

@@ -1,0 +1,134 @@
+sbloop: return ratio of the loop that holds sb at the reference, found by voltage and current injection at the pair's gate
+.param code=18
+.include spice/tuning.spice
+.option method=gear reltol=1e-4
+
+vsupply vdd 0 {vdd}
+
+* trim pins, driven to the rails
+.param b0={floor(code/1) - 2*floor(code/2)}
+.param b1={floor(code/2) - 2*floor(code/4)}
+.param b2={floor(code/4) - 2*floor(code/8)}
+.param b3={floor(code/8) - 2*floor(code/16)}
+.param b4={floor(code/16) - 2*floor(code/32)}
+vtrim0 t0 0 {b0*vdd}
+vtrimb0 t0_b 0 {(1 - b0)*vdd}
+vtrim1 t1 0 {b1*vdd}
+vtrimb1 t1_b 0 {(1 - b1)*vdd}
+vtrim2 t2 0 {b2*vdd}
+vtrimb2 t2_b 0 {(1 - b2)*vdd}
+vtrim3 t3 0 {b3*vdd}
+vtrimb3 t3_b 0 {(1 - b3)*vdd}
+vtrim4 t4 0 {b4*vdd}
+vtrimb4 t4_b 0 {(1 - b4)*vdd}
+
+* the tuning level closed as in the product, with the sb pair's gate on a probe
+xref vdd 0 ref tuning_reference
+xcore vdd 0 ib_buf ib_servo irp rb bias_core
+xloop vdd 0 ref t0 t0_b t1 t1_b t2 t2_b t3 t3_b t4 t4_b irp ra rb sa sb sa sense
++ ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11
++ ib12 ib13 ib14 ib15 ib16 ib17 ib18 ib19 ib20 ib21 ib22 ib23
++ ibr0 ibr1 ibr2 ibr3 gm_tune
+xreplica0 vdd 0 ra rb sa sa ibr0 vdd 0 gm_slice
+xreplica1 vdd 0 ra rb sa sa ibr1 vdd 0 gm_slice
+xreplica2 vdd 0 rb ra sb sb ibr2 vdd 0 gm_slice
+xreplica3 vdd 0 rb ra sb sb ibr3 vdd 0 gm_slice
+
+* series voltage probe from sb to the gate, shunt current probe into sb
+vprobe sense sb dc 0 ac 0
+iprobe 0 sb dc 0 ac 0
+
+xload0 ib0 ib0 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+* the slices' and the blocks' bias inputs, as their own pmos diodes
+xload_buf ib_buf ib_buf vdd vdd sg13_hv_pmos w=4u l=4u ng=1 m=1
+xload_servo ib_servo ib_servo vdd vdd sg13_hv_pmos w=2u l=4u ng=1 m=1
+xload1 ib1 ib1 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload2 ib2 ib2 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload3 ib3 ib3 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload4 ib4 ib4 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload5 ib5 ib5 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload6 ib6 ib6 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload7 ib7 ib7 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload8 ib8 ib8 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload9 ib9 ib9 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload10 ib10 ib10 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload11 ib11 ib11 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload12 ib12 ib12 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload13 ib13 ib13 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload14 ib14 ib14 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload15 ib15 ib15 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload16 ib16 ib16 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload17 ib17 ib17 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload18 ib18 ib18 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload19 ib19 ib19 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload20 ib20 ib20 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload21 ib21 ib21 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload22 ib22 ib22 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+xload23 ib23 ib23 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
+
+.nodeset v(ref)={vdd/2} v(xref.rtu)={vdd*3/4} v(xref.rtd)={vdd/4}
+.nodeset v(xcore.vn)=0.79 v(xcore.vp)={vdd-1.09} v(xcore.su)=0.005 v(xcore.rb)=0.1
+.nodeset v(irp)={vdd-1.1} v(sa)={vdd/2} v(sb)={vdd/2-0.008} v(sense)={vdd/2-0.008}
+.nodeset v(ra)={vdd/2-0.0505+0.1073*(1.325-0.0181*code)} v(rb)={vdd/2-0.0505}
+.nodeset v(xloop.vg)=0.82 v(xloop.zi)={vdd/2} v(xloop.tail)={vdd/2+0.68} v(xloop.dn)=0.79
+.nodeset v(xloop.ctail)={vdd/2+0.62} v(xloop.cg)=0.66 v(xloop.cl)={vdd-0.08} v(xloop.clb)=0.53
+.nodeset v(xloop.ph)={vdd-0.93} v(xloop.gh)={vdd/2+0.9} v(xloop.dh)=0.62 v(xloop.ch)=0.05 v(xloop.kd)=0.6
+.nodeset v(ibr0)={vdd-0.94} v(ibr1)={vdd-0.94} v(ibr2)={vdd-0.94} v(ibr3)={vdd-0.94}
+.nodeset v(ib0)={vdd-0.94}
+
+.control
+* where newton misses, ngspice falls back to a transient from zero; 300 us lets every loop
+* settle there, and the check on rz below tells an equilibrium from a slewing state
+optran 1 1 1 100n 300u 0
+op
+
+* working state: core running, sa and sb at the reference, bank biased and off its clamp,
+* and no current in ci, which a transient operating point would leave
+let icore = v(xcore.rb)/100k
+let ibias = v(vdd) - v(ib0)
+let clamp = v(xloop.cl) - v(vdd)/2
+let offa = abs(v(sa) - v(ref))
+let offb = abs(v(sb) - v(ref))
+let rest = abs(v(xloop.zi) - v(sa))
+let good = (icore gt 0.5u) & (icore lt 2u) & (offa lt 20m) & (offb lt 50m) & (rest lt 100u)
+let good = good & (ibias gt 0.5) & (ibias lt 2.5) & (clamp gt 0) & (v(xloop.ch) lt 0.3)
+echo "sbloop: core $&icore A, sa $&v(sa) sb $&v(sb) ref $&v(ref) vg $&v(xloop.vg) cg $&v(xloop.cg)"
+if good eq 1
+  echo "sbloop: working state"
+else
+  echo "sbloop: operating point is not the working state, no figure"
+  quit 1
+end
+
+* voltage injection, then current injection (middlebrook)
+alter vprobe ac=1
+ac dec 40 1k 1g
+let tv = -v(sb)/v(sense)
+alter vprobe ac=0
+alter iprobe ac=1
+ac dec 40 1k 1g
+let ix = -i(vprobe)
+let ti = (1 - ix)/ix
+let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let gain = db(loop)
+let phase = 180/pi*cph(loop)
+meas ac crossover when gain=0 fall=1
+meas ac phase_x find phase at=crossover
+meas ac gain_low find gain at=10k
+meas ac phase_low find phase at=10k
+
+* a loop that holds sb reads gain and a phase between 0 and -90 degrees well below the crossover
+let low = phase_low
+let lowgain = gain_low
+if (low gt -100) & (low lt 10) & (lowgain gt 20)
+  echo "sbloop: loop sign and gain confirmed"
+else
+  echo "sbloop: loop reads $&lowgain dB at $&low degrees at 10 khz, not a holding loop"
+  quit 1
+end
+let margin = 180 + phase_x
+let crossover_khz = crossover/1e3
+echo "phase_margin_deg = $&margin"
+echo "crossover_khz = $&crossover_khz"
+.endc
+.end
