@@ -1,4 +1,4 @@
-* tuning: bias_core, gm_tune and its four replica slices
+* tuning: bias_core, gm_tune and its four replicas
 
 .subckt tuning vdd vss vcm t0 t0_b t1 t1_b t2 t2_b t3 t3_b t4 t4_b ib_buf ib_servo
 + ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11
@@ -12,9 +12,9 @@ xloop vdd vss vcm t0 t0_b t1 t1_b t2 t2_b t3 t3_b t4 t4_b irp ra rb sa sb sa
 + ibr0 ibr1 ibr2 ibr3 gm_tune
 
 * replicas on sb have their inputs swapped, so the output offset cancels in sa - sb
-xreplica0 vdd vss ra rb sa sa ibr0 vdd vss gm_slice
-xreplica1 vdd vss ra rb sa sa ibr1 vdd vss gm_slice
-xreplica2 vdd vss rb ra sb sb ibr2 vdd vss gm_slice
-xreplica3 vdd vss rb ra sb sb ibr3 vdd vss gm_slice
+xreplica0 vdd vss ra rb sa ibr0 gm_replica
+xreplica1 vdd vss ra rb sa ibr1 gm_replica
+xreplica2 vdd vss rb ra sb ibr2 gm_replica
+xreplica3 vdd vss rb ra sb ibr3 gm_replica
 
 .ends tuning
