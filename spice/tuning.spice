@@ -1,4 +1,4 @@
-* tuning: bias_core, gm_tune and its four replica slices
+* tuning: bias_core, gm_tune and its four replicas
 
 * the ladder's midpoint sits on a stiff divider of its own, about 0.5 Mohm,
 * because with it on vcm or on a 2 Mohm divider newton found no operating point
@@ -23,9 +23,9 @@ xloop vdd vss ref t0 t0_b t1 t1_b t2 t2_b t3 t3_b t4 t4_b irp ra rb sa sb sa sb
 + ibr0 ibr1 ibr2 ibr3 gm_tune
 
 * replicas on sb have their inputs swapped, so the output offset cancels in sa - sb
-xreplica0 vdd vss ra rb sa sa ibr0 vdd vss gm_slice
-xreplica1 vdd vss ra rb sa sa ibr1 vdd vss gm_slice
-xreplica2 vdd vss rb ra sb sb ibr2 vdd vss gm_slice
-xreplica3 vdd vss rb ra sb sb ibr3 vdd vss gm_slice
+xreplica0 vdd vss ra rb sa ibr0 gm_replica
+xreplica1 vdd vss ra rb sa ibr1 gm_replica
+xreplica2 vdd vss rb ra sb ibr2 gm_replica
+xreplica3 vdd vss rb ra sb ibr3 gm_replica
 
 .ends tuning
