@@ -29,10 +29,10 @@ xloop vdd 0 ref t0 t0_b t1 t1_b t2 t2_b t3 t3_b t4 t4_b irp ra rb sa sb sa sense
 + ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11
 + ib12 ib13 ib14 ib15 ib16 ib17 ib18 ib19 ib20 ib21 ib22 ib23
 + ibr0 ibr1 ibr2 ibr3 gm_tune
-xreplica0 vdd 0 ra rb sa sa ibr0 vdd 0 gm_slice
-xreplica1 vdd 0 ra rb sa sa ibr1 vdd 0 gm_slice
-xreplica2 vdd 0 rb ra sb sb ibr2 vdd 0 gm_slice
-xreplica3 vdd 0 rb ra sb sb ibr3 vdd 0 gm_slice
+xreplica0 vdd 0 ra rb sa ibr0 gm_replica
+xreplica1 vdd 0 ra rb sa ibr1 gm_replica
+xreplica2 vdd 0 rb ra sb ibr2 gm_replica
+xreplica3 vdd 0 rb ra sb ibr3 gm_replica
 
 * series voltage probe from sb to the gate, shunt current probe into sb
 vprobe sense sb dc 0 ac 0
