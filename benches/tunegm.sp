@@ -66,8 +66,8 @@ xload21 ib21 ib21 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
 xload22 ib22 ib22 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
 xload23 ib23 ib23 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
 
-* small-signal current through the ladder, for r_ref
-iladder xtune.rb xtune.ra dc 0 ac 0
+* small-signal current through the tap string, for r_ref
+iladder xtune.bottom xtune.top dc 0 ac 0
 
 .nodeset v(xtune.xcore.vn)=0.79 v(xtune.xcore.vp)={vdd-1.09} v(xtune.xcore.su)=0.005 v(xtune.xcore.rb)=0.1
 .nodeset v(xtune.irp)={vdd-1.1} v(xtune.ra)={vdd/2+0.04} v(xtune.rb)={vdd/2-0.036} v(xtune.sa)={vdd/2} v(xtune.sb)={vdd/2-0.008}
@@ -132,10 +132,10 @@ set gm = "$&gm"
 alter vinp ac=0
 alter vinn ac=0
 
-* r_ref
+* r_ref, the tap pair's resistance over the six to one of comparison and string current
 alter iladder ac=1u
 ac lin 1 1k 1k
-let rref = real(v(xtune.ra) - v(xtune.rb))/1u
+let rref = real(v(xtune.ra) - v(xtune.rb))/1u/6
 set rref = "$&rref"
 alter iladder ac=0
 

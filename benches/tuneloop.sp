@@ -29,11 +29,12 @@ vtrimb4 t4_b 0 {(1 - b4)*vdd}
 
 * the tuning level with its loop broken: the summing node sees an ac short,
 * the integrator input is fed through the large inductor at dc
-xcore vdd 0 ib_buf ib_servo irp rb bias_core
-xloop vdd 0 vcm t0 t0_b t1 t1_b t2 t2_b t3 t3_b t4 t4_b irp ra rb sum sb ia
+xcore vdd 0 ib_buf ib_servo irp bottom bias_core
+xloop vdd 0 vcm irp top sum sb ia
 + ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11
 + ib12 ib13 ib14 ib15 ib16 ib17 ib18 ib19 ib20 ib21 ib22 ib23
 + ibr0 ibr1 ibr2 ibr3 gm_tune
+xtaps vdd 0 vcm top bottom t0 t0_b t1 t1_b t2 t2_b t3 t3_b t4 t4_b ra rb ref_taps
 xreplica0 vdd 0 ra rb sum sum ibr0 vdd 0 gm_slice
 xreplica1 vdd 0 ra rb sum sum ibr1 vdd 0 gm_slice
 xreplica2 vdd 0 rb ra sb sb ibr2 vdd 0 gm_slice

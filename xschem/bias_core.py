@@ -31,7 +31,8 @@ s.wire_load("CW3", 1000, -700, "su")
 
 s.text("outputs", 1300, -980, 0.3)
 s.nmos("MOT", 1300, -540, "4u", "16u", 2, d="ir_tune", g="vn", s="vss", note="half i_r for the loop's pmos copies")
-s.nmos("MOL", 1500, -540, "12u", "16u", 6, d="ir_ladder", g="vn", s="vss", note="1.5 i_r out of the ladder, long channel")
+s.nmos("MOL", 1500, -540, "2u", "16u", 1, d="ir_ladder", g="vn", s="vss",
+       note="one finger of mot, i_r/4 out of the tap string; a stack drifted 0.5% over temperature")
 s.nmos("MOB", 1700, -540, "4u", "8u", 2, d="ib_buf", g="vn", s="vss", note="1 ua")
 s.nmos("MOS", 1900, -540, "2u", "8u", 1, d="ib_servo", g="vn", s="vss", note="0.5 ua")
 s.write()

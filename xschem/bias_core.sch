@@ -79,12 +79,12 @@ C {lab_pin.sym} 1280 -540 0 0 {name=l38 lab=vn}
 C {lab_pin.sym} 1320 -510 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1320 -540 0 1 {name=l40 lab=vss}
 T {half i_r for the loop's pmos copies} 1340 -500 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -540 0 0 {name=MOL l=16u w=12u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -540 0 0 {name=MOL l=16u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -570 0 1 {name=l41 lab=ir_ladder}
 C {lab_pin.sym} 1480 -540 0 0 {name=l42 lab=vn}
 C {lab_pin.sym} 1520 -510 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1520 -540 0 1 {name=l44 lab=vss}
-T {1.5 i_r out of the ladder, long channel} 1540 -500 0 0 0.15 0.15 {}
+T {one finger of mot, i_r/4 out of the tap string; a stack drifted 0.5% over temperature} 1540 -500 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -540 0 0 {name=MOB l=8u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -570 0 1 {name=l45 lab=ib_buf}
 C {lab_pin.sym} 1680 -540 0 0 {name=l46 lab=vn}

@@ -1,39 +1,24 @@
 from sheet import Sheet
 
-R_REF18 = 67.6e3     # r_ref at code 18, gm = 1/(4 r_ref); the top level scales it for f0
-RHIGH_SHARE = 0.081  # of the fixed part and the two largest segments
-RON = 13.2           # on-resistance of one shorting switch at mid-supply, typical
-STEP = 0.0181 * R_REF18
 RZ = 180e3
 
 PPD_HEAD, PPD_PER_UM = 140.0, 507.8     # rppd at 0.5 um width, typical
-HIGH_HEAD, HIGH_PER_UM = 161.0, 1478.2  # rhigh at 1 um width, typical
 
 
 def ppd(r):
     return f"{(r - PPD_HEAD) / PPD_PER_UM:.2f}e-6"
 
 
-def high(r):
-    return f"{(r - HIGH_HEAD) / HIGH_PER_UM:.2f}e-6"
-
-
-segments = [STEP * 2 ** i + RON for i in range(5)]
-fixed = 1.325 * R_REF18 - sum(segments)
-lower = R_REF18 / 2
-upper = fixed - lower
-
 s = Sheet("gm_tune")
 ports = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "vcm")]
-for i in range(5):
-    ports += [("ipin", f"t{i}"), ("ipin", f"t{i}_b")]
-ports += [("iopin", "irp"), ("opin", "ra"), ("opin", "rb"), ("iopin", "sa"), ("iopin", "sb"), ("ipin", "ia")]
+ports += [("iopin", "irp"), ("opin", "top"), ("iopin", "sa"), ("iopin", "sb"), ("ipin", "ia")]
 ports += [("opin", f"ib{k}") for k in range(24)] + [("opin", f"ibr{k}") for k in range(4)]
 s.ports(ports, x=-700, y=-1500)
 
 s.text("i_r copies", 0, -1480, 0.3)
 s.pmos("MPR", 0, -1360, "2u", "10u", 1, d="irp", g="irp", s="vdd", note="half i_r from the core, copies are two to one")
-s.pmos("MPT", 200, -1360, "6u", "10u", 3, d="ra", g="irp", s="vdd", note="1.5 i_r into the ladder top, so the replicas' offset weighs less")
+s.pmos("MPT1", 200, -1360, "2u", "10u", 1, d="tm", g="irp", s="vdd", note="two mpr units in series, a sixth of mps into the tap string")
+s.pmos("MPT2", 200, -1200, "2u", "10u", 1, d="top", g="irp", s="tm", note="mpr's geometry, so the ratio holds over temperature")
 s.pmos("MPS", 400, -1360, "6u", "10u", 3, d="sb", g="irp", s="vdd", note="the 1.5 i_r that the replicas must match")
 s.text("replicas on sa see +dv and on sb see -dv, so their output offset cancels in sa - sb", 0, -1180)
 
@@ -45,27 +30,6 @@ s.nmos("MCD", 1000, -1040, "1u", "4u", 1, d="cg", g="cg", s="vss", note="a sixth
 s.nmos("MCA", 1200, -1040, "6u", "4u", 1, d="sa", g="cg", s="vss", note="takes the sb current out of sa")
 s.nmos("MCB", 1400, -1040, "6u", "4u", 1, d="sb", g="cg", s="vss", note="matched to mca")
 s.mim("CSB", 1400, -1260, "11e-6", "11e-6", p="sb", m="vss", note="0.19 pf, sb pole well below the cg pole")
-
-s.text("r_ref ladder", 1700, -1480, 0.3)
-s.text("bit i high shorts segment i, which is 2^i steps plus the switch resistance", 1700, -1450)
-chain = ["ra", "n4", "n3", "n2", "n1", "n0"]
-for k, i in enumerate(range(4, -1, -1)):
-    x = 1700 + 260 * k
-    top, bottom = chain[k], chain[k + 1]
-    if i >= 3:
-        share = RHIGH_SHARE * segments[i]
-        s.rppd(f"RS{i}", x, -1360, "0.5e-6", ppd(segments[i] - share), p=top, m=f"h{i}")
-        s.rhigh(f"RH{i}", x, -1260, "1e-6", high(share), p=f"h{i}", m=bottom, note="rhigh share")
-    else:
-        s.rppd(f"RS{i}", x, -1310, "0.5e-6", ppd(segments[i]), p=top, m=bottom)
-    s.nmos(f"MSN{i}", x + 60, -1140, "120u", "0.45u", 24, d=top, g=f"t{i}", s=bottom,
-           note="under 34 ohm with its pmos at 3.0 v, 105 c" if i == 4 else None)
-    s.pmos(f"MSP{i}", x + 60, -1000, "240u", "0.4u", 48, d=top, g=f"t{i}_b", s=bottom,
-           note="twice the nmos width for equal on-resistance" if i == 4 else None)
-share = RHIGH_SHARE * fixed
-s.rppd("RFU", 3100, -1360, "0.5e-6", ppd(upper), p="n0", m="vcm", note="fixed part above the tap")
-s.rppd("RFL", 3100, -1200, "0.5e-6", ppd(lower - share), p="vcm", m="hf", note="half of r_ref at code 18 below the tap")
-s.rhigh("RHF", 3100, -1100, "1e-6", high(share), p="hf", m="rb", note="rhigh share of the fixed part")
 
 s.text("error integrator", 3500, -1480, 0.3)
 s.pmos("MPA", 3500, -1360, "8u", "10u", 4, d="tail", g="irp", s="vdd", note="two i_r, slews the gate line at power-up")
@@ -109,6 +73,6 @@ for k, net in enumerate(outs):
     s.nmos(name, 160 * (k % 14), -660 + 200 * (k // 14), "1.4u", "7u", 1, d=net, g="vg", s="vss",
            note="10 um2, 0.9% of gm, half the gate line load" if k == 0 else None)
 
-for k, net in enumerate(["tail", "dn", "cl", "clb", "irp", "ctail", "cg", "vg", "zi", "ph", "gh", "dh", "ch", "kd"]):
+for k, net in enumerate(["tail", "dn", "cl", "clb", "irp", "ctail", "cg", "vg", "zi", "ph", "gh", "dh", "ch", "kd", "tm"]):
     s.wire_load(f"CW{k + 1}", 2500 + 120 * k, -600, net)
 s.write()

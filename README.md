@@ -11,7 +11,7 @@ f0 is trimmed through the common bias. A tuning loop holds the gm of four replic
                                  |          [gmB]---- lp (x) --||C3-- vss
                                  |             |        +-- lp_servo (PI, to vcm)
                                  +-- w --------+--[gmC as 1/gmC]      Cb across R1
- tuning: bias_core, gm_tune (R_ref ladder, integrator, bank), 4 replicas    vcm_buffer -- vcm
+ tuning: bias_core, gm_tune (integrator, bank), ref_taps (R_ref), 4 replicas    vcm_buffer -- vcm
  q_decoder: qsel[1:0], trim[4:0] -> R1 bypass, gmC slice enables, ladder switches
 ```
 
@@ -77,8 +77,9 @@ The whole CI run (`.ci/run` on a clean clone with an empty HOME: pytest, the kit
 | gm_slice | xschem/gm_slice.sch, layout/gm_slice.tcl | unit cross-coupled n/p quad with level shifters, mirrored output, second output, enable; drawn in Magic by the script, 92 by 77 um |
 | vdga | spice/vdga.spice | gmA (9 slices), gmB (5, second output to lp), gmC (10, 5 or 1 enabled) |
 | bias_core | xschem/bias_core.sch | constant-gm reference on a fixed rppd Rb, with start-up: I_r and the currents of vcm_buffer and lp_servo |
-| gm_tune | xschem/gm_tune.sch | the tuning loop less its replicas: trimmed R_ref ladder, I_r copies, integrator with clamps, bias bank of 28 outputs |
-| tuning | spice/tuning.spice | bias_core, gm_tune and four replica gm_slices |
+| gm_tune | xschem/gm_tune.sch | the tuning loop less its replicas and R_ref: I_r copies, integrator with clamps, bias bank of 28 outputs |
+| ref_taps | xschem/ref_taps.sch | R_ref: an rppd and rhigh string with 32 tap pairs about vcm, picked by a tree of transmission gates on the trim bits |
+| tuning | spice/tuning.spice | bias_core, gm_tune, ref_taps and four replica gm_slices |
 | r1_string | xschem/r1_string.sch | R1's rppd segments with the Q=0.5 and Q=1 bypass switches |
 | q_decoder | xschem/q_decoder.sch | static decode of qsel and buffered trim bits |
 | vcm_buffer | xschem/vcm_buffer.sch | filtered rhigh divider and two-stage Miller follower |
