@@ -20,7 +20,7 @@ from dowsefilter import ngspice as spice  # noqa: E402
 RUN = os.environ.get("SIGNOFF_DIR", ".")
 OMEGA = 2 * math.pi * 500e3
 RECORD_CODES = (0, 9, 18, 27, 31)
-LADDER_CODES = (0, 1, 2, 4, 8, 16, 18, 31)
+STRING_RATIO = 6    # comparison current over the tap string's current
 Q_SETTINGS = (0.5, 1, 5)
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -161,8 +161,10 @@ def slice_deck(code, noise=False):
     # second output on, as in gmB
     control += run([("vinp", 1)], [("y_inp", "-i(vinp)"), ("gm_plus", "i(vout)"),
                                     ("second_plus", "i(vout2)")])
-    control += run([("vout", 1), ("vidle", 1), ("iladder", "1u")],
-                   [("y_out", "-i(vout)"), ("y_idle", "-i(vidle)"), ("r_ref", "(v(xtune.ra) - v(xtune.rb))/1u")])
+    control += run([("vout", 1), ("vidle", 1)], [("y_out", "-i(vout)"), ("y_idle", "-i(vidle)")])
+
+    # the test current moves the tap pair by 0.4 V and the loop with it, so it has a run of its own
+    control += run([("iladder", "1u")], [("r_ref", f"(v(xtune.ra) - v(xtune.rb))/1u/{STRING_RATIO}")])
     control += run([("vout2", 1)], [("y_second_on", "-i(vout2)")])
 
     # second output off, as in gmA and gmC
@@ -217,12 +219,12 @@ def spectrum(name, squared):
     return [list(table["scale"]), list(density)]
 
 
-# passives, the R1 string through its decoder, and the trim ladder
+# passives, the R1 string through its decoder, and the tap string
 
 def passive_deck():
     top = elements(os.path.join(ROOT, "spice/dowsefilter.spice"))
     bench = elements(os.path.join(ROOT, "benches/filter_bench.inc"))
-    lines = heading("model bench: passives, R1 at each Q setting and the trim ladder")
+    lines = heading("model bench: passives, R1 at each Q setting and the tap string")
     lines += ["vsupply vdd 0 {vdd}", "vmid mid 0 {vdd/2}"]
     control = [".control", "op"]
 
@@ -275,13 +277,11 @@ def passive_deck():
                     "  echo \"model passives: decoders at their rails\"",
                     "else", "  echo \"error: a decoder output is not at a rail\"", "  quit 1", "end"]
 
-    # the ladder alone: copies off, taps at mid-supply, a test current between its ends
+    # the tap string alone, midpoint at mid-supply, a test current between its ends
     pins = " ".join(f"lt{i} lt{i}_b" for i in range(5))
-    outputs = " ".join(f"lib{k}" for k in range(24)) + " " + " ".join(f"libr{k}" for k in range(4))
-    lines += [f"xladder vdd 0 mid {pins} vdd lra lrb mid mid mid {outputs} gm_tune",
-              "iladder lrb lra dc 0 ac 1u"]
+    lines += [f"xladder vdd 0 mid ltop lbottom {pins} lra lrb ref_taps", "iladder lbottom ltop dc 0 ac 1u"]
     lines += [f"vlt{i} lt{i} 0 0" for i in range(5)] + [f"vlt{i}b lt{i}_b 0 {{vdd}}" for i in range(5)]
-    for code in LADDER_CODES:
+    for code in trim.CODES:
         for index, bit in enumerate(trim.bits(code)):
             control += [f"alter vlt{index} dc={'$&supply' if bit else 0}",
                         f"alter vlt{index}b dc={0 if bit else '$&supply'}"]
@@ -309,7 +309,7 @@ def passive_deck():
             "end_n": pair(f"{tag}_a_self").imag / OMEGA - line / 3,
             "end_w": pair(f"{tag}_b_self").imag / OMEGA - line / 3,
         }
-    result["ladder"] = {str(code): pair(f"ladder_{code}").real for code in LADDER_CODES}
+    result["ladder"] = {str(code): pair(f"ladder_{code}").real for code in trim.CODES}
     return result
 
 
@@ -351,7 +351,8 @@ def parameters(data, code):
     noisy = slices[str(data["noise_code"])]
     passives = data["passives"]
     ladder = passives["ladder"]
-    steps = tuple(ladder["0"] - ladder[str(1 << bit)] for bit in range(5))
+    if sorted(ladder, key=int) != [str(c) for c in trim.CODES]:
+        raise model.ModelError("the passives hold the tap string at some codes only")
     fields = {name: between(name) for name in ("plus_gain", "minus_gain", "plus_phase", "minus_phase",
                                                "output_conductance", "input_plus", "input_minus", "output",
                                                "second_gain", "second_conductance", "second_on", "second_off",
@@ -364,7 +365,7 @@ def parameters(data, code):
         c1=passives["c1"], c2=passives["c2"], c3=passives["c3"], cb=passives["cb"], rz=passives["rz"],
         ground=dict(data["wiring"]),
         to_vcm={"n": passives["load_hp"], "z": passives["load_bp"], "x": passives["load_lp"]},
-        ladder_zero=ladder["0"], ladder_steps=steps,
+        ladder_taps=tuple(ladder[str(c)] for c in trim.CODES),
         r_ref_anchor=(anchor, slices[str(anchor)]["r_ref"]),
         residue={c: model.REPLICAS * slices[str(c)]["gm"] * slices[str(c)]["r_ref"] - 1 for c in codes},
         temperature=data["temperature"],

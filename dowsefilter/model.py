@@ -79,8 +79,7 @@ class Parameters:
     rz: float
     ground: dict                     # node -> wiring and plate capacitance to vss
     to_vcm: dict                     # node -> next-stage load to vcm
-    ladder_zero: float               # R_ref at code 0, ohm
-    ladder_steps: tuple              # R_ref removed by bits 0 to 4, switch included, ohm
+    ladder_taps: tuple               # tap pair's resistance at every code, ohm
     r_ref_anchor: tuple              # (code, R_ref measured with the loop locked)
     residue: dict                    # code -> N gm R_ref - 1, from the tuned slice
     temperature: float = 27.0
@@ -101,11 +100,13 @@ class Parameters:
 # tuning loop and ladder
 
 def ladder(parameters, code):
-    """R_ref at a code: the fixed part less every shorted segment, anchored to the locked loop."""
-    def raw(c):
-        return parameters.ladder_zero - sum(step for bit, step in zip(trim.bits(c), parameters.ladder_steps) if bit)
+    """R_ref at a code: the tap pair's resistance, anchored to the locked loop."""
+    taps = parameters.ladder_taps
+    if len(taps) != len(trim.CODES) or not all(value > 0 for value in taps):
+        raise ModelError(f"the tap string needs a positive resistance at each of {len(trim.CODES)} codes")
+    trim.bits(code)
     anchor_code, anchor = parameters.r_ref_anchor
-    return anchor * raw(code) / raw(anchor_code)
+    return anchor * taps[code] / taps[anchor_code]
 
 
 def residue(parameters, code):

@@ -5,6 +5,7 @@ import os
 
 CODES = range(32)
 NOMINAL_CODE = 18
+LADDER_ENDS = (1.41, 0.717)   # r at codes 0 and 31
 RPPD_SHARE = 0.3
 TARGET_HZ = 500e3
 LAWS = ("model", "units")
@@ -12,10 +13,18 @@ RESIDUE_FILE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "f0_resi
 
 
 def ladder_ratio(code):
-    """R_ref at a code relative to R_ref at the nominal code."""
+    """R_ref at a code relative to R_ref at the nominal code.
+
+    The tap string is geometric on each side of the nominal code, with a
+    finer step below it than above, so that both ends keep three sigma of
+    the replicas' static error beyond the corners' own codes.
+    """
     if code not in CODES:
         raise ValueError(f"trim code {code!r} is not 0 to 31")
-    return 1.325 - 0.0181 * code
+    top, bottom = LADDER_ENDS
+    if code <= NOMINAL_CODE:
+        return top ** ((NOMINAL_CODE - code) / NOMINAL_CODE)
+    return bottom ** ((code - NOMINAL_CODE) / (CODES[-1] - NOMINAL_CODE))
 
 
 def read_residue(path=RESIDUE_FILE):

@@ -31,7 +31,7 @@ def ideal_parameters(phase=1e-9, rz=1e-3, **changes):
     values = dict(slice=unit, r1={0.5: model.Line(11.9e3, 1e-30), 1: model.Line(23.9e3, 1e-30),
                                   5: model.Line(119e3, 1e-30)},
                   c1=4e-12, c2=10.3e-12, c3=5.7e-12, cb=0, rz=rz, ground={}, to_vcm={},
-                  ladder_zero=1.325 * 67.5e3, ladder_steps=tuple(0.0181 * 67.5e3 * 2 ** i for i in range(5)),
+                  ladder_taps=tuple(6 * 67.5e3 * trim.ladder_ratio(code) for code in trim.CODES),
                   r_ref_anchor=(18, 67.5e3), residue={18: 0.0})
     values.update(changes)
     return model.Parameters(**values)
@@ -67,10 +67,23 @@ def test_bp_peak_gain_is_minus_q_over_beta():
 def test_tuned_gm_and_ladder():
     parameters = ideal_parameters(residue={0: 0.02, 18: 0.0, 31: -0.01})
     assert model.ladder(parameters, 18) == pytest.approx(67.5e3)
-    assert model.ladder(parameters, 0) / model.ladder(parameters, 18) == pytest.approx(trim.ladder_ratio(0), rel=1e-3)
+    assert model.ladder(parameters, 0) / model.ladder(parameters, 18) == pytest.approx(1.41, rel=1e-9)
+    assert model.ladder(parameters, 31) / model.ladder(parameters, 18) == pytest.approx(0.717, rel=1e-9)
     assert model.slice_gm(parameters, 0) * 4 * model.ladder(parameters, 0) == pytest.approx(1.02)
     assert model.slice_gm(parameters, 9) * 4 * model.ladder(parameters, 9) == pytest.approx(1.01)
     assert model.slice_gm(parameters, 31) * 4 * model.ladder(parameters, 31) == pytest.approx(0.99)
+
+
+def test_ladder_anchors_on_another_code():
+    parameters = ideal_parameters(r_ref_anchor=(31, 0.717 * 70e3))
+    assert model.ladder(parameters, 18) == pytest.approx(70e3, rel=1e-9)
+    assert model.ladder(parameters, 0) == pytest.approx(1.41 * 70e3, rel=1e-9)
+
+
+@pytest.mark.parametrize("taps", [(1.0,) * 31, (1.0,) * 31 + (0.0,), (1.0,) * 31 + (-1.0,)])
+def test_short_or_bad_tap_table_fails(taps):
+    with pytest.raises(model.ModelError):
+        model.ladder(ideal_parameters(ladder_taps=taps), 5)
 
 
 def test_excess_phase_raises_q_and_rz_lowers_it():
@@ -134,10 +147,10 @@ def test_law_residue_is_zero_for_the_unit_count_law():
 
 
 def test_typical_blocks_give_the_extracted_f0():
-    # the extracted filter read 497.9 kHz and Q 1.001 at typical, code 18
+    # the trim bench read 497.5 kHz and Q 1.001 at typical, code 18, on the extracted slice
     data = bench.read_parameters(TYPICAL)
     f0, q = model.f0_q(bench.parameters(data, 18), 1, 18)
-    assert f0 == pytest.approx(497.9e3, rel=0.01)
+    assert f0 == pytest.approx(497.5e3, rel=0.01)
     assert q == pytest.approx(1.001, rel=0.02)
     total, _ = model.bp_noise(bench.parameters(data, 18), 1, 18)
     assert total == pytest.approx(172.5e-6, rel=0.05)
