@@ -74,8 +74,8 @@ xload21 ib21 ib21 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
 xload22 ib22 ib22 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
 xload23 ib23 ib23 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
 
-* small-signal current through the ladder, for r_ref
-iladder xtune.rb xtune.ra dc 0 ac 0
+* small-signal current through the tap string, for r_ref
+iladder xtune.bottom xtune.top dc 0 ac 0
 
 .include benches/tuning_op.inc
 .nodeset v(ib0)={vdd-0.94}

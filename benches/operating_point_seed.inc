@@ -9,7 +9,7 @@
 .nodeset v(xdut.xtune.ref)={vdd/2}
 .nodeset v(xdut.xtune.xcore.vn)=0.79 v(xdut.xtune.xcore.vp)={vdd-1.09} v(xdut.xtune.xcore.su)=0.005
 .nodeset v(xdut.xtune.xcore.rb)=0.1 v(xdut.xtune.irp)={vdd-1.1}
-.nodeset v(xdut.xtune.ra)={vdd/2+0.04} v(xdut.xtune.rb)={vdd/2-0.036}
+.nodeset v(xdut.xtune.ra)={vdd/2+0.0537} v(xdut.xtune.rb)={vdd/2-0.0537}
 .nodeset v(xdut.xtune.sa)={vdd/2} v(xdut.xtune.sb)={vdd/2-0.008}
 .nodeset v(xdut.xtune.ibr0)={vdd-0.94} v(xdut.xtune.ibr1)={vdd-0.94}
 .nodeset v(xdut.xtune.ibr2)={vdd-0.94} v(xdut.xtune.ibr3)={vdd-0.94}

@@ -98,7 +98,7 @@ def deck(code, header, free_slice, free_unit, nodesets=(), nominal=False):
         "* trim pins at the code, driven to the rails",
         *trims,
 
-        f"xtune vdd 0 vcm {pins} ib_buf ib_servo",
+        f"xtune vdd 0 {pins} ib_buf ib_servo",
         *banks,
 
         "* every slice and block bias input as its own pmos diode",
@@ -114,11 +114,11 @@ def deck(code, header, free_slice, free_unit, nodesets=(), nominal=False):
         "vout out vcm 0",
         "xsense sdd 0 inp inn out out sense_bias sdd 0 gm_slice_free",
 
-        "* small-signal current through the ladder, for r_ref",
-        "iladder xtune.rb xtune.ra dc 0 ac 0",
+        "* small-signal current through the tap string, for r_ref",
+        "iladder xtune.bottom xtune.top dc 0 ac 0",
 
         ".nodeset v(xtune.xcore.vn)=0.79 v(xtune.xcore.vp)={vdd-1.09} v(xtune.xcore.su)=0.005 v(xtune.xcore.rb)=0.1",
-        ".nodeset v(xtune.irp)={vdd-1.1} v(xtune.ra)={vdd/2+0.04} v(xtune.rb)={vdd/2-0.036}",
+        ".nodeset v(xtune.irp)={vdd-1.1}",
         ".nodeset v(xtune.sa)={vdd/2} v(xtune.sb)={vdd/2-0.008}",
         ".nodeset v(xtune.xloop.vg)=0.82 v(xtune.xloop.zi)={vdd/2} v(xtune.xloop.tail)={vdd/2+0.68}",
         ".nodeset v(xtune.xloop.dn)=0.79 v(xtune.xloop.ctail)={vdd/2+0.62} v(xtune.xloop.cg)=0.66",
@@ -135,15 +135,15 @@ def deck(code, header, free_slice, free_unit, nodesets=(), nominal=False):
         "* working state: core running, sa and sb at vcm, bank off its clamps, sense slice biased",
         "let icore = v(xtune.xcore.rb)/100k",
         "let islice = i(vsense)",
-        "let offa = v(xtune.sa) - v(vcm)",
-        "let offb = v(xtune.sb) - v(vcm)",
+        "let offa = v(xtune.sa) - v(xtune.ref)",
+        "let offb = v(xtune.sb) - v(xtune.ref)",
         "let clamp = v(xtune.xloop.cl) - v(vdd)/2",
         "let good = (icore gt 0.5u) & (icore lt 2u) & (abs(offa) lt 20m) & (abs(offb) lt 50m)",
         "let good = good & (islice gt 1u) & (islice lt 12u) & (clamp gt 0) & (v(xtune.xloop.ch) lt 0.3)",
         "let sliceua = islice*1e6",
         "let offamv = offa*1e3",
         "let offbmv = offb*1e3",
-        f"echo \"tunestatic: sa - vcm $&offamv mV, sb - vcm $&offbmv mV, sense slice $&sliceua uA,"
+        f"echo \"tunestatic: sa - ref $&offamv mV, sb - ref $&offbmv mV, sense slice $&sliceua uA,"
         f" vg $&v({GATE_LINE}) cl $&v(xtune.xloop.cl) ch $&v(xtune.xloop.ch)\"",
         "if good eq 1",
         "  echo \"tunestatic: locked\"",
@@ -171,7 +171,8 @@ def deck(code, header, free_slice, free_unit, nodesets=(), nominal=False):
         "* r_ref",
         "alter iladder ac=1u",
         "ac lin 1 1k 1k",
-        "let rref = real(v(xtune.ra) - v(xtune.rb))/1u",
+        "* the string carries a sixth of the comparison current, so r_ref is a sixth of the tap pair's resistance",
+        "let rref = real(v(xtune.ra) - v(xtune.rb))/1u/6",
         "let error = (4*$gm*rref - 1)*100",
         "let gmus = $gm*1e6",
         "let dvmv = $dv*1e3",
