@@ -280,7 +280,7 @@ def passive_deck():
     # the ladder alone: copies off, taps at mid-supply, a test current between its ends
     pins = " ".join(f"lt{i} lt{i}_b" for i in range(5))
     outputs = " ".join(f"lib{k}" for k in range(24)) + " " + " ".join(f"libr{k}" for k in range(4))
-    lines += [f"xladder vdd 0 mid {pins} vdd lra lrb mid mid mid {outputs} gm_tune",
+    lines += [f"xladder vdd 0 mid {pins} vdd lra lrb mid mid mid mid {outputs} gm_tune",
               "iladder lrb lra dc 0 ac 1u"]
     lines += [f"vlt{i} lt{i} 0 0" for i in range(5)] + [f"vlt{i}b lt{i}_b 0 {{vdd}}" for i in range(5)]
     for code in LADDER_CODES:
