@@ -67,15 +67,9 @@ xload21 ib21 ib21 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
 xload22 ib22 ib22 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
 xload23 ib23 ib23 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
 
-.nodeset v(ref)={vdd/2} v(xref.rtu)={vdd*3/4} v(xref.rtd)={vdd/4}
-.nodeset v(xcore.vn)=0.79 v(xcore.vp)={vdd-1.09} v(xcore.su)=0.005 v(xcore.rb)=0.1
-.nodeset v(irp)={vdd-1.1} v(sa)={vdd/2} v(sb)={vdd/2-0.008} v(sense)={vdd/2-0.008}
-.nodeset v(ra)={vdd/2+0.0537*(code < 18.5 ? pow(1.41, (18 - code)/18) : pow(0.717, (code - 18)/13))} v(rb)={vdd/2-0.0537*(code < 18.5 ? pow(1.41, (18 - code)/18) : pow(0.717, (code - 18)/13))}
-.nodeset v(xloop.vg)=0.82 v(xloop.zi)={vdd/2} v(xloop.tail)={vdd/2+0.68} v(xloop.dn)=0.79
-.nodeset v(xloop.ctail)={vdd/2+0.62} v(xloop.cg)=0.66 v(xloop.cl)={vdd-0.08} v(xloop.clb)=0.53
-.nodeset v(xloop.ph)={vdd-0.93} v(xloop.gh)={vdd/2+0.9} v(xloop.dh)=0.62 v(xloop.ch)=0.05 v(xloop.kd)=0.6
-.nodeset v(ibr0)={vdd-0.94} v(ibr1)={vdd-0.94} v(ibr2)={vdd-0.94} v(ibr3)={vdd-0.94}
-.nodeset v(ib0)={vdd-0.94}
+* the tuning level's parts from their typical operating point, with the bench's own nodes
+.include benches/tuning_parts_op.inc
+.nodeset v(sense)={vdd/2-0.008} v(ib0)={vdd-0.94}
 
 .control
 * where newton misses, ngspice falls back to a transient from zero; 300 us lets every loop

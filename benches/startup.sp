@@ -97,7 +97,8 @@ alter vhigh dc=0
 op
 let window = $&ramp_us + 40
 let tstop = window*1e-6
-tran 10n $&tstop 0 20n
+* a 20 ns step stopped at 165 ns of the 1 us ramp at fast_cold (timestep too small at the trim pins)
+tran 1n $&tstop 0 5n
 
 * last exit from the 1% band after the supply passes 90%
 let err = abs(i(vsense)/$ifinal - 1)

@@ -90,6 +90,7 @@ let good = good & (islice gt 1u) & (islice lt 12u) & (ibias gt 0.5) & (ibias lt 
 echo "tunegm: core $&icore A, slice $&islice A, sa $&v(xtune.sa) sb $&v(xtune.sb) ref $&v(xtune.ref) rz $&rest V cl $&v(xtune.xloop.cl) vg $&v(xtune.xloop.vg) ch $&v(xtune.xloop.ch) gh $&v(xtune.xloop.gh) ph $&v(xtune.xloop.ph)"
 if good eq 1
   echo "tunegm: working state"
+  write tunegm_op.raw
 else
   echo "tunegm: operating point is not the working state, no figure"
   quit 1

@@ -26,22 +26,22 @@ vtrimb3 t3_b 0 {(1 - b3)*vdd}
 vtrim4 t4 0 {b4*vdd}
 vtrimb4 t4_b 0 {(1 - b4)*vdd}
 
-* the tuning level with its loop broken: the summing node sees an ac short,
+* the tuning level with its loop broken: the summing node sa sees an ac short,
 * the integrator input is fed through the large inductor at dc
 xref vdd 0 ref tuning_reference
 xcore vdd 0 ib_buf ib_servo irp bottom bias_core
-xloop vdd 0 ref irp top sum sb ia sb
+xloop vdd 0 ref irp top sa sb ia sb
 + ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11
 + ib12 ib13 ib14 ib15 ib16 ib17 ib18 ib19 ib20 ib21 ib22 ib23
 + ibr0 ibr1 ibr2 ibr3 gm_tune
 xtaps vdd 0 ref top bottom t0 t0_b t1 t1_b t2 t2_b t3 t3_b t4 t4_b ra rb ref_taps
-xreplica0 vdd 0 ra rb sum ibr0 gm_replica
-xreplica1 vdd 0 ra rb sum ibr1 gm_replica
+xreplica0 vdd 0 ra rb sa ibr0 gm_replica
+xreplica1 vdd 0 ra rb sa ibr1 gm_replica
 xreplica2 vdd 0 rb ra sb ibr2 gm_replica
 xreplica3 vdd 0 rb ra sb ibr3 gm_replica
 
-lbreak sum ia 1e6
-vreturn sum ret 0
+lbreak sa ia 1e6
+vreturn sa ret 0
 cbreak ret vcm 1
 iinject vcm ia dc 0 ac 1
 
@@ -73,21 +73,14 @@ xload21 ib21 ib21 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
 xload22 ib22 ib22 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
 xload23 ib23 ib23 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
 
-.nodeset v(ref)={vdd/2} v(xref.rtu)={vdd*3/4} v(xref.rtd)={vdd/4}
-.nodeset v(xcore.vn)=0.79 v(xcore.vp)={vdd-1.09} v(xcore.su)=0.005 v(xcore.rb)=0.1
-.nodeset v(irp)={vdd-1.1} v(sum)={vdd/2} v(ia)={vdd/2} v(sb)={vdd/2-0.008}
-.nodeset v(ra)={vdd/2+0.0537*(code < 18.5 ? pow(1.41, (18 - code)/18) : pow(0.717, (code - 18)/13))} v(rb)={vdd/2-0.0537*(code < 18.5 ? pow(1.41, (18 - code)/18) : pow(0.717, (code - 18)/13))}
-.nodeset v(xloop.vg)=0.82 v(xloop.zi)={vdd/2} v(xloop.tail)={vdd/2+0.68} v(xloop.dn)=0.79
-.nodeset v(xloop.ctail)={vdd/2+0.62} v(xloop.cg)=0.66 v(xloop.cl)={vdd-0.08} v(xloop.clb)=0.53
-.nodeset v(xloop.ph)={vdd-0.93} v(xloop.gh)={vdd/2+0.9} v(xloop.dh)=0.62 v(xloop.ch)=0.05 v(xloop.kd)=0.6
-.nodeset v(ibr0)={vdd-0.94} v(ibr1)={vdd-0.94} v(ibr2)={vdd-0.94} v(ibr3)={vdd-0.94}
-.nodeset v(ib0)={vdd-0.94}
+* the tuning level's parts from their typical operating point, with the bench's own nodes
+.include benches/tuning_parts_op.inc
+.nodeset v(ia)={vdd/2} v(ib0)={vdd-0.94}
 
 .control
-* where newton misses, ngspice falls back to a transient from zero; 300 us lets every loop
-* settle there, and the check on rz below tells an equilibrium from a slewing state
-optran 1 1 1 100n 300u 0
-* each code from its own operating point; a run keeps its mismatch sample across reset
+* each code from its own operating point, newton starting from that code's nodesets; a run
+* keeps its mismatch sample across reset. no transient fallback here, because through the
+* break's inductor the loop cannot settle within one
 set worst = 1000
 foreach code 0 18 31
   alterparam code=$code

@@ -305,3 +305,153 @@ Third reading
      - rhigh in the fixed part and the largest segments, switches held at
        0.05% of R_ref.
      - row f0_trimmed at five corners
+
+Review of the tuned, drawn filter
+---------------------------------
+
+The filter with the tuning loop, the drawn slice, the model and the register
+was read whole and its Q=5 setting and tuning loop taken apart in scratch
+runs. A finding that this revision does not change stays open here with its
+reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - After trim ω0 is fixed, so a fixed Rz's lead follows the corner's
+       absolute R·C. Q at Q=5 read 3.84 at slow_cold and 7.13 at fast_hot.
+     - serious
+     - Open. A lead that follows the slices' gm, and the idle gmC slices
+       taken off w with a smaller Cb, are the next revision's work.
+     - project row q_at_q5, listed in signoff/pending
+   * - G2
+     - q5_sigma read 6.33% over 30 samples, mostly the common gm error
+       through the fixed Rz and gmC's single slice.
+     - serious
+     - Partly. The replica cell lowers the common error (G3), the lead that
+       follows gm and the larger gmC slice are still open.
+     - row q5_sigma, listed in signoff/pending
+   * - G3
+     - The replicas' static error (5 to 11% sigma) outran the ladder's 3% of
+       spare, so 5 of 13 slow_cold dies could not reach 485 kHz.
+     - serious
+     - Replicas in a cell of their own (gm_replica), each device an array of
+       the slice's own device, and a tap string whose law leaves 10 to 13% of
+       spare beyond the corners' codes (H3).
+     - make trimyield (design notes, trim yield)
+   * - G4
+     - At slow_cold 7 of 30 tunegm samples did not lock and 3 of 16 whole
+       filter samples had no operating point.
+     - serious
+     - Newton misses, not dead dies: the clamp diode's nodeset was wrong and
+       the whole filter's samples power up into the working state. The loop
+       benches fall back to a settling transient and refuse an unsettled
+       state. One tunegm die with a clamp limit cycle stays open.
+     - tunestatic and make trimyield over 30 samples a corner
+   * - G5
+     - The loop benches drove the reference from an ideal vdd/2 through
+       200 ohm, while the filter has its own rhigh divider.
+     - serious
+     - The divider is part of the tuning level, and every bench of the loop
+       drives the product's node.
+     - row tune_loop_pm at codes 0, 18 and 31, project row sb_loop_pm
+   * - G6
+     - The drawn slice's quads, shifters and current sources are not common
+       centroid.
+     - serious
+     - Open, listed in signoff/pending (gm_slice_common_centroid).
+     - gm_slice's own configuration, once drawn again
+   * - G7
+     - The model's tracking, servo and offset terms stay at defaults.
+     - serious
+     - Open, listed in signoff/pending (model_block_terms).
+     - the model bench, once its block decks set them
+   * - G8
+     - q5ring runs at code 18, untrimmed, at every corner.
+     - minor
+     - Open. It belongs with the Q=5 revision (G1).
+     - project row q5_ringdown
+   * - G9
+     - slicemc averaged both outputs (2.41%), while gmA and gmC use the main
+       output alone.
+     - minor
+     - slicemc reads the main output with the second output off, 2.68%.
+     - project row slice_gm_sigma
+   * - G10
+     - The trim test "in either order" computed one symmetric case twice,
+       and benches/post.py's figures and the THD window had no tests.
+     - minor
+     - Partly. The trim tests pick a near tie in both orders with unequal
+       values. post.py and the THD window are still untested, listed in
+       signoff/pending (measurement_tests).
+     - tests/test_trim.py
+   * - G11
+     - The model's f0 record picks its code at each corner's own supply and
+       temperature.
+     - minor
+     - Open, listed in signoff/pending (model_f0_record).
+     - make model_records
+   * - G12
+     - The register testbench's expected f0 comes from the same law table
+       as the filter model it checks.
+     - minor
+     - Open, listed in signoff/pending (logic_bench_expectation).
+     - row logic_bench
+   * - G13
+     - Stale comments and claims in the planted slice fault, the README and
+       this table.
+     - minor
+     - Open, except where this revision rewrote the text it touched.
+     - reading
+
+Fourth reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - A triode Rz at z is modulated by z's swing and fails THD.
+     - serious
+     - Open. It belongs with the lead that follows gm (G1).
+     - rows bp_thd and q_at_q5
+   * - H2
+     - W and L scaled together move the replica's gm law by 7 to 11%.
+     - serious
+     - Fixed for the replicas: every device of gm_replica is a k-parallel by
+       k-series array of the slice's own device. A series stack has about
+       half the drain-induced shift of one device, so k is set per device
+       (1 to 3) to balance the law. The gmC slice of larger area is open
+       (G2).
+     - tunegm at codes 0, 18 and 31 at every corner, tunestatic
+   * - H3
+     - A linear ladder with three sigma of spare breaks the half-step line.
+     - serious
+     - A string of 32 tap pairs, geometric on each side of code 18, whose
+       pair the replicas' inputs take through a tree of transmission gates,
+       so no switch resistance enters the law.
+     - row f0_trimmed, make trimyield, row tune_loop_pm at codes 0, 18 and 31
+   * - H4
+     - The loop that holds sb had about 23 degrees of margin by hand
+       (29 degrees in its bench).
+     - serious
+     - The sb pair runs at I_r with Mcd at two thirds of Mcb, which raises
+       the cg pole, and CSB is sized with the replicas' arrays on sb.
+     - project row sb_loop_pm at every corner
+   * - H5
+     - With the lead held at about 107 mrad f0_q05 would sit above 525 kHz.
+     - minor
+     - Open. It belongs with the Q=5 revision (G1).
+     - project row f0_q05
