@@ -128,10 +128,18 @@ register.
 Trim
 ----
 
-The tuning loop holds every slice's gm at 1/(4 R_ref). The 5-bit code shorts
-binary-weighted segments of the R_ref ladder (rppd with an 8% rhigh share in
-its fixed part and two largest segments), so that R_ref at a code is
-r = 1.325 - 0.0181 code times R_ref at code 18, the nominal and reset code.
+The tuning loop holds every slice's gm at 1/(4 R_ref). R_ref is set by a
+fixed rppd string with 32 pairs of taps symmetric about its midpoint, each
+piece carrying a short rhigh part, and the 5-bit code picks the pair that
+the replicas' inputs take through a tree of transmission gates. The inputs
+draw no current, so no switch resistance enters the law. R_ref at a code is
+r times R_ref at code 18, the nominal and reset code, with
+
+.. math::
+
+   r = 1.41^{(18-\mathrm{code})/18} \quad (\mathrm{code} \le 18), \qquad
+   r = 0.717^{(\mathrm{code}-18)/13} \quad (\mathrm{code} > 18)
+
 Every gm goes as 1/r. 1/gmC is 70% of R1eff and follows the code, while R1's
 rppd part does not, so to first order
 
@@ -139,28 +147,26 @@ rppd part does not, so to first order
 
    \frac{f_0(\mathrm{code})}{f_0(18)} = \frac{1}{\sqrt{r\,(s + (1-s)\,r)}}
 
-and Q moves by at most +4% and -3% over the codes that the corners need.
+and Q moves by at most +4% and -3% over the codes that the corners need. The
+half step of f0 is 0.84% at code 0 and 1.04% at code 31, and the corners'
+codes (27 at the slow corners, 5 at the fast ones) leave 12.8% and 10.0% of
+r to the string's ends for the replicas' static error, which a die carries
+into its own measurement.
 
 Trim procedure:
 
 1. With the reset code (18) and Q=1, measure f0 once at 3.3 V and 27 C.
 2. Give that figure to the trim calculator (dowsefilter.trim.pick_code). It
    predicts f0 at every code with the law above plus the residue that the
-   model gives at typical (dowsefilter/f0_residue.txt, from -0.65% at code 0
-   to +0.16% at code 31), and picks the code nearest 500 kHz.
+   model gives at typical (dowsefilter/f0_residue.txt), and picks the code
+   nearest 500 kHz.
 3. Write that code through the control register. It is then held over
    supply and temperature.
-
-The residue moves the picked code by one where a measurement lies near the
-boundary between two codes (612.8 kHz picks 4 with the model's law and 3
-with the first-order law). The nominal measurements of the five corners pick
-the same codes under both laws: 18 at typical, 30 at the slow corners and 3
-at the fast ones.
 
 Error budget
 ------------
 
-The plan's budget for f0 after trim at Q=1:
+The budget for f0 after trim at Q=1, at the corners' codes:
 
 .. list-table::
    :header-rows: 1
@@ -168,16 +174,16 @@ The plan's budget for f0 after trim at Q=1:
    * - Contribution
      - slow corners
      - fast corners
-   * - half a trim step (r = 0.788 slow, 1.294 fast)
-     - +/-0.95%
-     - +/-0.61%
-   * - temperature drift against 27 C, R_ref's rhigh share cancelling rppd
-     - +/-0.23%
-     - +/-0.23%
+   * - half a trim step (codes 27 to 28 slow, 4 to 5 fast)
+     - +/-1.05%
+     - +/-0.84%
+   * - temperature drift against 27 C, rhigh in every piece of the string
+     - +/-0.25%
+     - +/-0.25%
    * - replica tracking over temperature and supply
      - +/-0.5%
      - +/-0.5%
-   * - trim law against the unit-count law, switch resistance
+   * - the string against the law at the resistor corners
      - +/-0.3%
      - +/-0.3%
    * - supply, 3.3 V against 3.0 or 3.6 V
@@ -187,8 +193,8 @@ The plan's budget for f0 after trim at Q=1:
      - +/-0.5%
      - +/-0.5%
    * - worst sum
-     - 2.8%
-     - 2.4%
+     - 2.9%
+     - 2.7%
 
 The same error split as measured at each corner. The calculator's own
 prediction at 3.3 V and 27 C gives the quantisation. The model at the

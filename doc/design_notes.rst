@@ -455,6 +455,141 @@ gm_tune over its budget
    the sb loop's tail set to a quarter I_r with its sinks four times its
    diode, so that sb stays at vcm.
 
+Replicas, tap string and the loop's own reference
+-------------------------------------------------
+
+The tuning level was revised so that every die can lock, start and be
+trimmed. The four replicas became a cell of their own (gm_replica), R_ref
+became a string of 32 tap pairs (ref_taps), the reference divider moved into
+the tuning level, and the loop that holds sb got its own margin row. Figures
+are from ``signoff sim`` runs of the benches named, extracted slice, every
+other block schematic, outside CI unless a figure names the sign-off run.
+
+Replica stacks move the gm law
+   Each replica device is a k-parallel by k-series array of the slice's own
+   device, so that the threshold's geometry terms stay those of the slice.
+   A stack of k devices has about half the drain-induced shift of one
+   device, so the stack alone moved the tuned gm against 1/(4 R_ref): with
+   k = 2 on every device, +1.30% at typical, code 18 (tunegm), of which
+   +1.29% came from the quad nMOS. k is therefore set per device (3 on the
+   shifters, Mq3, Mna, Mnb, Mpf and Mpo1, 2 on Mq1, Mnax and Mno1, 1 on the
+   bias devices, which already have 38 to 128 um^2 of gate) to balance those
+   moves. The law then reads +0.41 to +0.84% at codes 0 to 31 at typical and
+   +1.36 to +1.76% at fast_cold (tunegm ``--at code=0,18,31``), a
+   corner-dependent offset that the trim takes out at the corner's own
+   process and whose drift from 27 C belongs to the budget's replica line.
+
+Static error of the replica cell
+   The bench tunestatic reads each mismatch sample's common gm error from a
+   mismatch-free sense slice (every device with the kit's mm_ok=0) hung on
+   the bank's gate line through a mismatch-free bank unit, so the measured
+   slice's own mismatch is left out. Over 30 samples
+   (``signoff sim signoff/dowsefilter.toml tunestatic --corner C --samples
+   30 --at code=K``) the four unit slices read 7.30% sigma at typical, code
+   18. The replica cell reads 2.87% at typical (code 18) and 4.13% at
+   slow_cold (code 30, Delta V of 68 to 76 mV), all 30 samples locked. With
+   the replicas free of mismatch the rest reads 1.40% at typical. The
+   slow_cold figure is over the 3% target because Delta V is smallest at
+   the slow corners' codes. These runs were made with the linear ladder and
+   the first integrator, before the tap string.
+
+   Newton missed the working state of 7 of 30 typical samples from the
+   bench's few nodesets once the stacks' midpoints existed, and ngspice's
+   transient fallback left them far off lock. tunestatic therefore starts
+   each sample from the corner's own mismatch-free operating point.
+
+Trim law of the tap string
+   R_ref is a fixed string carrying I_r/4, a sixth of the comparison
+   current, with 32 tap pairs symmetric about its midpoint. A tree of
+   minimum transmission gates, driven by t0 to t4 and their complements,
+   puts the replicas' inputs on the pair that the code picks. The inputs
+   draw no current, so no switch resistance enters the law. The law is
+   geometric on each side of the nominal code: r = 1.41^((18 - code)/18) up
+   to code 18 and 0.717^((code - 18)/13) above it, so that the corners'
+   codes (27 at the slow corners, 5 at the fast ones) keep 12.8% and 10.0% of
+   spare to the string's ends, three sigma of a 3 to 4% static error. Each
+   piece is rppd with a short, wide rhigh part sized for the old ladder's
+   code-18 coefficient, and the string is six times the old ladder's
+   resistance so that those parts can be drawn. Over 32 codes the drawn
+   string follows the law to 0.001% at typical and 0.21% at the resistor
+   corners, with a coefficient spread of 6 ppm/K over the codes (scratch
+   deck on ref_taps). The half step of f0 is 0.84% at code 0 and 1.04% at
+   code 31, which puts the budget's worst sum at 2.90% at the slow corners
+   and 2.69% at the fast ones. MPT is two MPR units in series and MOL one
+   finger of MOT, so each copy has its reference's own geometry: copies
+   with other lengths drifted up to 2% in gm*N*R_ref from -40 to 105 C,
+   these 0.08%.
+
+R_ref's test current moved the loop
+   The model's slice deck read R_ref in the same ac run as the slice's
+   output conductance. Its 1 uA test current moves the tap pair by about
+   0.4 V and the loop with it, so the output conductance read 46.7 nS
+   instead of 15.7 nS and the model's Q came out 2.2% low (the old ladder
+   read 20.9 nS for the same reason). R_ref now has an ac run of its own.
+
+Loop does not lock at slow_cold
+   The 7 of 30 tunegm samples at slow_cold, code 30, that did not lock were
+   Newton misses. ngspice fell back to its 10 us transient operating point,
+   which left the loop slewing, and one sample had passed from such a state
+   at +36%. The nodeset on the clamp diode clb was 0.15 V, from before Mla
+   biased it, against 0.53 to 0.63 V in the circuit, and correcting it alone
+   let 6 of the 7 converge. All 7 locked in a transient, with the loop's
+   pMOS tails (MPC, MPA, MH1) at 0.45 to 0.74 V against 0.19 to 0.24 V of
+   saturation voltage, so the tails were not the cause. The tuning benches
+   now fall back to a 300 us transient, in which every loop settles, and
+   refuse a state that leaves more than 100 uV across RZ. With that 29 of
+   30 samples locked (tunegm, slow_cold, code 30, linear ladder). In the
+   remaining sample the integrator and the 1.1 I_r current clamp form a
+   limit cycle, because its replicas asked more bias than the clamp allows.
+   It is listed in signoff/pending (clamp_limit_cycle).
+
+Whole filter with no operating point at slow_cold
+   The whole-filter samples at slow_cold whose operating point read vcm
+   near 5 mV (seeds 4, 7, 11 and 12 of q5mc's draw) power up into the
+   working state with a 1 us supply ramp: vcm of 1.499 to 1.503 V and lp
+   within 2 mV of vcm after 1.5 ms, sa within 4 mV of the reference
+   (scratch power-up deck). Newton missed their operating point and the
+   10 us transient fallback left the vcm filter uncharged. The bias chain
+   starts.
+
+sb loop margin
+   The loop that holds sb read 29 degrees at 3.2 MHz (sbloop, typical),
+   against a cg pole near 3 MHz and a lag of about 15 degrees near 1 MHz
+   from the main loop. A smaller CSB raised the crossover into both and
+   lowered the margin (38.5 degrees with 8 um, 52.2 with 11 um). The pair
+   now runs at I_r, with Mcd at two thirds of Mcb, and CSB is sized with
+   the replicas' arrays on sb.
+
+Loop margin with the replicas' arrays
+   The replica cell's k = 3 mirrors carry about nine times the slice's node
+   capacitance, so its mirror poles sit near 2 to 4 MHz, inside the reach of
+   the loop's 300 to 500 kHz crossover. With the integrator of the linear
+   ladder (180 kohm, 5.5 pF) and r = 1.41 at code 0, tune_loop_pm read
+   54 degrees at typical, code 0. RZ of 120 kohm with 7.8 pF gave 70.6
+   degrees at fast_cold, code 0, and 77.3 at typical (tuneloop), but a
+   larger CI slowed the start-up: bias_startup read 22.4 us at slow_hot with
+   the 100 us ramp (startup), over its 20 us.
+
+Loop benches and Newton
+   With the tap string's 64 taps and tree nodes and the replicas' stack
+   midpoints, Newton missed the tuning level's operating point from the
+   benches' hand-written nodesets, and the whole filter's from the
+   hand-written seed stalled in gmin stepping for more than 8 minutes.
+   ``make nodesets`` now first solves the tuning level in tunegm at codes 0,
+   18 and 31 and writes benches/tuning_op.inc (code 18, instance xtune) and
+   benches/tuning_parts_op.inc (codes 0, 18 and 31, for the benches that
+   instantiate the parts), then starts the whole filter from those values
+   and the last generated file. The loop bench sets each code from that
+   code's nodesets and has no transient fallback, since through the break's
+   inductor the loop cannot settle within one. Stepping from code 18
+   straight to code 0 missed at fast_hot.
+
+Start-up transient stopped at fast_cold
+   With the tap string the start-up bench's transient stopped at 165 ns of
+   the 1 us ramp at fast_cold (timestep too small, at the trim pins and
+   vcm), with every other setting the same. An initial step of 1 ns and a
+   5 ns step limit carry it through. The circuit starts there (11.9 us).
+
 bias_core
 ---------
 

@@ -47,13 +47,13 @@ def figures(folder, run_name, sample):
     return values
 
 
-def judge(trimmed, started):
+def judge(trimmed, started, startup=True):
     """One sample's verdict from its trim and start-up figures."""
-    if trimmed is None or started is None:
+    if trimmed is None or (startup and started is None):
         return "no run"
-    if "settle_us" not in started:
+    if startup and "settle_us" not in started:
         return "no start"
-    if started["settle_us"] > STARTUP_LIMIT_US:
+    if startup and started["settle_us"] > STARTUP_LIMIT_US:
         return "slow start"
     if trimmed.get("locked") != 1 or "f0_khz" not in trimmed:
         return "no lock"
@@ -62,19 +62,20 @@ def judge(trimmed, started):
     return "landed"
 
 
-def record(corner, samples, trim_folder, start_folder):
+def record(corner, samples, trim_folder, start_folder=None):
     rows, tally = [], {"locked": 0, "started": 0, "landed": 0}
     for sample in range(1, samples + 1):
         trimmed = figures(trim_folder, corner, sample)
-        started = figures(start_folder, f"{corner}_ramp_us_1.0", sample)
-        verdict = judge(trimmed, started)
+        started = figures(start_folder, f"{corner}_ramp_us_1.0", sample) if start_folder else None
+        verdict = judge(trimmed, started, start_folder is not None)
         tally["locked"] += bool(trimmed and trimmed.get("locked") == 1)
         tally["started"] += bool(started and "settle_us" in started and started["settle_us"] <= STARTUP_LIMIT_US)
         tally["landed"] += verdict == "landed"
         cells = [f"{(trimmed or {}).get(name, float('nan')):>9.2f}" for name in ("f0_nominal_khz", "code", "f0_khz")]
         cells.append(f"{(started or {}).get('settle_us', float('nan')):>9.2f}")
         rows.append(f"{sample:>6d} " + " ".join(cells) + f"  {verdict}")
-    head = (f"{corner}: {tally['locked']} of {samples} locked, {tally['started']} of {samples} started,"
+    started = f"{tally['started']} of {samples} started" if start_folder else "start-up not run"
+    head = (f"{corner}: {tally['locked']} of {samples} locked, {started},"
             f" {tally['landed']} of {samples} within {F0_LIMIT_KHZ[0]:g} to {F0_LIMIT_KHZ[1]:g} kHz")
     return head, rows
 
@@ -84,6 +85,9 @@ def main():
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("-j", "--cores", type=int, default=os.cpu_count() or 2)
+    parser.add_argument("--no-startup", action="store_true",
+                        help="leave out the start-up bench over the samples, which takes the longest")
+    parser.add_argument("--reuse", action="store_true", help="read the runs already in build/records/trimyield")
     options = parser.parse_args()
     corners = options.corners.split(",")
 
@@ -97,8 +101,15 @@ def main():
              ""]
     summary = []
     for corner in corners:
-        trim_folder = simulate("trimyield", corner, options.samples, options.cores)
-        start_folder = simulate("startup", corner, options.samples, options.cores, ("--at", "ramp_us=1"))
+        if options.reuse:
+            trim_folder = os.path.join(OUT, "trimyield", corner, "spec", "trimyield")
+        else:
+            trim_folder = simulate("trimyield", corner, options.samples, options.cores)
+        start_folder = None
+        if not options.no_startup:
+            start_folder = os.path.join(OUT, "startup", corner, "spec", "startup")
+            if not options.reuse:
+                start_folder = simulate("startup", corner, options.samples, options.cores, ("--at", "ramp_us=1"))
         head, rows = record(corner, options.samples, trim_folder, start_folder)
         summary.append(head)
         lines += [head, f"{'sample':>6} {'f0 27C':>9} {'code':>9} {'f0':>9} {'settle':>9}  verdict", *rows, ""]

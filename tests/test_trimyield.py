@@ -62,3 +62,11 @@ def test_record_counts_each_verdict(tmp_path):
     head, rows = trimyield.record("slow_hot", 4, trim_folder, start_folder)
     assert head == "slow_hot: 3 of 4 locked, 3 of 4 started, 2 of 4 within 485 to 515 kHz"
     assert [row.split()[-1] for row in rows] == ["landed", "range", "landed", "run"]
+
+
+def test_record_without_startup(tmp_path):
+    for sample, f0 in ((1, 499.0), (2, 470.0)):
+        write_sample(tmp_path, "fast_cold", sample, TRIMMED.format(f0=f0))
+    head, rows = trimyield.record("fast_cold", 2, tmp_path)
+    assert head == "fast_cold: 2 of 2 locked, start-up not run, 1 of 2 within 485 to 515 kHz"
+    assert [row.split()[-1] for row in rows] == ["landed", "range"]
