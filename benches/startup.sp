@@ -97,8 +97,13 @@ alter vhigh dc=0
 op
 let window = $&ramp_us + 40
 let tstop = window*1e-6
-* a 20 ns step stopped at 165 ns of the 1 us ramp at fast_cold (timestep too small at the trim pins)
-tran 1n $&tstop 0 5n
+* a 20 ns step stopped at 165 ns of the 1 us ramp at fast_cold (timestep too small at the trim
+* pins), so the fast ramp takes 5 ns; the slow one keeps 20 ns over its 140 us
+let tmax = 5e-9
+if $&ramp_us gt 10
+  let tmax = 20e-9
+end
+tran 1n $&tstop 0 $&tmax
 
 * last exit from the 1% band after the supply passes 90%
 let err = abs(i(vsense)/$ifinal - 1)

@@ -567,8 +567,17 @@ Loop margin with the replicas' arrays
    ladder (180 kohm, 5.5 pF) and r = 1.41 at code 0, tune_loop_pm read
    54 degrees at typical, code 0. RZ of 120 kohm with 7.8 pF gave 70.6
    degrees at fast_cold, code 0, and 77.3 at typical (tuneloop), but a
-   larger CI slowed the start-up: bias_startup read 22.4 us at slow_hot with
-   the 100 us ramp (startup), over its 20 us.
+   larger CI slowed the start-up: bias_startup read 20.8 us at slow_hot with
+   the 100 us ramp (startup), over its 20 us, and 22.4 us with 160 kohm.
+   Margin at code 0 peaks near 120 kohm for a given CI (fast_cold: 62.2,
+   70.6 and 60.5 degrees with 160, 120 and 90 kohm at 7.8 pF), while the
+   start-up grows with CI and with RZ*CI. RZ of 130 kohm with 7.2 pF reads
+   66.4 and 67.2 degrees at fast_cold and fast_hot, code 0, 81.4 at
+   slow_hot, and bias_startup 19.5 us at slow_hot with the 100 us ramp and
+   15.7 us with the 1 us ramp; CSB of 0.31 pF gives the sb loop 61.3
+   degrees at fast_cold (tuneloop, sbloop and startup at the corners named).
+   Both rows are close to their limits, and the next step is a preset of
+   the gate line at power-up, so that the loop can be slowed.
 
 Loop benches and Newton
    With the tap string's 64 taps and tree nodes and the replicas' stack
@@ -589,6 +598,24 @@ Start-up transient stopped at fast_cold
    the 1 us ramp at fast_cold (timestep too small, at the trim pins and
    vcm), with every other setting the same. An initial step of 1 ns and a
    5 ns step limit carry it through. The circuit starts there (11.9 us).
+
+Trim yield over mismatch
+   ``make trimyield`` (scripts/trimyield.py) trims each of 30 fixed-seed
+   mismatch samples at every slow and fast corner on its own f0 at 3.3 V
+   and 27 C and judges it at the corner, and runs the start-up bench over
+   the same seeds. Its first run, on this revision with the loop's first
+   integrator sizes (the trim result depends on the DC state alone), was
+   stopped for CPU time before its end, and the start-up part was not run
+   (``python3 scripts/trimyield.py --reuse --no-startup`` wrote
+   doc/records/trimyield.txt from what had finished). Every sample that
+   ran to its end landed within 485 to 515 kHz: 13 of 13 at slow_cold, 8 of
+   8 at slow_hot, 4 of 4 at fast_cold and 8 of 8 at fast_hot, at codes 25
+   to 29 at the slow corners and 3 to 7 at the fast ones. One slow_cold sample (6) found no working state in
+   the trimmed run and one (5) was still in ngspice's transient fallback
+   after 20 minutes, so Newton still misses some whole-filter samples at
+   slow_cold, as in the q5mc samples above. The target is 30 of 30 at
+   every corner, and replica_static_error stays in signoff/pending until a
+   whole run reads that.
 
 bias_core
 ---------

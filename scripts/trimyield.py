@@ -38,6 +38,8 @@ def figures(folder, run_name, sample):
     values = {}
     with open(log) as handle:
         for line in handle:
+            if "ngspice failed" in line:
+                values["failed"] = 1.0
             match = FIGURE.match(line.strip())
             if match:
                 try:
@@ -55,15 +57,17 @@ def judge(trimmed, started, startup=True):
         return "no start"
     if startup and started["settle_us"] > STARTUP_LIMIT_US:
         return "slow start"
+    if trimmed.get("failed") == 1:
+        return "no working state"
     if trimmed.get("locked") != 1 or "f0_khz" not in trimmed:
-        return "no lock"
+        return "not finished"
     if not F0_LIMIT_KHZ[0] <= trimmed["f0_khz"] <= F0_LIMIT_KHZ[1]:
         return "out of range"
     return "landed"
 
 
 def record(corner, samples, trim_folder, start_folder=None):
-    rows, tally = [], {"locked": 0, "started": 0, "landed": 0}
+    rows, tally = [], {"locked": 0, "started": 0, "landed": 0, "run": 0}
     for sample in range(1, samples + 1):
         trimmed = figures(trim_folder, corner, sample)
         started = figures(start_folder, f"{corner}_ramp_us_1.0", sample) if start_folder else None
@@ -71,12 +75,13 @@ def record(corner, samples, trim_folder, start_folder=None):
         tally["locked"] += bool(trimmed and trimmed.get("locked") == 1)
         tally["started"] += bool(started and "settle_us" in started and started["settle_us"] <= STARTUP_LIMIT_US)
         tally["landed"] += verdict == "landed"
+        tally["run"] += verdict not in ("no run", "not finished")
         cells = [f"{(trimmed or {}).get(name, float('nan')):>9.2f}" for name in ("f0_nominal_khz", "code", "f0_khz")]
         cells.append(f"{(started or {}).get('settle_us', float('nan')):>9.2f}")
         rows.append(f"{sample:>6d} " + " ".join(cells) + f"  {verdict}")
     started = f"{tally['started']} of {samples} started" if start_folder else "start-up not run"
-    head = (f"{corner}: {tally['locked']} of {samples} locked, {started},"
-            f" {tally['landed']} of {samples} within {F0_LIMIT_KHZ[0]:g} to {F0_LIMIT_KHZ[1]:g} kHz")
+    head = (f"{corner}: {tally['run']} of {samples} run to the end, {tally['locked']} locked, {started},"
+            f" {tally['landed']} within {F0_LIMIT_KHZ[0]:g} to {F0_LIMIT_KHZ[1]:g} kHz")
     return head, rows
 
 
@@ -95,9 +100,9 @@ def main():
              f"# {options.samples} fixed-seed mismatch samples a corner, each trimmed by the calculator on its own"
              " untrimmed f0 at 3.3 V and 27 C and judged at the corner's own supply and temperature,"
              " extracted slice, other blocks schematic",
-             "# started: the bias chain's start-up bench (1 us supply ramp) on the same sample settles within"
-             f" {STARTUP_LIMIT_US:g} us; locked: the tuning loop holds its summing node at the reference"
-             " in the trimmed run",
+             "# started: the bias chain's start-up bench (1 us supply ramp) with the same seed settles within"
+             f" {STARTUP_LIMIT_US:g} us; locked: both runs found the filter's working state;"
+             " no working state: ngspice found none; not finished: the run was stopped before its end",
              ""]
     summary = []
     for corner in corners:

@@ -31,6 +31,11 @@ def test_missing_run_is_none(tmp_path):
     assert trimyield.figures(tmp_path, "slow_cold", 3) is None
 
 
+def test_failed_run_is_marked(tmp_path):
+    write_sample(tmp_path, "slow_cold", 6, "trim bench: ngspice failed in trimmed, see trimmed.log\n")
+    assert trimyield.figures(tmp_path, "slow_cold", 6) == {"failed": 1.0}
+
+
 def test_garbled_figure_fails(tmp_path):
     write_sample(tmp_path, "fast_hot", 1, "f0_khz = 5o1.2\n")
     with pytest.raises(ValueError):
@@ -43,7 +48,8 @@ def test_garbled_figure_fails(tmp_path):
     ({"locked": 1, "f0_khz": 515.1}, {"settle_us": 9.0}, "out of range"),
     ({"locked": 1, "f0_khz": 250.0}, {"settle_us": 9.0}, "out of range"),
     ({"locked": 1, "f0_khz": 1000.0}, {"settle_us": 9.0}, "out of range"),
-    ({"f0_nominal_khz": 412.0}, {"settle_us": 9.0}, "no lock"),
+    ({"f0_nominal_khz": 412.0}, {"settle_us": 9.0}, "not finished"),
+    ({"f0_nominal_khz": 412.0, "failed": 1}, {"settle_us": 9.0}, "no working state"),
     ({"locked": 1, "f0_khz": 500.0}, {}, "no start"),
     ({"locked": 1, "f0_khz": 500.0}, {"settle_us": 20.5}, "slow start"),
     (None, {"settle_us": 9.0}, "no run"),
@@ -60,7 +66,7 @@ def test_record_counts_each_verdict(tmp_path):
         write_sample(start_folder, "slow_hot_ramp_us_1.0", sample, f"settle_us = {5 * sample}\n", log="run.log")
     write_sample(trim_folder, "slow_hot", 4, "trim bench: nominal, code 18, q 1\n")
     head, rows = trimyield.record("slow_hot", 4, trim_folder, start_folder)
-    assert head == "slow_hot: 3 of 4 locked, 3 of 4 started, 2 of 4 within 485 to 515 kHz"
+    assert head == "slow_hot: 3 of 4 run to the end, 3 locked, 3 of 4 started, 2 within 485 to 515 kHz"
     assert [row.split()[-1] for row in rows] == ["landed", "range", "landed", "run"]
 
 
@@ -68,5 +74,5 @@ def test_record_without_startup(tmp_path):
     for sample, f0 in ((1, 499.0), (2, 470.0)):
         write_sample(tmp_path, "fast_cold", sample, TRIMMED.format(f0=f0))
     head, rows = trimyield.record("fast_cold", 2, tmp_path)
-    assert head == "fast_cold: 2 of 2 locked, start-up not run, 1 of 2 within 485 to 515 kHz"
+    assert head == "fast_cold: 2 of 2 run to the end, 2 locked, start-up not run, 1 within 485 to 515 kHz"
     assert [row.split()[-1] for row in rows] == ["landed", "range"]

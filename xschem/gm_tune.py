@@ -1,6 +1,6 @@
 from sheet import Sheet
 
-RZ = 160e3
+RZ = 130e3
 
 PPD_HEAD, PPD_PER_UM = 140.0, 507.8     # rppd at 0.5 um width, typical
 
@@ -29,7 +29,7 @@ s.pmos("MC2", 1000, -1200, "8u", "2u", 2, d="cg", g="vcm", s="ctail", b="ctail",
 s.nmos("MCD", 1000, -1040, "4u", "4u", 1, d="cg", g="cg", s="vss", note="two thirds of mcb, cg pole well above the sb loop crossover")
 s.nmos("MCA", 1200, -1040, "6u", "4u", 1, d="sa", g="cg", s="vss", note="takes the sb current out of sa")
 s.nmos("MCB", 1400, -1040, "6u", "4u", 1, d="sb", g="cg", s="vss", note="matched to mca")
-s.mim("CSB", 1400, -1260, "15e-6", "15e-6", p="sb", m="vss", note="0.36 pf, sb loop crossover clear of the cg pole with the replicas' arrays on sb")
+s.mim("CSB", 1400, -1260, "14e-6", "14e-6", p="sb", m="vss", note="0.31 pf, sb loop crossover clear of the cg pole with the replicas' arrays on sb")
 
 s.text("error integrator", 3500, -1480, 0.3)
 s.pmos("MPA", 3500, -1360, "8u", "10u", 4, d="tail", g="irp", s="vdd", note="two i_r, slews the gate line at power-up")
@@ -37,7 +37,7 @@ s.pmos("MA1", 3500, -1200, "20u", "2u", 4, d="vg", g="ia", s="tail", b="tail", n
 s.pmos("MA2", 3700, -1200, "20u", "2u", 4, d="dn", g="vcm", s="tail", b="tail", note="40 um2 pair, integrator offset")
 s.nmos("MA3", 3500, -1040, "2u", "4u", 1, d="vg", g="dn", s="vss", note="mirror load, long for gain")
 s.nmos("MA4", 3700, -1040, "2u", "4u", 1, d="dn", g="dn", s="vss", note="matched to ma3")
-s.mim("CI", 3900, -1260, "72e-6", "72e-6", p="vg", m="zi", note="7.8 pf, zero well under the crossover against the replicas' slower mirrors")
+s.mim("CI", 3900, -1260, "69e-6", "69e-6", p="vg", m="zi", note="7.2 pf, margin at code 0 against the replicas' slower mirrors, start-up within 20 us")
 s.rppd("RZ", 3900, -1100, "0.5e-6", ppd(RZ), p="zi", m="ia", note="sets the crossover, lowered so that the replicas' mirror poles cost less margin at code 0")
 
 s.text("current clamp", 4200, -1480, 0.3)

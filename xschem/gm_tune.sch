@@ -105,10 +105,10 @@ C {lab_pin.sym} 1380 -1040 0 0 {name=l38 lab=cg}
 C {lab_pin.sym} 1420 -1010 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1420 -1040 0 1 {name=l40 lab=vss}
 T {matched to mca} 1440 -1000 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 -1260 0 0 {name=CSB model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 -1260 0 0 {name=CSB model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -1290 0 1 {name=l41 lab=sb}
 C {lab_pin.sym} 1400 -1230 0 1 {name=l42 lab=vss}
-T {0.36 pf, sb loop crossover clear of the cg pole with the replicas' arrays on sb} 1440 -1220 0 0 0.15 0.15 {}
+T {0.31 pf, sb loop crossover clear of the cg pole with the replicas' arrays on sb} 1440 -1220 0 0 0.15 0.15 {}
 T {error integrator} 3500 -1480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -1360 0 0 {name=MPA l=10u w=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 -1330 0 1 {name=l43 lab=tail}
@@ -140,11 +140,11 @@ C {lab_pin.sym} 3680 -1040 0 0 {name=l60 lab=dn}
 C {lab_pin.sym} 3720 -1010 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 3720 -1040 0 1 {name=l62 lab=vss}
 T {matched to ma3} 3740 -1000 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 3900 -1260 0 0 {name=CI model=cap_cmim w=72e-6 l=72e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3900 -1260 0 0 {name=CI model=cap_cmim w=69e-6 l=69e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3900 -1290 0 1 {name=l63 lab=vg}
 C {lab_pin.sym} 3900 -1230 0 1 {name=l64 lab=zi}
-T {7.8 pf, zero well under the crossover against the replicas' slower mirrors} 3940 -1220 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 3900 -1100 0 0 {name=RZ w=0.5e-6 l=314.81e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {7.2 pf, margin at code 0 against the replicas' slower mirrors, start-up within 20 us} 3940 -1220 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 3900 -1100 0 0 {name=RZ w=0.5e-6 l=255.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3900 -1130 0 1 {name=l65 lab=zi}
 C {lab_pin.sym} 3900 -1070 0 1 {name=l66 lab=ia}
 T {sets the crossover, lowered so that the replicas' mirror poles cost less margin at code 0} 3940 -1060 0 0 0.15 0.15 {}
