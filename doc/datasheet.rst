@@ -159,7 +159,9 @@ Trim procedure:
 2. Give that figure to the trim calculator (dowsefilter.trim.pick_code). It
    predicts f0 at every code with the law above plus the residue that the
    model gives at typical (dowsefilter/f0_residue.txt), and picks the code
-   nearest 500 kHz.
+   nearest 498 kHz. The target sits 2 kHz low because the fast corners land
+   0.5 to 0.8% above their prediction at 27 C, and f0 at Q=0.5 sits about
+   4.4% above f0 at Q=1.
 3. Write that code through the control register. It is then held over
    supply and temperature.
 

@@ -474,10 +474,21 @@ Replica stacks move the gm law
    +1.29% came from the quad nMOS. k is therefore set per device (3 on the
    shifters, Mq3, Mna, Mnb, Mpf and Mpo1, 2 on Mq1, Mnax and Mno1, 1 on the
    bias devices, which already have 38 to 128 um^2 of gate) to balance those
-   moves. The law then reads +0.41 to +0.84% at codes 0 to 31 at typical and
-   +1.36 to +1.76% at fast_cold (tunegm ``--at code=0,18,31``), a
-   corner-dependent offset that the trim takes out at the corner's own
-   process and whose drift from 27 C belongs to the budget's replica line.
+   moves. The law then read +0.41 to +0.84% at codes 0 to 31 at typical and
+   +1.36 to +1.76% at fast_cold (tunegm ``--at code=0,18,31``), with k = 2 on
+   Mq1. That offset moved with temperature: 1.1% between fast_cold and
+   fast_hot at code 18, so a fast die trimmed at 27 C read 506.2 kHz at
+   fast_cold and f0 at Q=0.5 read 528.0 kHz, over its 525 kHz (trim bench
+   in a sign-off run of this revision). Mq1, whose stack moved the law most,
+   is therefore a unit device in the replica cell too. The drift between
+   fast_cold and fast_hot is then 0.06% (tunegm, code 18), but the fast
+   dies still land 0.5 to 0.8% above the calculator's prediction at 27 C
+   (503.8 and 502.4 kHz at code 6, trim bench), and f0 at Q=0.5 read
+   525.5 kHz at fast_cold. The calculator's target was moved to 498 kHz,
+   which picks code 5 there and leaves the slow and typical codes as they
+   were. The benches' nodeset files were not generated again after this
+   change; the lines of the two stack nodes that it removed were deleted
+   from them, since ngspice stops on a nodeset of a missing node.
 
 Static error of the replica cell
    The bench tunestatic reads each mismatch sample's common gm error from a

@@ -7,7 +7,9 @@ CODES = range(32)
 NOMINAL_CODE = 18
 LADDER_ENDS = (1.41, 0.717)   # r at codes 0 and 31
 RPPD_SHARE = 0.3
-TARGET_HZ = 500e3
+# the fast corners land 0.5 to 0.8% above their prediction at 27 C and f0 at Q=0.5 sits about
+# 4.4% above f0 at Q=1, so the target sits 2 kHz under 500 kHz
+TARGET_HZ = 498e3
 LAWS = ("model", "units")
 RESIDUE_FILE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "f0_residue.txt")
 

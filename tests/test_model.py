@@ -206,7 +206,7 @@ def test_records_pass_inside_the_limit(monkeypatch):
     monkeypatch.setattr(records, "load", lambda corner: data)
     monkeypatch.setattr(records.model, "f0_q", lambda parameters, q, code: (480e3 + 1e3 * code, 1.0))
     lines, misses = records.f0_table(bench, ("typical",))
-    assert misses == 0 and lines[-1].endswith("pass") and "code 20" in lines[-1]
+    assert misses == 0 and lines[-1].endswith("pass") and f"code {round(records.trim.TARGET_HZ / 1e3) - 480}" in lines[-1]
 
 
 def test_residue_text_round_trips(tmp_path):

@@ -154,8 +154,8 @@ def test_committed_residue_is_read_by_default():
 def test_model_law_picks_another_code_than_the_unit_count_law(f0, model_code, units_code):
     # the model's f0 falls short of the unit-count law at low codes, so near a step's edge they part
     path = os.path.join(CASES, "f0_residue_typical.txt")
-    assert trim.pick_code(f0, residue_file=path) == model_code
-    assert trim.pick_code(f0, law="units") == units_code
+    assert trim.pick_code(f0, target_hz=500e3, residue_file=path) == model_code
+    assert trim.pick_code(f0, target_hz=500e3, law="units") == units_code
 
 
 @pytest.mark.parametrize("name", ["f0_residue_garbled.txt", "f0_residue_short.txt", "f0_residue_noheader.txt",

@@ -24,9 +24,9 @@ groups = [
   ("Mlnb", N, 'vdd', 'inp', 'hb', 'vss', '0.6u', '6u', 3, 'offset against delta v, law -0.5%'),
  ]),
  ("cross-coupled quad", [
-  ("Mq1a", N, 'vdd', 'ga', 'sa', 'vss', '1.44u', '2u', 2, 'k = 2 only, law +1.3% here'),
+  ("Mq1a", N, 'vdd', 'ga', 'sa', 'vss', '1.44u', '2u', 1, 'unit, a stack here moved the law with temperature at the fast corners'),
   ("Mq3a", P, 'ea', 'ha', 'sa', 'sa', '0.96u', '2u', 3, 'every bulk on sa, law -0.6%'),
-  ("Mq1b", N, 'vdd', 'gb', 'sb', 'vss', '1.44u', '2u', 2, 'k = 2 only, law +1.3% here'),
+  ("Mq1b", N, 'vdd', 'gb', 'sb', 'vss', '1.44u', '2u', 1, 'unit, a stack here moved the law with temperature at the fast corners'),
   ("Mq3b", P, 'eb', 'hb', 'sb', 'sb', '0.96u', '2u', 3, 'every bulk on sb, law -0.6%'),
  ]),
  ("sensing mirrors and output", [

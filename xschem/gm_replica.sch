@@ -259,439 +259,405 @@ C {lab_pin.sym} 2300 100 0 0 {name=l174 lab=inp}
 C {lab_pin.sym} 2340 130 0 1 {name=l175 lab=hb}
 C {lab_pin.sym} 2340 100 0 1 {name=l176 lab=vss}
 T {cross-coupled quad} 200 340 0 0 0.3 0.3 {}
-T {k = 2} 200 390 0 0 0.2 0.2 {}
+T {k = 1} 200 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 460 0 0 {name=Mq1a_0_0 l=2u w=1.44u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 430 0 1 {name=l177 lab=vdd}
 C {lab_pin.sym} 180 460 0 0 {name=l178 lab=ga}
-C {lab_pin.sym} 220 490 0 1 {name=l179 lab=q1a_1}
+C {lab_pin.sym} 220 490 0 1 {name=l179 lab=sa}
 C {lab_pin.sym} 220 460 0 1 {name=l180 lab=vss}
-T {k = 2 only, law +1.3% here} 240 500 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 560 0 0 {name=Mq1a_0_1 l=2u w=1.44u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 530 0 1 {name=l181 lab=q1a_1}
-C {lab_pin.sym} 180 560 0 0 {name=l182 lab=ga}
-C {lab_pin.sym} 220 590 0 1 {name=l183 lab=sa}
-C {lab_pin.sym} 220 560 0 1 {name=l184 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 460 0 0 {name=Mq1a_1_0 l=2u w=1.44u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 430 0 1 {name=l185 lab=vdd}
-C {lab_pin.sym} 340 460 0 0 {name=l186 lab=ga}
-C {lab_pin.sym} 380 490 0 1 {name=l187 lab=q1a_1}
-C {lab_pin.sym} 380 460 0 1 {name=l188 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 560 0 0 {name=Mq1a_1_1 l=2u w=1.44u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 530 0 1 {name=l189 lab=q1a_1}
-C {lab_pin.sym} 340 560 0 0 {name=l190 lab=ga}
-C {lab_pin.sym} 380 590 0 1 {name=l191 lab=sa}
-C {lab_pin.sym} 380 560 0 1 {name=l192 lab=vss}
+T {unit, a stack here moved the law with temperature at the fast corners} 240 500 0 0 0.15 0.15 {}
 T {k = 3} 800 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 660 0 0 {name=Mq3a_0_0 l=2u w=0.96u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 690 0 1 {name=l193 lab=ea}
-C {lab_pin.sym} 780 660 0 0 {name=l194 lab=ha}
-C {lab_pin.sym} 820 630 0 1 {name=l195 lab=q3a_1}
-C {lab_pin.sym} 820 660 0 1 {name=l196 lab=sa}
+C {lab_pin.sym} 820 690 0 1 {name=l181 lab=ea}
+C {lab_pin.sym} 780 660 0 0 {name=l182 lab=ha}
+C {lab_pin.sym} 820 630 0 1 {name=l183 lab=q3a_1}
+C {lab_pin.sym} 820 660 0 1 {name=l184 lab=sa}
 T {every bulk on sa, law -0.6%} 840 700 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 560 0 0 {name=Mq3a_0_1 l=2u w=0.96u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 590 0 1 {name=l197 lab=q3a_1}
-C {lab_pin.sym} 780 560 0 0 {name=l198 lab=ha}
-C {lab_pin.sym} 820 530 0 1 {name=l199 lab=q3a_2}
-C {lab_pin.sym} 820 560 0 1 {name=l200 lab=sa}
+C {lab_pin.sym} 820 590 0 1 {name=l185 lab=q3a_1}
+C {lab_pin.sym} 780 560 0 0 {name=l186 lab=ha}
+C {lab_pin.sym} 820 530 0 1 {name=l187 lab=q3a_2}
+C {lab_pin.sym} 820 560 0 1 {name=l188 lab=sa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 460 0 0 {name=Mq3a_0_2 l=2u w=0.96u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 490 0 1 {name=l201 lab=q3a_2}
-C {lab_pin.sym} 780 460 0 0 {name=l202 lab=ha}
-C {lab_pin.sym} 820 430 0 1 {name=l203 lab=sa}
-C {lab_pin.sym} 820 460 0 1 {name=l204 lab=sa}
+C {lab_pin.sym} 820 490 0 1 {name=l189 lab=q3a_2}
+C {lab_pin.sym} 780 460 0 0 {name=l190 lab=ha}
+C {lab_pin.sym} 820 430 0 1 {name=l191 lab=sa}
+C {lab_pin.sym} 820 460 0 1 {name=l192 lab=sa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 660 0 0 {name=Mq3a_1_0 l=2u w=0.96u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 690 0 1 {name=l205 lab=ea}
-C {lab_pin.sym} 940 660 0 0 {name=l206 lab=ha}
-C {lab_pin.sym} 980 630 0 1 {name=l207 lab=q3a_1}
-C {lab_pin.sym} 980 660 0 1 {name=l208 lab=sa}
+C {lab_pin.sym} 980 690 0 1 {name=l193 lab=ea}
+C {lab_pin.sym} 940 660 0 0 {name=l194 lab=ha}
+C {lab_pin.sym} 980 630 0 1 {name=l195 lab=q3a_1}
+C {lab_pin.sym} 980 660 0 1 {name=l196 lab=sa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 560 0 0 {name=Mq3a_1_1 l=2u w=0.96u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 590 0 1 {name=l209 lab=q3a_1}
-C {lab_pin.sym} 940 560 0 0 {name=l210 lab=ha}
-C {lab_pin.sym} 980 530 0 1 {name=l211 lab=q3a_2}
-C {lab_pin.sym} 980 560 0 1 {name=l212 lab=sa}
+C {lab_pin.sym} 980 590 0 1 {name=l197 lab=q3a_1}
+C {lab_pin.sym} 940 560 0 0 {name=l198 lab=ha}
+C {lab_pin.sym} 980 530 0 1 {name=l199 lab=q3a_2}
+C {lab_pin.sym} 980 560 0 1 {name=l200 lab=sa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 460 0 0 {name=Mq3a_1_2 l=2u w=0.96u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 490 0 1 {name=l213 lab=q3a_2}
-C {lab_pin.sym} 940 460 0 0 {name=l214 lab=ha}
-C {lab_pin.sym} 980 430 0 1 {name=l215 lab=sa}
-C {lab_pin.sym} 980 460 0 1 {name=l216 lab=sa}
+C {lab_pin.sym} 980 490 0 1 {name=l201 lab=q3a_2}
+C {lab_pin.sym} 940 460 0 0 {name=l202 lab=ha}
+C {lab_pin.sym} 980 430 0 1 {name=l203 lab=sa}
+C {lab_pin.sym} 980 460 0 1 {name=l204 lab=sa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1120 660 0 0 {name=Mq3a_2_0 l=2u w=0.96u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1140 690 0 1 {name=l217 lab=ea}
-C {lab_pin.sym} 1100 660 0 0 {name=l218 lab=ha}
-C {lab_pin.sym} 1140 630 0 1 {name=l219 lab=q3a_1}
-C {lab_pin.sym} 1140 660 0 1 {name=l220 lab=sa}
+C {lab_pin.sym} 1140 690 0 1 {name=l205 lab=ea}
+C {lab_pin.sym} 1100 660 0 0 {name=l206 lab=ha}
+C {lab_pin.sym} 1140 630 0 1 {name=l207 lab=q3a_1}
+C {lab_pin.sym} 1140 660 0 1 {name=l208 lab=sa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1120 560 0 0 {name=Mq3a_2_1 l=2u w=0.96u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1140 590 0 1 {name=l221 lab=q3a_1}
-C {lab_pin.sym} 1100 560 0 0 {name=l222 lab=ha}
-C {lab_pin.sym} 1140 530 0 1 {name=l223 lab=q3a_2}
-C {lab_pin.sym} 1140 560 0 1 {name=l224 lab=sa}
+C {lab_pin.sym} 1140 590 0 1 {name=l209 lab=q3a_1}
+C {lab_pin.sym} 1100 560 0 0 {name=l210 lab=ha}
+C {lab_pin.sym} 1140 530 0 1 {name=l211 lab=q3a_2}
+C {lab_pin.sym} 1140 560 0 1 {name=l212 lab=sa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1120 460 0 0 {name=Mq3a_2_2 l=2u w=0.96u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1140 490 0 1 {name=l225 lab=q3a_2}
-C {lab_pin.sym} 1100 460 0 0 {name=l226 lab=ha}
-C {lab_pin.sym} 1140 430 0 1 {name=l227 lab=sa}
-C {lab_pin.sym} 1140 460 0 1 {name=l228 lab=sa}
-T {k = 2} 1400 390 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1140 490 0 1 {name=l213 lab=q3a_2}
+C {lab_pin.sym} 1100 460 0 0 {name=l214 lab=ha}
+C {lab_pin.sym} 1140 430 0 1 {name=l215 lab=sa}
+C {lab_pin.sym} 1140 460 0 1 {name=l216 lab=sa}
+T {k = 1} 1400 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 460 0 0 {name=Mq1b_0_0 l=2u w=1.44u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 430 0 1 {name=l229 lab=vdd}
-C {lab_pin.sym} 1380 460 0 0 {name=l230 lab=gb}
-C {lab_pin.sym} 1420 490 0 1 {name=l231 lab=q1b_1}
-C {lab_pin.sym} 1420 460 0 1 {name=l232 lab=vss}
-T {k = 2 only, law +1.3% here} 1440 500 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 560 0 0 {name=Mq1b_0_1 l=2u w=1.44u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 530 0 1 {name=l233 lab=q1b_1}
-C {lab_pin.sym} 1380 560 0 0 {name=l234 lab=gb}
-C {lab_pin.sym} 1420 590 0 1 {name=l235 lab=sb}
-C {lab_pin.sym} 1420 560 0 1 {name=l236 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 460 0 0 {name=Mq1b_1_0 l=2u w=1.44u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 430 0 1 {name=l237 lab=vdd}
-C {lab_pin.sym} 1540 460 0 0 {name=l238 lab=gb}
-C {lab_pin.sym} 1580 490 0 1 {name=l239 lab=q1b_1}
-C {lab_pin.sym} 1580 460 0 1 {name=l240 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 560 0 0 {name=Mq1b_1_1 l=2u w=1.44u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 530 0 1 {name=l241 lab=q1b_1}
-C {lab_pin.sym} 1540 560 0 0 {name=l242 lab=gb}
-C {lab_pin.sym} 1580 590 0 1 {name=l243 lab=sb}
-C {lab_pin.sym} 1580 560 0 1 {name=l244 lab=vss}
+C {lab_pin.sym} 1420 430 0 1 {name=l217 lab=vdd}
+C {lab_pin.sym} 1380 460 0 0 {name=l218 lab=gb}
+C {lab_pin.sym} 1420 490 0 1 {name=l219 lab=sb}
+C {lab_pin.sym} 1420 460 0 1 {name=l220 lab=vss}
+T {unit, a stack here moved the law with temperature at the fast corners} 1440 500 0 0 0.15 0.15 {}
 T {k = 3} 2000 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 660 0 0 {name=Mq3b_0_0 l=2u w=0.96u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 690 0 1 {name=l245 lab=eb}
-C {lab_pin.sym} 1980 660 0 0 {name=l246 lab=hb}
-C {lab_pin.sym} 2020 630 0 1 {name=l247 lab=q3b_1}
-C {lab_pin.sym} 2020 660 0 1 {name=l248 lab=sb}
+C {lab_pin.sym} 2020 690 0 1 {name=l221 lab=eb}
+C {lab_pin.sym} 1980 660 0 0 {name=l222 lab=hb}
+C {lab_pin.sym} 2020 630 0 1 {name=l223 lab=q3b_1}
+C {lab_pin.sym} 2020 660 0 1 {name=l224 lab=sb}
 T {every bulk on sb, law -0.6%} 2040 700 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 560 0 0 {name=Mq3b_0_1 l=2u w=0.96u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 590 0 1 {name=l249 lab=q3b_1}
-C {lab_pin.sym} 1980 560 0 0 {name=l250 lab=hb}
-C {lab_pin.sym} 2020 530 0 1 {name=l251 lab=q3b_2}
-C {lab_pin.sym} 2020 560 0 1 {name=l252 lab=sb}
+C {lab_pin.sym} 2020 590 0 1 {name=l225 lab=q3b_1}
+C {lab_pin.sym} 1980 560 0 0 {name=l226 lab=hb}
+C {lab_pin.sym} 2020 530 0 1 {name=l227 lab=q3b_2}
+C {lab_pin.sym} 2020 560 0 1 {name=l228 lab=sb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 460 0 0 {name=Mq3b_0_2 l=2u w=0.96u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 490 0 1 {name=l253 lab=q3b_2}
-C {lab_pin.sym} 1980 460 0 0 {name=l254 lab=hb}
-C {lab_pin.sym} 2020 430 0 1 {name=l255 lab=sb}
-C {lab_pin.sym} 2020 460 0 1 {name=l256 lab=sb}
+C {lab_pin.sym} 2020 490 0 1 {name=l229 lab=q3b_2}
+C {lab_pin.sym} 1980 460 0 0 {name=l230 lab=hb}
+C {lab_pin.sym} 2020 430 0 1 {name=l231 lab=sb}
+C {lab_pin.sym} 2020 460 0 1 {name=l232 lab=sb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2160 660 0 0 {name=Mq3b_1_0 l=2u w=0.96u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2180 690 0 1 {name=l257 lab=eb}
-C {lab_pin.sym} 2140 660 0 0 {name=l258 lab=hb}
-C {lab_pin.sym} 2180 630 0 1 {name=l259 lab=q3b_1}
-C {lab_pin.sym} 2180 660 0 1 {name=l260 lab=sb}
+C {lab_pin.sym} 2180 690 0 1 {name=l233 lab=eb}
+C {lab_pin.sym} 2140 660 0 0 {name=l234 lab=hb}
+C {lab_pin.sym} 2180 630 0 1 {name=l235 lab=q3b_1}
+C {lab_pin.sym} 2180 660 0 1 {name=l236 lab=sb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2160 560 0 0 {name=Mq3b_1_1 l=2u w=0.96u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2180 590 0 1 {name=l261 lab=q3b_1}
-C {lab_pin.sym} 2140 560 0 0 {name=l262 lab=hb}
-C {lab_pin.sym} 2180 530 0 1 {name=l263 lab=q3b_2}
-C {lab_pin.sym} 2180 560 0 1 {name=l264 lab=sb}
+C {lab_pin.sym} 2180 590 0 1 {name=l237 lab=q3b_1}
+C {lab_pin.sym} 2140 560 0 0 {name=l238 lab=hb}
+C {lab_pin.sym} 2180 530 0 1 {name=l239 lab=q3b_2}
+C {lab_pin.sym} 2180 560 0 1 {name=l240 lab=sb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2160 460 0 0 {name=Mq3b_1_2 l=2u w=0.96u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2180 490 0 1 {name=l265 lab=q3b_2}
-C {lab_pin.sym} 2140 460 0 0 {name=l266 lab=hb}
-C {lab_pin.sym} 2180 430 0 1 {name=l267 lab=sb}
-C {lab_pin.sym} 2180 460 0 1 {name=l268 lab=sb}
+C {lab_pin.sym} 2180 490 0 1 {name=l241 lab=q3b_2}
+C {lab_pin.sym} 2140 460 0 0 {name=l242 lab=hb}
+C {lab_pin.sym} 2180 430 0 1 {name=l243 lab=sb}
+C {lab_pin.sym} 2180 460 0 1 {name=l244 lab=sb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2320 660 0 0 {name=Mq3b_2_0 l=2u w=0.96u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2340 690 0 1 {name=l269 lab=eb}
-C {lab_pin.sym} 2300 660 0 0 {name=l270 lab=hb}
-C {lab_pin.sym} 2340 630 0 1 {name=l271 lab=q3b_1}
-C {lab_pin.sym} 2340 660 0 1 {name=l272 lab=sb}
+C {lab_pin.sym} 2340 690 0 1 {name=l245 lab=eb}
+C {lab_pin.sym} 2300 660 0 0 {name=l246 lab=hb}
+C {lab_pin.sym} 2340 630 0 1 {name=l247 lab=q3b_1}
+C {lab_pin.sym} 2340 660 0 1 {name=l248 lab=sb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2320 560 0 0 {name=Mq3b_2_1 l=2u w=0.96u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2340 590 0 1 {name=l273 lab=q3b_1}
-C {lab_pin.sym} 2300 560 0 0 {name=l274 lab=hb}
-C {lab_pin.sym} 2340 530 0 1 {name=l275 lab=q3b_2}
-C {lab_pin.sym} 2340 560 0 1 {name=l276 lab=sb}
+C {lab_pin.sym} 2340 590 0 1 {name=l249 lab=q3b_1}
+C {lab_pin.sym} 2300 560 0 0 {name=l250 lab=hb}
+C {lab_pin.sym} 2340 530 0 1 {name=l251 lab=q3b_2}
+C {lab_pin.sym} 2340 560 0 1 {name=l252 lab=sb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2320 460 0 0 {name=Mq3b_2_2 l=2u w=0.96u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2340 490 0 1 {name=l277 lab=q3b_2}
-C {lab_pin.sym} 2300 460 0 0 {name=l278 lab=hb}
-C {lab_pin.sym} 2340 430 0 1 {name=l279 lab=sb}
-C {lab_pin.sym} 2340 460 0 1 {name=l280 lab=sb}
+C {lab_pin.sym} 2340 490 0 1 {name=l253 lab=q3b_2}
+C {lab_pin.sym} 2300 460 0 0 {name=l254 lab=hb}
+C {lab_pin.sym} 2340 430 0 1 {name=l255 lab=sb}
+C {lab_pin.sym} 2340 460 0 1 {name=l256 lab=sb}
 T {sensing mirrors and output} 200 900 0 0 0.3 0.3 {}
 T {k = 3} 200 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 1020 0 0 {name=Mna_0_0 l=3.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 990 0 1 {name=l281 lab=ea}
-C {lab_pin.sym} 180 1020 0 0 {name=l282 lab=ea}
-C {lab_pin.sym} 220 1050 0 1 {name=l283 lab=na_1}
-C {lab_pin.sym} 220 1020 0 1 {name=l284 lab=vss}
+C {lab_pin.sym} 220 990 0 1 {name=l257 lab=ea}
+C {lab_pin.sym} 180 1020 0 0 {name=l258 lab=ea}
+C {lab_pin.sym} 220 1050 0 1 {name=l259 lab=na_1}
+C {lab_pin.sym} 220 1020 0 1 {name=l260 lab=vss}
 T {output offset, law -0.3% with mnb and mpf} 240 1060 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 1120 0 0 {name=Mna_0_1 l=3.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 1090 0 1 {name=l285 lab=na_1}
-C {lab_pin.sym} 180 1120 0 0 {name=l286 lab=ea}
-C {lab_pin.sym} 220 1150 0 1 {name=l287 lab=na_2}
-C {lab_pin.sym} 220 1120 0 1 {name=l288 lab=vss}
+C {lab_pin.sym} 220 1090 0 1 {name=l261 lab=na_1}
+C {lab_pin.sym} 180 1120 0 0 {name=l262 lab=ea}
+C {lab_pin.sym} 220 1150 0 1 {name=l263 lab=na_2}
+C {lab_pin.sym} 220 1120 0 1 {name=l264 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 1220 0 0 {name=Mna_0_2 l=3.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 1190 0 1 {name=l289 lab=na_2}
-C {lab_pin.sym} 180 1220 0 0 {name=l290 lab=ea}
-C {lab_pin.sym} 220 1250 0 1 {name=l291 lab=vss}
-C {lab_pin.sym} 220 1220 0 1 {name=l292 lab=vss}
+C {lab_pin.sym} 220 1190 0 1 {name=l265 lab=na_2}
+C {lab_pin.sym} 180 1220 0 0 {name=l266 lab=ea}
+C {lab_pin.sym} 220 1250 0 1 {name=l267 lab=vss}
+C {lab_pin.sym} 220 1220 0 1 {name=l268 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 1020 0 0 {name=Mna_1_0 l=3.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 990 0 1 {name=l293 lab=ea}
-C {lab_pin.sym} 340 1020 0 0 {name=l294 lab=ea}
-C {lab_pin.sym} 380 1050 0 1 {name=l295 lab=na_1}
-C {lab_pin.sym} 380 1020 0 1 {name=l296 lab=vss}
+C {lab_pin.sym} 380 990 0 1 {name=l269 lab=ea}
+C {lab_pin.sym} 340 1020 0 0 {name=l270 lab=ea}
+C {lab_pin.sym} 380 1050 0 1 {name=l271 lab=na_1}
+C {lab_pin.sym} 380 1020 0 1 {name=l272 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 1120 0 0 {name=Mna_1_1 l=3.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 1090 0 1 {name=l297 lab=na_1}
-C {lab_pin.sym} 340 1120 0 0 {name=l298 lab=ea}
-C {lab_pin.sym} 380 1150 0 1 {name=l299 lab=na_2}
-C {lab_pin.sym} 380 1120 0 1 {name=l300 lab=vss}
+C {lab_pin.sym} 380 1090 0 1 {name=l273 lab=na_1}
+C {lab_pin.sym} 340 1120 0 0 {name=l274 lab=ea}
+C {lab_pin.sym} 380 1150 0 1 {name=l275 lab=na_2}
+C {lab_pin.sym} 380 1120 0 1 {name=l276 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 1220 0 0 {name=Mna_1_2 l=3.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 1190 0 1 {name=l301 lab=na_2}
-C {lab_pin.sym} 340 1220 0 0 {name=l302 lab=ea}
-C {lab_pin.sym} 380 1250 0 1 {name=l303 lab=vss}
-C {lab_pin.sym} 380 1220 0 1 {name=l304 lab=vss}
+C {lab_pin.sym} 380 1190 0 1 {name=l277 lab=na_2}
+C {lab_pin.sym} 340 1220 0 0 {name=l278 lab=ea}
+C {lab_pin.sym} 380 1250 0 1 {name=l279 lab=vss}
+C {lab_pin.sym} 380 1220 0 1 {name=l280 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1020 0 0 {name=Mna_2_0 l=3.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 990 0 1 {name=l305 lab=ea}
-C {lab_pin.sym} 500 1020 0 0 {name=l306 lab=ea}
-C {lab_pin.sym} 540 1050 0 1 {name=l307 lab=na_1}
-C {lab_pin.sym} 540 1020 0 1 {name=l308 lab=vss}
+C {lab_pin.sym} 540 990 0 1 {name=l281 lab=ea}
+C {lab_pin.sym} 500 1020 0 0 {name=l282 lab=ea}
+C {lab_pin.sym} 540 1050 0 1 {name=l283 lab=na_1}
+C {lab_pin.sym} 540 1020 0 1 {name=l284 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1120 0 0 {name=Mna_2_1 l=3.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1090 0 1 {name=l309 lab=na_1}
-C {lab_pin.sym} 500 1120 0 0 {name=l310 lab=ea}
-C {lab_pin.sym} 540 1150 0 1 {name=l311 lab=na_2}
-C {lab_pin.sym} 540 1120 0 1 {name=l312 lab=vss}
+C {lab_pin.sym} 540 1090 0 1 {name=l285 lab=na_1}
+C {lab_pin.sym} 500 1120 0 0 {name=l286 lab=ea}
+C {lab_pin.sym} 540 1150 0 1 {name=l287 lab=na_2}
+C {lab_pin.sym} 540 1120 0 1 {name=l288 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1220 0 0 {name=Mna_2_2 l=3.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1190 0 1 {name=l313 lab=na_2}
-C {lab_pin.sym} 500 1220 0 0 {name=l314 lab=ea}
-C {lab_pin.sym} 540 1250 0 1 {name=l315 lab=vss}
-C {lab_pin.sym} 540 1220 0 1 {name=l316 lab=vss}
+C {lab_pin.sym} 540 1190 0 1 {name=l289 lab=na_2}
+C {lab_pin.sym} 500 1220 0 0 {name=l290 lab=ea}
+C {lab_pin.sym} 540 1250 0 1 {name=l291 lab=vss}
+C {lab_pin.sym} 540 1220 0 1 {name=l292 lab=vss}
 T {k = 2} 800 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 1020 0 0 {name=Mnax_0_0 l=3.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 990 0 1 {name=l317 lab=fa}
-C {lab_pin.sym} 780 1020 0 0 {name=l318 lab=ea}
-C {lab_pin.sym} 820 1050 0 1 {name=l319 lab=nax_1}
-C {lab_pin.sym} 820 1020 0 1 {name=l320 lab=vss}
+C {lab_pin.sym} 820 990 0 1 {name=l293 lab=fa}
+C {lab_pin.sym} 780 1020 0 0 {name=l294 lab=ea}
+C {lab_pin.sym} 820 1050 0 1 {name=l295 lab=nax_1}
+C {lab_pin.sym} 820 1020 0 1 {name=l296 lab=vss}
 T {k = 2 only, law +0.5% here} 840 1060 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 1120 0 0 {name=Mnax_0_1 l=3.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1090 0 1 {name=l321 lab=nax_1}
-C {lab_pin.sym} 780 1120 0 0 {name=l322 lab=ea}
-C {lab_pin.sym} 820 1150 0 1 {name=l323 lab=vss}
-C {lab_pin.sym} 820 1120 0 1 {name=l324 lab=vss}
+C {lab_pin.sym} 820 1090 0 1 {name=l297 lab=nax_1}
+C {lab_pin.sym} 780 1120 0 0 {name=l298 lab=ea}
+C {lab_pin.sym} 820 1150 0 1 {name=l299 lab=vss}
+C {lab_pin.sym} 820 1120 0 1 {name=l300 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 1020 0 0 {name=Mnax_1_0 l=3.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 990 0 1 {name=l325 lab=fa}
-C {lab_pin.sym} 940 1020 0 0 {name=l326 lab=ea}
-C {lab_pin.sym} 980 1050 0 1 {name=l327 lab=nax_1}
-C {lab_pin.sym} 980 1020 0 1 {name=l328 lab=vss}
+C {lab_pin.sym} 980 990 0 1 {name=l301 lab=fa}
+C {lab_pin.sym} 940 1020 0 0 {name=l302 lab=ea}
+C {lab_pin.sym} 980 1050 0 1 {name=l303 lab=nax_1}
+C {lab_pin.sym} 980 1020 0 1 {name=l304 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 1120 0 0 {name=Mnax_1_1 l=3.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 1090 0 1 {name=l329 lab=nax_1}
-C {lab_pin.sym} 940 1120 0 0 {name=l330 lab=ea}
-C {lab_pin.sym} 980 1150 0 1 {name=l331 lab=vss}
-C {lab_pin.sym} 980 1120 0 1 {name=l332 lab=vss}
+C {lab_pin.sym} 980 1090 0 1 {name=l305 lab=nax_1}
+C {lab_pin.sym} 940 1120 0 0 {name=l306 lab=ea}
+C {lab_pin.sym} 980 1150 0 1 {name=l307 lab=vss}
+C {lab_pin.sym} 980 1120 0 1 {name=l308 lab=vss}
 T {k = 3} 1400 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1020 0 0 {name=Mnb_0_0 l=3.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 990 0 1 {name=l333 lab=eb}
-C {lab_pin.sym} 1380 1020 0 0 {name=l334 lab=eb}
-C {lab_pin.sym} 1420 1050 0 1 {name=l335 lab=nb_1}
-C {lab_pin.sym} 1420 1020 0 1 {name=l336 lab=vss}
+C {lab_pin.sym} 1420 990 0 1 {name=l309 lab=eb}
+C {lab_pin.sym} 1380 1020 0 0 {name=l310 lab=eb}
+C {lab_pin.sym} 1420 1050 0 1 {name=l311 lab=nb_1}
+C {lab_pin.sym} 1420 1020 0 1 {name=l312 lab=vss}
 T {output offset} 1440 1060 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1120 0 0 {name=Mnb_0_1 l=3.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 1090 0 1 {name=l337 lab=nb_1}
-C {lab_pin.sym} 1380 1120 0 0 {name=l338 lab=eb}
-C {lab_pin.sym} 1420 1150 0 1 {name=l339 lab=nb_2}
-C {lab_pin.sym} 1420 1120 0 1 {name=l340 lab=vss}
+C {lab_pin.sym} 1420 1090 0 1 {name=l313 lab=nb_1}
+C {lab_pin.sym} 1380 1120 0 0 {name=l314 lab=eb}
+C {lab_pin.sym} 1420 1150 0 1 {name=l315 lab=nb_2}
+C {lab_pin.sym} 1420 1120 0 1 {name=l316 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1220 0 0 {name=Mnb_0_2 l=3.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 1190 0 1 {name=l341 lab=nb_2}
-C {lab_pin.sym} 1380 1220 0 0 {name=l342 lab=eb}
-C {lab_pin.sym} 1420 1250 0 1 {name=l343 lab=vss}
-C {lab_pin.sym} 1420 1220 0 1 {name=l344 lab=vss}
+C {lab_pin.sym} 1420 1190 0 1 {name=l317 lab=nb_2}
+C {lab_pin.sym} 1380 1220 0 0 {name=l318 lab=eb}
+C {lab_pin.sym} 1420 1250 0 1 {name=l319 lab=vss}
+C {lab_pin.sym} 1420 1220 0 1 {name=l320 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1020 0 0 {name=Mnb_1_0 l=3.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 990 0 1 {name=l345 lab=eb}
-C {lab_pin.sym} 1540 1020 0 0 {name=l346 lab=eb}
-C {lab_pin.sym} 1580 1050 0 1 {name=l347 lab=nb_1}
-C {lab_pin.sym} 1580 1020 0 1 {name=l348 lab=vss}
+C {lab_pin.sym} 1580 990 0 1 {name=l321 lab=eb}
+C {lab_pin.sym} 1540 1020 0 0 {name=l322 lab=eb}
+C {lab_pin.sym} 1580 1050 0 1 {name=l323 lab=nb_1}
+C {lab_pin.sym} 1580 1020 0 1 {name=l324 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1120 0 0 {name=Mnb_1_1 l=3.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1090 0 1 {name=l349 lab=nb_1}
-C {lab_pin.sym} 1540 1120 0 0 {name=l350 lab=eb}
-C {lab_pin.sym} 1580 1150 0 1 {name=l351 lab=nb_2}
-C {lab_pin.sym} 1580 1120 0 1 {name=l352 lab=vss}
+C {lab_pin.sym} 1580 1090 0 1 {name=l325 lab=nb_1}
+C {lab_pin.sym} 1540 1120 0 0 {name=l326 lab=eb}
+C {lab_pin.sym} 1580 1150 0 1 {name=l327 lab=nb_2}
+C {lab_pin.sym} 1580 1120 0 1 {name=l328 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1220 0 0 {name=Mnb_1_2 l=3.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1190 0 1 {name=l353 lab=nb_2}
-C {lab_pin.sym} 1540 1220 0 0 {name=l354 lab=eb}
-C {lab_pin.sym} 1580 1250 0 1 {name=l355 lab=vss}
-C {lab_pin.sym} 1580 1220 0 1 {name=l356 lab=vss}
+C {lab_pin.sym} 1580 1190 0 1 {name=l329 lab=nb_2}
+C {lab_pin.sym} 1540 1220 0 0 {name=l330 lab=eb}
+C {lab_pin.sym} 1580 1250 0 1 {name=l331 lab=vss}
+C {lab_pin.sym} 1580 1220 0 1 {name=l332 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1720 1020 0 0 {name=Mnb_2_0 l=3.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1740 990 0 1 {name=l357 lab=eb}
-C {lab_pin.sym} 1700 1020 0 0 {name=l358 lab=eb}
-C {lab_pin.sym} 1740 1050 0 1 {name=l359 lab=nb_1}
-C {lab_pin.sym} 1740 1020 0 1 {name=l360 lab=vss}
+C {lab_pin.sym} 1740 990 0 1 {name=l333 lab=eb}
+C {lab_pin.sym} 1700 1020 0 0 {name=l334 lab=eb}
+C {lab_pin.sym} 1740 1050 0 1 {name=l335 lab=nb_1}
+C {lab_pin.sym} 1740 1020 0 1 {name=l336 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1720 1120 0 0 {name=Mnb_2_1 l=3.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1740 1090 0 1 {name=l361 lab=nb_1}
-C {lab_pin.sym} 1700 1120 0 0 {name=l362 lab=eb}
-C {lab_pin.sym} 1740 1150 0 1 {name=l363 lab=nb_2}
-C {lab_pin.sym} 1740 1120 0 1 {name=l364 lab=vss}
+C {lab_pin.sym} 1740 1090 0 1 {name=l337 lab=nb_1}
+C {lab_pin.sym} 1700 1120 0 0 {name=l338 lab=eb}
+C {lab_pin.sym} 1740 1150 0 1 {name=l339 lab=nb_2}
+C {lab_pin.sym} 1740 1120 0 1 {name=l340 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1720 1220 0 0 {name=Mnb_2_2 l=3.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1740 1190 0 1 {name=l365 lab=nb_2}
-C {lab_pin.sym} 1700 1220 0 0 {name=l366 lab=eb}
-C {lab_pin.sym} 1740 1250 0 1 {name=l367 lab=vss}
-C {lab_pin.sym} 1740 1220 0 1 {name=l368 lab=vss}
+C {lab_pin.sym} 1740 1190 0 1 {name=l341 lab=nb_2}
+C {lab_pin.sym} 1700 1220 0 0 {name=l342 lab=eb}
+C {lab_pin.sym} 1740 1250 0 1 {name=l343 lab=vss}
+C {lab_pin.sym} 1740 1220 0 1 {name=l344 lab=vss}
 T {k = 3} 2000 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1220 0 0 {name=Mpf_0_0 l=1.8u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 1250 0 1 {name=l369 lab=fa}
-C {lab_pin.sym} 1980 1220 0 0 {name=l370 lab=fa}
-C {lab_pin.sym} 2020 1190 0 1 {name=l371 lab=pf_1}
-C {lab_pin.sym} 2020 1220 0 1 {name=l372 lab=vdd}
+C {lab_pin.sym} 2020 1250 0 1 {name=l345 lab=fa}
+C {lab_pin.sym} 1980 1220 0 0 {name=l346 lab=fa}
+C {lab_pin.sym} 2020 1190 0 1 {name=l347 lab=pf_1}
+C {lab_pin.sym} 2020 1220 0 1 {name=l348 lab=vdd}
 T {output offset} 2040 1260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1120 0 0 {name=Mpf_0_1 l=1.8u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 1150 0 1 {name=l373 lab=pf_1}
-C {lab_pin.sym} 1980 1120 0 0 {name=l374 lab=fa}
-C {lab_pin.sym} 2020 1090 0 1 {name=l375 lab=pf_2}
-C {lab_pin.sym} 2020 1120 0 1 {name=l376 lab=vdd}
+C {lab_pin.sym} 2020 1150 0 1 {name=l349 lab=pf_1}
+C {lab_pin.sym} 1980 1120 0 0 {name=l350 lab=fa}
+C {lab_pin.sym} 2020 1090 0 1 {name=l351 lab=pf_2}
+C {lab_pin.sym} 2020 1120 0 1 {name=l352 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1020 0 0 {name=Mpf_0_2 l=1.8u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 1050 0 1 {name=l377 lab=pf_2}
-C {lab_pin.sym} 1980 1020 0 0 {name=l378 lab=fa}
-C {lab_pin.sym} 2020 990 0 1 {name=l379 lab=vdd}
-C {lab_pin.sym} 2020 1020 0 1 {name=l380 lab=vdd}
+C {lab_pin.sym} 2020 1050 0 1 {name=l353 lab=pf_2}
+C {lab_pin.sym} 1980 1020 0 0 {name=l354 lab=fa}
+C {lab_pin.sym} 2020 990 0 1 {name=l355 lab=vdd}
+C {lab_pin.sym} 2020 1020 0 1 {name=l356 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2160 1220 0 0 {name=Mpf_1_0 l=1.8u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2180 1250 0 1 {name=l381 lab=fa}
-C {lab_pin.sym} 2140 1220 0 0 {name=l382 lab=fa}
-C {lab_pin.sym} 2180 1190 0 1 {name=l383 lab=pf_1}
-C {lab_pin.sym} 2180 1220 0 1 {name=l384 lab=vdd}
+C {lab_pin.sym} 2180 1250 0 1 {name=l357 lab=fa}
+C {lab_pin.sym} 2140 1220 0 0 {name=l358 lab=fa}
+C {lab_pin.sym} 2180 1190 0 1 {name=l359 lab=pf_1}
+C {lab_pin.sym} 2180 1220 0 1 {name=l360 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2160 1120 0 0 {name=Mpf_1_1 l=1.8u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2180 1150 0 1 {name=l385 lab=pf_1}
-C {lab_pin.sym} 2140 1120 0 0 {name=l386 lab=fa}
-C {lab_pin.sym} 2180 1090 0 1 {name=l387 lab=pf_2}
-C {lab_pin.sym} 2180 1120 0 1 {name=l388 lab=vdd}
+C {lab_pin.sym} 2180 1150 0 1 {name=l361 lab=pf_1}
+C {lab_pin.sym} 2140 1120 0 0 {name=l362 lab=fa}
+C {lab_pin.sym} 2180 1090 0 1 {name=l363 lab=pf_2}
+C {lab_pin.sym} 2180 1120 0 1 {name=l364 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2160 1020 0 0 {name=Mpf_1_2 l=1.8u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2180 1050 0 1 {name=l389 lab=pf_2}
-C {lab_pin.sym} 2140 1020 0 0 {name=l390 lab=fa}
-C {lab_pin.sym} 2180 990 0 1 {name=l391 lab=vdd}
-C {lab_pin.sym} 2180 1020 0 1 {name=l392 lab=vdd}
+C {lab_pin.sym} 2180 1050 0 1 {name=l365 lab=pf_2}
+C {lab_pin.sym} 2140 1020 0 0 {name=l366 lab=fa}
+C {lab_pin.sym} 2180 990 0 1 {name=l367 lab=vdd}
+C {lab_pin.sym} 2180 1020 0 1 {name=l368 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2320 1220 0 0 {name=Mpf_2_0 l=1.8u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2340 1250 0 1 {name=l393 lab=fa}
-C {lab_pin.sym} 2300 1220 0 0 {name=l394 lab=fa}
-C {lab_pin.sym} 2340 1190 0 1 {name=l395 lab=pf_1}
-C {lab_pin.sym} 2340 1220 0 1 {name=l396 lab=vdd}
+C {lab_pin.sym} 2340 1250 0 1 {name=l369 lab=fa}
+C {lab_pin.sym} 2300 1220 0 0 {name=l370 lab=fa}
+C {lab_pin.sym} 2340 1190 0 1 {name=l371 lab=pf_1}
+C {lab_pin.sym} 2340 1220 0 1 {name=l372 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2320 1120 0 0 {name=Mpf_2_1 l=1.8u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2340 1150 0 1 {name=l397 lab=pf_1}
-C {lab_pin.sym} 2300 1120 0 0 {name=l398 lab=fa}
-C {lab_pin.sym} 2340 1090 0 1 {name=l399 lab=pf_2}
-C {lab_pin.sym} 2340 1120 0 1 {name=l400 lab=vdd}
+C {lab_pin.sym} 2340 1150 0 1 {name=l373 lab=pf_1}
+C {lab_pin.sym} 2300 1120 0 0 {name=l374 lab=fa}
+C {lab_pin.sym} 2340 1090 0 1 {name=l375 lab=pf_2}
+C {lab_pin.sym} 2340 1120 0 1 {name=l376 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2320 1020 0 0 {name=Mpf_2_2 l=1.8u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2340 1050 0 1 {name=l401 lab=pf_2}
-C {lab_pin.sym} 2300 1020 0 0 {name=l402 lab=fa}
-C {lab_pin.sym} 2340 990 0 1 {name=l403 lab=vdd}
-C {lab_pin.sym} 2340 1020 0 1 {name=l404 lab=vdd}
+C {lab_pin.sym} 2340 1050 0 1 {name=l377 lab=pf_2}
+C {lab_pin.sym} 2300 1020 0 0 {name=l378 lab=fa}
+C {lab_pin.sym} 2340 990 0 1 {name=l379 lab=vdd}
+C {lab_pin.sym} 2340 1020 0 1 {name=l380 lab=vdd}
 T {k = 3} 2600 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 1220 0 0 {name=Mpo1_0_0 l=1.8u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 1250 0 1 {name=l405 lab=out}
-C {lab_pin.sym} 2580 1220 0 0 {name=l406 lab=fa}
-C {lab_pin.sym} 2620 1190 0 1 {name=l407 lab=po1_1}
-C {lab_pin.sym} 2620 1220 0 1 {name=l408 lab=vdd}
+C {lab_pin.sym} 2620 1250 0 1 {name=l381 lab=out}
+C {lab_pin.sym} 2580 1220 0 0 {name=l382 lab=fa}
+C {lab_pin.sym} 2620 1190 0 1 {name=l383 lab=po1_1}
+C {lab_pin.sym} 2620 1220 0 1 {name=l384 lab=vdd}
 T {output offset, law -0.2%} 2640 1260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 1120 0 0 {name=Mpo1_0_1 l=1.8u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 1150 0 1 {name=l409 lab=po1_1}
-C {lab_pin.sym} 2580 1120 0 0 {name=l410 lab=fa}
-C {lab_pin.sym} 2620 1090 0 1 {name=l411 lab=po1_2}
-C {lab_pin.sym} 2620 1120 0 1 {name=l412 lab=vdd}
+C {lab_pin.sym} 2620 1150 0 1 {name=l385 lab=po1_1}
+C {lab_pin.sym} 2580 1120 0 0 {name=l386 lab=fa}
+C {lab_pin.sym} 2620 1090 0 1 {name=l387 lab=po1_2}
+C {lab_pin.sym} 2620 1120 0 1 {name=l388 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 1020 0 0 {name=Mpo1_0_2 l=1.8u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 1050 0 1 {name=l413 lab=po1_2}
-C {lab_pin.sym} 2580 1020 0 0 {name=l414 lab=fa}
-C {lab_pin.sym} 2620 990 0 1 {name=l415 lab=vdd}
-C {lab_pin.sym} 2620 1020 0 1 {name=l416 lab=vdd}
+C {lab_pin.sym} 2620 1050 0 1 {name=l389 lab=po1_2}
+C {lab_pin.sym} 2580 1020 0 0 {name=l390 lab=fa}
+C {lab_pin.sym} 2620 990 0 1 {name=l391 lab=vdd}
+C {lab_pin.sym} 2620 1020 0 1 {name=l392 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2760 1220 0 0 {name=Mpo1_1_0 l=1.8u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2780 1250 0 1 {name=l417 lab=out}
-C {lab_pin.sym} 2740 1220 0 0 {name=l418 lab=fa}
-C {lab_pin.sym} 2780 1190 0 1 {name=l419 lab=po1_1}
-C {lab_pin.sym} 2780 1220 0 1 {name=l420 lab=vdd}
+C {lab_pin.sym} 2780 1250 0 1 {name=l393 lab=out}
+C {lab_pin.sym} 2740 1220 0 0 {name=l394 lab=fa}
+C {lab_pin.sym} 2780 1190 0 1 {name=l395 lab=po1_1}
+C {lab_pin.sym} 2780 1220 0 1 {name=l396 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2760 1120 0 0 {name=Mpo1_1_1 l=1.8u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2780 1150 0 1 {name=l421 lab=po1_1}
-C {lab_pin.sym} 2740 1120 0 0 {name=l422 lab=fa}
-C {lab_pin.sym} 2780 1090 0 1 {name=l423 lab=po1_2}
-C {lab_pin.sym} 2780 1120 0 1 {name=l424 lab=vdd}
+C {lab_pin.sym} 2780 1150 0 1 {name=l397 lab=po1_1}
+C {lab_pin.sym} 2740 1120 0 0 {name=l398 lab=fa}
+C {lab_pin.sym} 2780 1090 0 1 {name=l399 lab=po1_2}
+C {lab_pin.sym} 2780 1120 0 1 {name=l400 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2760 1020 0 0 {name=Mpo1_1_2 l=1.8u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2780 1050 0 1 {name=l425 lab=po1_2}
-C {lab_pin.sym} 2740 1020 0 0 {name=l426 lab=fa}
-C {lab_pin.sym} 2780 990 0 1 {name=l427 lab=vdd}
-C {lab_pin.sym} 2780 1020 0 1 {name=l428 lab=vdd}
+C {lab_pin.sym} 2780 1050 0 1 {name=l401 lab=po1_2}
+C {lab_pin.sym} 2740 1020 0 0 {name=l402 lab=fa}
+C {lab_pin.sym} 2780 990 0 1 {name=l403 lab=vdd}
+C {lab_pin.sym} 2780 1020 0 1 {name=l404 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2920 1220 0 0 {name=Mpo1_2_0 l=1.8u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2940 1250 0 1 {name=l429 lab=out}
-C {lab_pin.sym} 2900 1220 0 0 {name=l430 lab=fa}
-C {lab_pin.sym} 2940 1190 0 1 {name=l431 lab=po1_1}
-C {lab_pin.sym} 2940 1220 0 1 {name=l432 lab=vdd}
+C {lab_pin.sym} 2940 1250 0 1 {name=l405 lab=out}
+C {lab_pin.sym} 2900 1220 0 0 {name=l406 lab=fa}
+C {lab_pin.sym} 2940 1190 0 1 {name=l407 lab=po1_1}
+C {lab_pin.sym} 2940 1220 0 1 {name=l408 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2920 1120 0 0 {name=Mpo1_2_1 l=1.8u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2940 1150 0 1 {name=l433 lab=po1_1}
-C {lab_pin.sym} 2900 1120 0 0 {name=l434 lab=fa}
-C {lab_pin.sym} 2940 1090 0 1 {name=l435 lab=po1_2}
-C {lab_pin.sym} 2940 1120 0 1 {name=l436 lab=vdd}
+C {lab_pin.sym} 2940 1150 0 1 {name=l409 lab=po1_1}
+C {lab_pin.sym} 2900 1120 0 0 {name=l410 lab=fa}
+C {lab_pin.sym} 2940 1090 0 1 {name=l411 lab=po1_2}
+C {lab_pin.sym} 2940 1120 0 1 {name=l412 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2920 1020 0 0 {name=Mpo1_2_2 l=1.8u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2940 1050 0 1 {name=l437 lab=po1_2}
-C {lab_pin.sym} 2900 1020 0 0 {name=l438 lab=fa}
-C {lab_pin.sym} 2940 990 0 1 {name=l439 lab=vdd}
-C {lab_pin.sym} 2940 1020 0 1 {name=l440 lab=vdd}
+C {lab_pin.sym} 2940 1050 0 1 {name=l413 lab=po1_2}
+C {lab_pin.sym} 2900 1020 0 0 {name=l414 lab=fa}
+C {lab_pin.sym} 2940 990 0 1 {name=l415 lab=vdd}
+C {lab_pin.sym} 2940 1020 0 1 {name=l416 lab=vdd}
 T {k = 2} 3200 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3200 1020 0 0 {name=Mno1_0_0 l=3.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 990 0 1 {name=l441 lab=out}
-C {lab_pin.sym} 3180 1020 0 0 {name=l442 lab=eb}
-C {lab_pin.sym} 3220 1050 0 1 {name=l443 lab=no1_1}
-C {lab_pin.sym} 3220 1020 0 1 {name=l444 lab=vss}
+C {lab_pin.sym} 3220 990 0 1 {name=l417 lab=out}
+C {lab_pin.sym} 3180 1020 0 0 {name=l418 lab=eb}
+C {lab_pin.sym} 3220 1050 0 1 {name=l419 lab=no1_1}
+C {lab_pin.sym} 3220 1020 0 1 {name=l420 lab=vss}
 T {k = 2 only, law +0.4% here} 3240 1060 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3200 1120 0 0 {name=Mno1_0_1 l=3.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 1090 0 1 {name=l445 lab=no1_1}
-C {lab_pin.sym} 3180 1120 0 0 {name=l446 lab=eb}
-C {lab_pin.sym} 3220 1150 0 1 {name=l447 lab=vss}
-C {lab_pin.sym} 3220 1120 0 1 {name=l448 lab=vss}
+C {lab_pin.sym} 3220 1090 0 1 {name=l421 lab=no1_1}
+C {lab_pin.sym} 3180 1120 0 0 {name=l422 lab=eb}
+C {lab_pin.sym} 3220 1150 0 1 {name=l423 lab=vss}
+C {lab_pin.sym} 3220 1120 0 1 {name=l424 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3360 1020 0 0 {name=Mno1_1_0 l=3.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3380 990 0 1 {name=l449 lab=out}
-C {lab_pin.sym} 3340 1020 0 0 {name=l450 lab=eb}
-C {lab_pin.sym} 3380 1050 0 1 {name=l451 lab=no1_1}
-C {lab_pin.sym} 3380 1020 0 1 {name=l452 lab=vss}
+C {lab_pin.sym} 3380 990 0 1 {name=l425 lab=out}
+C {lab_pin.sym} 3340 1020 0 0 {name=l426 lab=eb}
+C {lab_pin.sym} 3380 1050 0 1 {name=l427 lab=no1_1}
+C {lab_pin.sym} 3380 1020 0 1 {name=l428 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3360 1120 0 0 {name=Mno1_1_1 l=3.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3380 1090 0 1 {name=l453 lab=no1_1}
-C {lab_pin.sym} 3340 1120 0 0 {name=l454 lab=eb}
-C {lab_pin.sym} 3380 1150 0 1 {name=l455 lab=vss}
-C {lab_pin.sym} 3380 1120 0 1 {name=l456 lab=vss}
+C {lab_pin.sym} 3380 1090 0 1 {name=l429 lab=no1_1}
+C {lab_pin.sym} 3340 1120 0 0 {name=l430 lab=eb}
+C {lab_pin.sym} 3380 1150 0 1 {name=l431 lab=vss}
+C {lab_pin.sym} 3380 1120 0 1 {name=l432 lab=vss}
 C {capa.sym} 200 1580 0 0 {name=CW1 m=1 value=4f}
-C {lab_pin.sym} 200 1550 0 1 {name=l457 lab=pb}
-C {lab_pin.sym} 200 1610 0 1 {name=l458 lab=vss}
+C {lab_pin.sym} 200 1550 0 1 {name=l433 lab=pb}
+C {lab_pin.sym} 200 1610 0 1 {name=l434 lab=vss}
 T {wire load estimate} 220 1570 0 0 0.2 0.2 {}
 C {capa.sym} 320 1580 0 0 {name=CW2 m=1 value=4f}
-C {lab_pin.sym} 320 1550 0 1 {name=l459 lab=nb}
-C {lab_pin.sym} 320 1610 0 1 {name=l460 lab=vss}
+C {lab_pin.sym} 320 1550 0 1 {name=l435 lab=nb}
+C {lab_pin.sym} 320 1610 0 1 {name=l436 lab=vss}
 T {wire load estimate} 340 1570 0 0 0.2 0.2 {}
 C {capa.sym} 440 1580 0 0 {name=CW3 m=1 value=4f}
-C {lab_pin.sym} 440 1550 0 1 {name=l461 lab=ga}
-C {lab_pin.sym} 440 1610 0 1 {name=l462 lab=vss}
+C {lab_pin.sym} 440 1550 0 1 {name=l437 lab=ga}
+C {lab_pin.sym} 440 1610 0 1 {name=l438 lab=vss}
 T {wire load estimate} 460 1570 0 0 0.2 0.2 {}
 C {capa.sym} 560 1580 0 0 {name=CW4 m=1 value=4f}
-C {lab_pin.sym} 560 1550 0 1 {name=l463 lab=gb}
-C {lab_pin.sym} 560 1610 0 1 {name=l464 lab=vss}
+C {lab_pin.sym} 560 1550 0 1 {name=l439 lab=gb}
+C {lab_pin.sym} 560 1610 0 1 {name=l440 lab=vss}
 T {wire load estimate} 580 1570 0 0 0.2 0.2 {}
 C {capa.sym} 680 1580 0 0 {name=CW5 m=1 value=4f}
-C {lab_pin.sym} 680 1550 0 1 {name=l465 lab=ha}
-C {lab_pin.sym} 680 1610 0 1 {name=l466 lab=vss}
+C {lab_pin.sym} 680 1550 0 1 {name=l441 lab=ha}
+C {lab_pin.sym} 680 1610 0 1 {name=l442 lab=vss}
 T {wire load estimate} 700 1570 0 0 0.2 0.2 {}
 C {capa.sym} 800 1580 0 0 {name=CW6 m=1 value=4f}
-C {lab_pin.sym} 800 1550 0 1 {name=l467 lab=hb}
-C {lab_pin.sym} 800 1610 0 1 {name=l468 lab=vss}
+C {lab_pin.sym} 800 1550 0 1 {name=l443 lab=hb}
+C {lab_pin.sym} 800 1610 0 1 {name=l444 lab=vss}
 T {wire load estimate} 820 1570 0 0 0.2 0.2 {}
 C {capa.sym} 920 1580 0 0 {name=CW7 m=1 value=4f}
-C {lab_pin.sym} 920 1550 0 1 {name=l469 lab=sa}
-C {lab_pin.sym} 920 1610 0 1 {name=l470 lab=vss}
+C {lab_pin.sym} 920 1550 0 1 {name=l445 lab=sa}
+C {lab_pin.sym} 920 1610 0 1 {name=l446 lab=vss}
 T {wire load estimate} 940 1570 0 0 0.2 0.2 {}
 C {capa.sym} 1040 1580 0 0 {name=CW8 m=1 value=4f}
-C {lab_pin.sym} 1040 1550 0 1 {name=l471 lab=sb}
-C {lab_pin.sym} 1040 1610 0 1 {name=l472 lab=vss}
+C {lab_pin.sym} 1040 1550 0 1 {name=l447 lab=sb}
+C {lab_pin.sym} 1040 1610 0 1 {name=l448 lab=vss}
 T {wire load estimate} 1060 1570 0 0 0.2 0.2 {}
 C {capa.sym} 1160 1580 0 0 {name=CW9 m=1 value=4f}
-C {lab_pin.sym} 1160 1550 0 1 {name=l473 lab=ea}
-C {lab_pin.sym} 1160 1610 0 1 {name=l474 lab=vss}
+C {lab_pin.sym} 1160 1550 0 1 {name=l449 lab=ea}
+C {lab_pin.sym} 1160 1610 0 1 {name=l450 lab=vss}
 T {wire load estimate} 1180 1570 0 0 0.2 0.2 {}
 C {capa.sym} 1280 1580 0 0 {name=CW10 m=1 value=4f}
-C {lab_pin.sym} 1280 1550 0 1 {name=l475 lab=eb}
-C {lab_pin.sym} 1280 1610 0 1 {name=l476 lab=vss}
+C {lab_pin.sym} 1280 1550 0 1 {name=l451 lab=eb}
+C {lab_pin.sym} 1280 1610 0 1 {name=l452 lab=vss}
 T {wire load estimate} 1300 1570 0 0 0.2 0.2 {}
 C {capa.sym} 1400 1580 0 0 {name=CW11 m=1 value=4f}
-C {lab_pin.sym} 1400 1550 0 1 {name=l477 lab=fa}
-C {lab_pin.sym} 1400 1610 0 1 {name=l478 lab=vss}
+C {lab_pin.sym} 1400 1550 0 1 {name=l453 lab=fa}
+C {lab_pin.sym} 1400 1610 0 1 {name=l454 lab=vss}
 T {wire load estimate} 1420 1570 0 0 0.2 0.2 {}
 N 180 -100 180 0 {lab=inp}
 N 180 0 180 100 {lab=inp}
-N 180 460 180 560 {lab=ga}
 N 180 1020 180 1120 {lab=ea}
 N 180 1120 180 1220 {lab=ea}
 N 220 -70 220 -30 {lab=lpa_2}
 N 220 30 220 70 {lab=lpa_1}
-N 220 490 220 530 {lab=q1a_1}
 N 220 1050 220 1090 {lab=na_1}
 N 220 1150 220 1190 {lab=na_2}
 N 340 -100 340 0 {lab=inp}
 N 340 0 340 100 {lab=inp}
-N 340 460 340 560 {lab=ga}
 N 340 1020 340 1120 {lab=ea}
 N 340 1120 340 1220 {lab=ea}
 N 380 -70 380 -30 {lab=lpa_2}
 N 380 30 380 70 {lab=lpa_1}
-N 380 490 380 530 {lab=q1a_1}
 N 380 1050 380 1090 {lab=na_1}
 N 380 1150 380 1190 {lab=na_2}
 N 500 -100 500 0 {lab=inp}
@@ -732,22 +698,18 @@ N 1140 490 1140 530 {lab=q3a_2}
 N 1140 590 1140 630 {lab=q3a_1}
 N 1380 -100 1380 0 {lab=inn}
 N 1380 0 1380 100 {lab=inn}
-N 1380 460 1380 560 {lab=gb}
 N 1380 1020 1380 1120 {lab=eb}
 N 1380 1120 1380 1220 {lab=eb}
 N 1420 -70 1420 -30 {lab=lna_1}
 N 1420 30 1420 70 {lab=lna_2}
-N 1420 490 1420 530 {lab=q1b_1}
 N 1420 1050 1420 1090 {lab=nb_1}
 N 1420 1150 1420 1190 {lab=nb_2}
 N 1540 -100 1540 0 {lab=inn}
 N 1540 0 1540 100 {lab=inn}
-N 1540 460 1540 560 {lab=gb}
 N 1540 1020 1540 1120 {lab=eb}
 N 1540 1120 1540 1220 {lab=eb}
 N 1580 -70 1580 -30 {lab=lna_1}
 N 1580 30 1580 70 {lab=lna_2}
-N 1580 490 1580 530 {lab=q1b_1}
 N 1580 1050 1580 1090 {lab=nb_1}
 N 1580 1150 1580 1190 {lab=nb_2}
 N 1700 -100 1700 0 {lab=inn}
