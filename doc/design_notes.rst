@@ -615,7 +615,8 @@ Trim yield over mismatch
    mismatch samples at every slow and fast corner on its own f0 at 3.3 V
    and 27 C and judges it at the corner, and runs the start-up bench over
    the same seeds. Its first run, on this revision with the loop's first
-   integrator sizes (the trim result depends on the DC state alone), was
+   integrator sizes (the trim result depends on the DC state alone), with
+   Mq1 of the replicas still stacked and the target at 500 kHz, was
    stopped for CPU time before its end, and the start-up part was not run
    (``python3 scripts/trimyield.py --reuse --no-startup`` wrote
    doc/records/trimyield.txt from what had finished). Every sample that
