@@ -105,7 +105,7 @@ Gear integration damps the Q=5 ring
 Excess phase at Q=5
    With the first 0.4 pF bridge capacitor the Q=5 ring-down gave Q of 6.24 at
    typical. The slices' mirror and shifter poles give about 39 mrad of lag
-   each in gmA and gmB, against the 10 mrad that the plan assumed. Cb was
+   each in gmA and gmB, against the 10 mrad that the architecture assumed. Cb was
    raised to 0.8 pF (23 um square), which gave Q of 4.94 at typical, but Q at
    Q=1 then read 1.09 to 1.13, because Cb's lead shrinks with Q while the
    mirror lag does not.
@@ -303,7 +303,7 @@ extracted slice, once outside CI.
 
 gm*R_ref at code 18 and tt reads 0.25036 at -40 C, 0.25035 at 27 C and
 0.25018 at 105 C (before the ladder current was raised). The crossover at
-slow_hot and code 31 is 185 kHz, under the 200 kHz that the plan asks, but
+slow_hot and code 31 is 185 kHz, under the 200 kHz that the architecture asks, but
 the bias chain still settles in 13.1 us at most (startup bench), so no
 preset was added. Before the ladder current was raised, bias_core drew 2.0
 to 3.3 uA and gm_tune 4.1 to 7.8 uA over the corners and codes; the raise

@@ -114,5 +114,5 @@ Both targets first install the Python packages of requirements.txt and build the
 
 - doc/datasheet.rst: pins, operation, the control register, the trim procedure, the error budget, every figure with its run, and the main curves.
 - doc/records: the records that take longer than CI, each with the command that wrote it.
-- doc/design_review.rst: the review's findings on the plan, each with the row or run that covers it.
+- doc/design_review.rst: the review's findings on the architecture, each with the row or run that covers it.
 - doc/design_notes.rst: each failure met while designing, with its cause and fix.
