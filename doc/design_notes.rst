@@ -486,9 +486,10 @@ Replica stacks move the gm law
    (503.8 and 502.4 kHz at code 6, trim bench), and f0 at Q=0.5 read
    525.5 kHz at fast_cold. The calculator's target was moved to 498 kHz,
    which picks code 5 there and leaves the slow and typical codes as they
-   were. The benches' nodeset files were not generated again after this
-   change; the lines of the two stack nodes that it removed were deleted
-   from them, since ngspice stops on a nodeset of a missing node.
+   were. ``make nodesets`` was run again on this circuit. Before that, the
+   model's tuned-slice deck fell back to the settling transient at the
+   corners' codes and ran for minutes, so the model bench's limit is now
+   30 minutes.
 
 Static error of the replica cell
    The bench tunestatic reads each mismatch sample's common gm error from a
