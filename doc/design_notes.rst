@@ -757,6 +757,26 @@ Three decoders defeat Newton in the passives deck
    switch gate sits at a rail against its complement and that the ladder
    sits at mid-supply, and stops otherwise.
 
+Every ac run of the tuned-slice deck settled the loop again
+   With the tap string, the replica cell and the loop's own reference in
+   the tuning level, Newton no longer found the tuned slice's operating
+   point from the tuning level's nodesets, whose deck has no slices' inner
+   nodes. Each of the deck's eight operating points (one before each ac
+   run) then failed gmin and source stepping and settled by the 300 us
+   transient, about 3 minutes each. The CI run on the tap-string revision
+   failed model_f0, and with it the gmA fault that model_f0 catches; a
+   rerun of that deck alone at typical had settled six of its eight
+   operating points after 22 minutes, so with the whole filter's runs
+   before it the bench could not end within its 30 minutes in a loaded CI
+   run. The deck is now two runs. The first finds the working state once,
+   by the transient where it must, and writes it out whole; the bench turns
+   every node voltage of it into a nodeset, and the measuring run starts
+   Newton there. At typical, code 18, the first run took 3.5 minutes and
+   the measuring run 15 s, with every operating point found by Newton; at
+   slow_cold, code 27, Newton found the first run's state too, and the
+   whole bench took 3.3 minutes with f0_error_pct 0.12% (development runs
+   of benches/model.py with the corners' headers, extracted slice).
+
 The model's law against the unit-count law
    At typical the model's f0 ratio lies 0.65% below the unit-count law at
    code 0 and 0.16% above it at code 31, beyond the budget's 0.3% law line

@@ -18,7 +18,9 @@ import pathlib
 import subprocess
 import sys
 
-import numpy
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from dowsefilter.ngspice import read_raw  # noqa: E402
 
 OUT = pathlib.Path("build/nodesets")
 TARGET = pathlib.Path("benches/operating_point.inc")
@@ -31,19 +33,6 @@ SETTINGS = {"0.5": "q < 0.75", "5.0": "q > 3", "1.0": None}
 VDD = 3.3          # the typical corner's supply
 SAME = 0.05        # V; a node closer than this over the settings gets one value
 SKIP = {"vdd", "supply", "supply_ramp", "signal", "in"}
-
-
-def read_raw(path):
-    """Names and values of an ngspice binary raw file of one point."""
-    data = path.read_bytes()
-    head, _, body = data.partition(b"Binary:\n")
-    lines = head.decode("latin-1").splitlines()
-    count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
-    points = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
-    start = lines.index("Variables:") + 1
-    names = [line.split()[1] for line in lines[start:start + count]]
-    values = numpy.frombuffer(body[:8 * count * points], dtype="<f8").reshape(points, count)
-    return dict(zip(names, values[-1]))
 
 
 def against_supply(value):
