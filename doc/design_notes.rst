@@ -187,6 +187,23 @@ LP servo winds up at power-up
    a power-up run (response, lp_offset_sigma) is wrong until the servo gets an
    anti-windup path or a preset of its integrator.
 
+Whole-filter decks solved the operating point twice
+   The trim, ac, psrr and q5mc decks ran an op to check the working state and
+   then an ac, which solves the operating point again. At slow_cold each
+   solve took about 3,000 Newton iterations with dynamic gmin stepping
+   from the typical nodesets, a minute each, and the trim bench took 13
+   minutes in the CI run on the tap-string revision. The ac now keeps its
+   operating point as a plot (ngspice's keepopinfo), where the deck checks
+   the working state after the sweep. The trim bench also writes the
+   untrimmed run's operating point out whole and starts its later runs at
+   the corner on it; the nodes whose typical nodesets differ with the Q
+   setting keep those, so one file starts every Q setting. From it Newton
+   took 26 iterations at code 27 for both Q=1 and Q=5, with the same
+   state as from the typical nodesets (supply 93.753 uA at Q=5 both
+   ways). The trim bench at slow_cold then took 3.6 minutes alone, with
+   every figure as before to four digits (development runs of
+   benches/trim.py with the corner's header, extracted slice).
+
 gm_slice
 --------
 
