@@ -130,7 +130,9 @@ else
 end"""
 
 
-def slice_deck(code, noise=False):
+def slice_deck(code, noise=False, start=None):
+    """The tuned slice's parameters at one code; start is the nominal code's state file
+    at the corner, on which the first run steps to the code with newton."""
     lines = heading(f"model bench: tuned slice at code {code}")
     lines += [f".param code={code}", f".csparam trimcode={code}", ".csparam supply={vdd}",
               f".include {ROOT}/benches/model_slice.inc"]
@@ -155,7 +157,7 @@ def slice_deck(code, noise=False):
                   "  let inverse = supply - level", "  alter vtrim$&b dc=$&level",
                   "  alter vtrimb$&b dc=$&inverse", "  let b = b + 1", "end"]
     state += ["op", WORKING, f"write slice_{code}_state.raw", ".endc", ".end"]
-    ngspice(f"slice_{code}_state", lines + state)
+    ngspice(f"slice_{code}_state", lines + ([f".include {start}"] if start else []) + state)
     try:
         start = spice.nodesets(spice.read_raw(os.path.join(RUN, f"slice_{code}_state.raw")), skip=DRIVEN)
     except spice.SpiceError as error:
@@ -353,7 +355,15 @@ def coil():
 def blocks(codes, noise_code):
     """Every block deck at the corner; the parameters as plain data."""
     passives = passive_deck()
-    slices = {str(code): slice_deck(code, noise=(code == noise_code)) for code in codes}
+    slices = {}
+    if trim.NOMINAL_CODE in codes:
+        # the nominal code first: its state starts the others, which then step to their
+        # code by newton instead of settling twice by transients
+        slices[str(trim.NOMINAL_CODE)] = slice_deck(trim.NOMINAL_CODE, noise=(trim.NOMINAL_CODE == noise_code))
+    start = os.path.join(RUN, f"slice_{trim.NOMINAL_CODE}_state.inc") if slices else None
+    for code in codes:
+        if code != trim.NOMINAL_CODE:
+            slices[str(code)] = slice_deck(code, noise=(code == noise_code), start=start)
     return {"corner": os.environ.get("SIGNOFF_CORNER", ""), "temperature": float(os.environ.get("SIGNOFF_TEMP", 27)),
             "passives": passives, "slices": slices, "wiring": wiring(), "coil": coil(), "noise_code": noise_code}
 
