@@ -800,7 +800,11 @@ The model's law against the unit-count law
    at the lowest codes. The calculator now takes this residue from the
    model (dowsefilter/f0_residue.txt, written by make model_residue). The
    corners' codes did not change, because the fast corners' nominal
-   618.88 kHz lies 70 Hz below the boundary where the two laws part.
+   618.88 kHz lies 70 Hz below the boundary where the two laws part. On
+   the tap string's law the residue, taken again on the final circuit,
+   reads -0.83% at code 0 and +0.21% at code 31; it moved by at most 0.14%
+   from the one taken before the replica cell's last change, and no
+   corner's code changed (make model_residue, modelblocks at typical).
 
 Control register and co-simulation
 ----------------------------------

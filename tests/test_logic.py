@@ -44,10 +44,10 @@ def test_law_rises_with_code():
 
 def test_law_ends_against_known_values():
     # 1/sqrt(r (0.3 + 0.7 r)) at r = 1.41 and 0.717 (0.7423 and 1.3188), times one plus
-    # the model's residue at those codes (-0.712% and +0.095%)
+    # the model's residue at those codes (-0.831% and +0.206%)
     ratios, _ = law_table(filter_law.render())
-    assert ratios[0] == pytest.approx(0.7371, abs=5e-4)
-    assert ratios[31] == pytest.approx(1.3201, abs=5e-4)
+    assert ratios[0] == pytest.approx(0.7362, abs=5e-4)
+    assert ratios[31] == pytest.approx(1.3215, abs=5e-4)
 
 
 def test_law_q_settings():
