@@ -4,14 +4,17 @@ startup: the bias chain powered up with the supply ramped
 .include spice/tuning.spice
 .option method=gear reltol=1e-4
 
-vsupply vdd 0 dc {vdd} pwl(0 0 {ramp_us*1u} {vdd})
+* the sources hold their level until the power-up below gives them the ramp: ngspice's
+* settling transient, the fallback where newton misses, follows a source's transient form,
+* and with the ramp in it that transient settled at zero supply (design notes, start-up)
+vsupply vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 
 * the slice's signal ground through the buffer's output resistance, following the supply
-vcmsource cmsrc 0 dc {vdd/2} pwl(0 0 {ramp_us*1u} {vdd/2})
+vcmsource cmsrc 0 dc {vdd/2} pwl(0 {vdd/2} 1 {vdd/2})
 rcm cmsrc vcm 200
 
 * trim code 18 from drivers on the ramping supply
-vhigh high 0 dc {vdd} pwl(0 0 {ramp_us*1u} {vdd})
+vhigh high 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 rtrim0 t0 0 1k
 rtrimb0 high t0_b 1k
 rtrim1 high t1 1k
@@ -91,9 +94,14 @@ set ifinal = "$&ifinal"
 
 * power-up from the settled state at zero supply
 * uic is avoided on purpose: at ss and -40 c its unsolved start state stops the first step
+let ramp_end = $&ramp_us*1e-6
+let vhalf = vfinal/2
 alter vsupply dc=0
 alter vcmsource dc=0
 alter vhigh dc=0
+alter @vsupply[pwl] = [ 0 0 $&ramp_end $&vfinal ]
+alter @vcmsource[pwl] = [ 0 0 $&ramp_end $&vhalf ]
+alter @vhigh[pwl] = [ 0 0 $&ramp_end $&vfinal ]
 op
 let window = $&ramp_us + 40
 let tstop = window*1e-6

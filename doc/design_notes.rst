@@ -665,6 +665,19 @@ Start-up bench began warm
    bench now runs its ramp with uic, from every node at zero (8.7 us at
    slow_cold with the 1 us ramp).
 
+Start-up bench's fallback settled at zero supply
+   In the first make trimyield run on the final circuit, 10 of 30 start-up
+   samples at slow_cold stopped with "not the working state" and every node
+   near 0 V. Newton had missed their final operating point, and ngspice's
+   settling transient, the fallback, follows each source's transient form:
+   the supply's ramp started it from 0 V, where it stayed. These were bench
+   failures, not dies that do not start. The supply, vcm and trim-driver
+   sources now hold their level in their transient form too, and the bench
+   gives them the ramp (alter of the pwl values) only for the power-up.
+   Sample 4 of that run then settled by the fallback into the working
+   state and started in 15.2 us from the 1 us ramp (its deck rerun alone
+   with the change).
+
 Ladder steps short
    With 75 ohm assumed per shorting switch each step came out 60 ohm short.
    The switch resistance is now taken from simulated steps, and 20 um
