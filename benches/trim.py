@@ -18,9 +18,10 @@ SOURCES = {"vdd", "supply", "supply_ramp", "signal", "in"}
 SWEEPS = {0.5: "ac dec 50 100k 2.5meg", 1: "ac dec 50 100k 2.5meg", 5: "ac dec 200 250k 1meg"}
 
 
-def simulate(name, code, q, source, analysis, columns, nominal=False, start=None, state=False):
+def simulate(name, code, q, source, analysis, columns, nominal=False, start=None, state=False, header=None):
     """One whole-filter run; start is a nodeset file of the corner's own state, and with
-    state the run writes its operating point out whole as NAME_state.raw."""
+    state the run writes its operating point out whole as NAME_state.raw; header
+    stands in for the corner's own."""
     conditions = ["alterparam vdd=3.3", "reset", "option temp=27"] if nominal else []
     ac = analysis.startswith("ac ")
     if ac:
@@ -39,7 +40,7 @@ def simulate(name, code, q, source, analysis, columns, nominal=False, start=None
         body.append(f"write {name}_state.raw")
     text = [
         f"trim bench, {name}",
-        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {header or os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {ROOT}/benches/filter_bench.inc",
         f".include {ROOT}/benches/operating_point.inc",
@@ -75,9 +76,9 @@ def corner_start(name):
     return path
 
 
-def response(name, code, q=1, nominal=False, start=None, state=False):
+def response(name, code, q=1, nominal=False, start=None, state=False, header=None):
     path = simulate(name, code, q, "vsignal signal 0 dc 0 ac 1", SWEEPS[q],
-                    [("bp_rel", "(v(bp) - v(vcm)) / v(in)")], nominal, start, state)
+                    [("bp_rel", "(v(bp) - v(vcm)) / v(in)")], nominal, start, state, header)
     table = measure.read_table(path, ["bp"], complex_values=True)
     return measure.bandpass_f0_q(table["scale"].real, table["bp"])
 
@@ -99,7 +100,12 @@ def trim_yield():
     f0_nominal, _ = response("nominal", trim.NOMINAL_CODE, nominal=True)
     code = trim.pick_code(f0_nominal)
     print(f"untrimmed f0 at 3.3 V and 27 C: {f0_nominal / 1e3:.2f} kHz", flush=True)
-    f0, q = response("trimmed", code)
+    # the same code at the corner without mismatch starts the die's own run: from the
+    # typical nodesets newton and gmin stepping missed some slow_cold dies, and the
+    # settling fallback left them short of the working state
+    plain = ngspice.without_mismatch(os.environ["SIGNOFF_HEADER"], os.path.join(RUN, "plain_header.spice"))
+    response("plain", code, state=True, header=plain)
+    f0, q = response("trimmed", code, start=corner_start("plain"))
     # both runs stop unless the filter and its tuning loop are in their working state
     for name, value in (("locked", 1), ("f0_nominal_khz", f0_nominal / 1e3), ("code", code), ("f0_khz", f0 / 1e3),
                         ("q", q)):

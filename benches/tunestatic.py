@@ -187,12 +187,7 @@ def deck(code, header, free_slice, free_unit, nodesets=(), nominal=False):
 
 def nominal_header():
     """The corner's header with the kit's mismatch libraries swapped for the plain ones."""
-    with open(os.environ["SIGNOFF_HEADER"]) as handle:
-        text = handle.read()
-    path = os.path.join(RUN, "nominal_header.spice")
-    with open(path, "w") as handle:
-        handle.write(text.replace("_mismatch\n", "\n"))
-    return path
+    return ngspice.without_mismatch(os.environ["SIGNOFF_HEADER"], os.path.join(RUN, "nominal_header.spice"))
 
 
 def node_voltages(path):

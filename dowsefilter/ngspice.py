@@ -63,3 +63,16 @@ def nodesets(state, skip=()):
     if not lines:
         raise SpiceError("the operating point holds no node voltage")
     return lines
+
+
+def without_mismatch(header, path):
+    """Writes a copy of a corner's header with the kit's mismatch libraries swapped for
+    the plain ones of the same corner, and returns its path."""
+    try:
+        with open(header) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise SpiceError(f"cannot read {header}: {error}") from None
+    with open(path, "w") as handle:
+        handle.write(text.replace("_mismatch\n", "\n"))
+    return path

@@ -1,3 +1,4 @@
+import pathlib
 import re
 
 import pytest
@@ -53,3 +54,13 @@ def test_nodesets_hold_node_voltages_only():
         ngspice.nodesets({"v(a)": float("nan")})
     with pytest.raises(ngspice.SpiceError):
         ngspice.nodesets({"i(v1)": 1.0})
+
+
+def test_header_without_mismatch(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/cornerMOShv.lib mos_ss_mismatch\n.lib /kit/cornerDIO.lib dio_ss\n"
+                      ".option seed=4\n")
+    text = pathlib.Path(ngspice.without_mismatch(str(header), str(tmp_path / "plain.spice"))).read_text()
+    assert text == ".lib /kit/cornerMOShv.lib mos_ss\n.lib /kit/cornerDIO.lib dio_ss\n.option seed=4\n"
+    with pytest.raises(ngspice.SpiceError):
+        ngspice.without_mismatch(str(tmp_path / "missing.spice"), str(tmp_path / "out.spice"))
