@@ -1,6 +1,7 @@
 """Trim bench: untrimmed f0 at 3.3 V and 27 C, the calculator's code, then the
 trimmed filter at the corner's own supply and temperature."""
 
+import math
 import os
 import re
 import sys
@@ -60,15 +61,19 @@ def simulate(name, code, q, source, analysis, columns, nominal=False, start=None
     return os.path.join(RUN, f"{name}.txt")
 
 
-def corner_start(name):
+def corner_start(name, same_q=False):
     """Nodesets from a run's operating point at the corner, for the runs after it.
 
     The nodes whose typical values differ with the Q setting keep those of
-    benches/operating_point.inc, so the same file starts every Q setting."""
-    with open(os.path.join(ROOT, "benches/operating_point.inc")) as handle:
-        by_q = set(re.findall(r"^\.nodeset v\(([^)]+)\)=\{[^}]*\?", handle.read(), re.M))
-    if not by_q:
-        raise ngspice.SpiceError("benches/operating_point.inc has no nodes set by the Q setting")
+    benches/operating_point.inc, so the same file starts every Q setting; with
+    same_q, for runs at the state's own Q setting, every node takes the state's
+    value (their typical values hold a supply that the dc sweeps below leave)."""
+    by_q = set()
+    if not same_q:
+        with open(os.path.join(ROOT, "benches/operating_point.inc")) as handle:
+            by_q = set(re.findall(r"^\.nodeset v\(([^)]+)\)=\{[^}]*\?", handle.read(), re.M))
+        if not by_q:
+            raise ngspice.SpiceError("benches/operating_point.inc has no nodes set by the Q setting")
     lines = ngspice.nodesets(ngspice.read_raw(os.path.join(RUN, f"{name}_state.raw")), skip=SOURCES | by_q)
     path = os.path.join(RUN, f"{name}_state.inc")
     with open(path, "w") as handle:
@@ -95,17 +100,56 @@ def distortion(code, f0, start=None):
     return measure.thd_db(wave["scale"], wave["bp"], f0, cycles=5), level
 
 
+def sweep(name, code, analysis, start, conditions=()):
+    """A dc sweep from a state, each point started on the last, whose last point is
+    written out whole as NAME_state.raw."""
+    text = [
+        f"trim bench, {name}",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT}/benches/filter_bench.inc",
+        f".include {ROOT}/benches/operating_point.inc",
+        f".include {start}",
+        f".param code={code} q=1",
+        "vsignal signal 0 dc 0",
+        "rsignal signal in 1k",
+        ".option method=gear reltol=1e-4",
+        ".control",
+        *conditions,
+        analysis,
+        f"write {name}_state.raw",
+        ".endc",
+        ".end",
+    ]
+    print(f"trim bench: {name}, code {code}", flush=True)
+    ngspice.run(RUN, name, text)
+    return corner_start(name, same_q=True)
+
+
 def trim_yield():
     # one die of a mismatch run: trimmed on its own f0, judged at the corner
     f0_nominal, _ = response("nominal", trim.NOMINAL_CODE, nominal=True)
     code = trim.pick_code(f0_nominal)
     print(f"untrimmed f0 at 3.3 V and 27 C: {f0_nominal / 1e3:.2f} kHz", flush=True)
-    # the same code at the corner without mismatch starts the die's own run: from the
-    # typical nodesets newton and gmin stepping missed some slow_cold dies, and the
-    # settling fallback left them short of the working state
-    plain = ngspice.without_mismatch(os.environ["SIGNOFF_HEADER"], os.path.join(RUN, "plain_header.spice"))
-    response("plain", code, state=True, header=plain)
-    f0, q = response("trimmed", code, start=corner_start("plain"))
+    # from the typical nodesets, and even from the same code's mismatch-free state at the
+    # corner, newton and gmin stepping missed about one slow_cold die in four, and the
+    # settling fallback ran for minutes; at 3.3 V and 27 C newton finds the die at its
+    # code, and that state is carried to the corner by dc sweeps, each point started on
+    # the last
+    response("warm", code, nominal=True, state=True)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    start = corner_start("warm", same_q=True)
+    # steps of at most 5 C and 50 mV that end on the corner's own values; the temperature
+    # first, at 3.3 V, since a dc point takes the temperature that its sweep sets
+    if abs(temperature - 27) > 1e-9:
+        steps = math.ceil(abs(temperature - 27) / 5 - 1e-9)
+        start = sweep("temperature", code, f"dc temp 27 {temperature:.6g} {(temperature - 27) / steps:.6g}", start,
+                      ["alterparam vdd=3.3", "reset"])
+    if abs(vdd - 3.3) > 1e-9:
+        steps = math.ceil(abs(vdd - 3.3) / 0.05 - 1e-9)
+        start = sweep("supply", code, f"dc vsupply 3.3 {vdd:.6g} {(vdd - 3.3) / steps:.6g}", start)
+    f0, q = response("trimmed", code, start=start)
     # both runs stop unless the filter and its tuning loop are in their working state
     for name, value in (("locked", 1), ("f0_nominal_khz", f0_nominal / 1e3), ("code", code), ("f0_khz", f0 / 1e3),
                         ("q", q)):
