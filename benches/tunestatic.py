@@ -206,9 +206,13 @@ def simulate(name, text, seed, code):
         return ngspice.run(RUN, name, text)
     except ngspice.SpiceError:
         with open(os.path.join(RUN, f"{name}.log")) as handle:
-            for line in handle.read().splitlines():
-                if line.startswith("tunestatic:"):
-                    print(line)
+            lines = handle.read().splitlines()
+        for line in lines:
+            if line.startswith("tunestatic:"):
+                print(line)
+        # the deck prints its verdict on the state; without it ngspice itself failed
+        if not any(line.startswith("tunestatic: not locked") for line in lines):
+            sys.exit(f"tunestatic: sample {seed}, code {code}: ngspice failed in the {name} run")
         sys.exit(f"tunestatic: sample {seed}, code {code}: not locked ({name} run)")
 
 
