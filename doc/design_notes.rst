@@ -508,6 +508,32 @@ Replica stacks move the gm law
    corners' codes and ran for minutes, so the model bench's limit is now
    30 minutes.
 
+Tuned gm against the tap string at every corner
+   N gm R_ref - 1 of the measured signal slice, in percent, on the final
+   circuit (``signoff sim signoff/dowsefilter.toml tunegm --corner
+   typical,slow_cold,slow_hot,fast_cold,fast_hot --at code=0,18,31``,
+   extracted slice, every other block schematic, no mismatch):
+
+   ==========  =======  =======  =======
+   corner      code 0   code 18  code 31
+   ==========  =======  =======  =======
+   typical     -1.76    -0.88    -0.61
+   slow_cold   -2.64    -1.29    -0.75
+   slow_hot    -1.71    -1.14    -1.29
+   fast_cold   -1.71    -0.56    -0.10
+   fast_hot    -1.11    -0.62    -0.57
+   ==========  =======  =======  =======
+
+   The error is negative everywhere and largest at code 0, where Delta V
+   across the replicas is largest. Its part at typical is in the model's
+   residue and so in the calculator's law. Against typical the corners
+   move it by -0.41 to +0.32% at code 18, -0.88 to +0.65% at code 0 and
+   -0.68 to +0.51% at code 31; the budget's line for replica tracking over
+   temperature and supply is +/-0.5%, which code 18 keeps and the end codes
+   exceed at slow_cold, fast_hot and slow_hot. The corners' own codes (27
+   and 5) were not run in this bench; where they land is judged by
+   f0_trimmed and make trimyield.
+
 Static error of the replica cell
    The bench tunestatic reads each mismatch sample's common gm error from a
    mismatch-free sense slice (every device with the kit's mm_ok=0) hung on
