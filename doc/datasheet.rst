@@ -252,11 +252,17 @@ sign-off run (extracted slice, other blocks schematic).
      - -0.03%
      - 498.96 kHz, -0.21%
 
-Every line is inside its share of the budget. These are nominal dies. Over
-mismatch the replicas add a static error of 5 to 11% sigma (tunegm over 30
-samples at each corner but typical), fixed for a given die, so it is
-trimmed out with f0 but takes from the ladder's spare, and at slow_cold 7 of
-30 samples do not lock (design notes).
+These are nominal dies. Over mismatch the replicas add a static error of
+3.14% sigma at typical, code 18, and 4.47% at slow_cold, code 27
+(tunestatic over 30 samples, schematic replica cell), fixed for a given
+die, so it is trimmed out with f0 and takes from the string's spare. Its
+change with temperature and supply is not trimmed out: over 30 mismatch
+samples a corner, each trimmed at 3.3 V and 27 C (make trimyield,
+doc/records/trimyield.txt), every die locked and started, and 119 of 120
+landed within 485 to 515 kHz; at slow_cold the trimmed f0 spread by 1.0%
+sigma about the calculator's prediction, and one die landed at 484.56 kHz.
+The replicas' static error is still over its 2 to 3% target and is listed
+in signoff/pending.
 
 Performance
 -----------
@@ -424,8 +430,8 @@ loop's own current, the ladder at the code, R1 through the decoder and the
 kit's capacitors, all at the corner's own supply and temperature, and then
 compares the model's f0 and Q at Q=1 with the whole filter's ac at the code
 the calculator picks. The model also gives the BP noise from the slices',
-the resistors' and the vcm buffer's noise densities: 172.2 uV at typical
-against the noise bench's 172.5 uV.
+the resistors' and the vcm buffer's noise densities: 172.4 uV at typical
+(make model_records on this circuit) against the noise bench's 172.5 uV.
 
 Records that take longer than CI are make targets, and their tables are
 kept in doc/records:
@@ -441,7 +447,7 @@ kept in doc/records:
      - the nearest code lands within 485 to 515 kHz at every corner
    * - BP noise over the Q settings, typical (model)
      - make model_records
-     - 178.1, 172.2 and 263.0 uV at Q of 0.5, 1 and 5 (limit only at Q=1)
+     - 178.2, 172.4 and 266.4 uV at Q of 0.5, 1 and 5 (limit only at Q=1)
    * - BP THD over input level (25 to 200 mV) at codes 3, 18 and 30, and
        at Q=0.5 and Q=5, typical (extracted slice)
      - make records_tran

@@ -548,6 +548,14 @@ Static error of the replica cell
    the slow corners' codes. These runs were made with the linear ladder and
    the first integrator, before the tap string.
 
+   On the final circuit (tap string, Mq1 a unit device, second
+   integrator) the replica cell reads 3.14% sigma at typical, code 18
+   (Delta V 100 to 113 mV), and 4.47% at slow_cold, code 27 (Delta V 67 to
+   78 mV), every one of the 30 samples locked at both. Making Mq1 a unit
+   device, which held the law over temperature, gave back part of what its
+   stack had won. Both figures miss the 2 to 3% target, and
+   replica_static_error stays in signoff/pending.
+
    Newton missed the working state of 7 of 30 typical samples from the
    bench's few nodesets once the stacks' midpoints existed, and ngspice's
    transient fallback left them far off lock. tunestatic therefore starts
@@ -656,22 +664,55 @@ Start-up transient stopped at fast_cold
 
 Trim yield over mismatch
    ``make trimyield`` (scripts/trimyield.py) trims each of 30 fixed-seed
-   mismatch samples at every slow and fast corner on its own f0 at 3.3 V
-   and 27 C and judges it at the corner, and runs the start-up bench over
-   the same seeds. Its first run, on this revision with the loop's first
-   integrator sizes (the trim result depends on the DC state alone), with
-   Mq1 of the replicas still stacked and the target at 500 kHz, was
-   stopped for CPU time before its end, and the start-up part was not run
-   (``python3 scripts/trimyield.py --reuse --no-startup`` wrote
-   doc/records/trimyield.txt from what had finished). Every sample that
-   ran to its end landed within 485 to 515 kHz: 13 of 13 at slow_cold, 8 of
-   8 at slow_hot, 4 of 4 at fast_cold and 8 of 8 at fast_hot, at codes 25
-   to 29 at the slow corners and 3 to 7 at the fast ones. One slow_cold sample (6) found no working state in
-   the trimmed run and one (5) was still in ngspice's transient fallback
-   after 20 minutes, so Newton still misses some whole-filter samples at
-   slow_cold, as in the q5mc samples above. The target is 30 of 30 at
-   every corner, and replica_static_error stays in signoff/pending until a
-   whole run reads that.
+   mismatch samples at every slow and fast corner by the calculator on its
+   own f0 at 3.3 V and 27 C, judges it at the corner's own supply and
+   temperature, and runs the start-up bench (1 us ramp) over the same
+   seeds; doc/records/trimyield.txt holds the run on the final circuit.
+   Every sample of the four corners locked and started: start-up in 13.7
+   to 19.2 us at slow_cold, 14.6 to 18.5 at slow_hot, 9.0 to 12.1 at
+   fast_cold and 9.4 to 11.8 at fast_hot. 119 of 120 landed within 485 to
+   515 kHz: 484.6 to 507.3 kHz at slow_cold (29 of 30), 485.9 to 501.9 at
+   slow_hot, 488.0 to 507.2 at fast_cold and 486.7 to 504.7 at fast_hot.
+   The miss is slow_cold sample 26 at code 30, 484.56 kHz.
+
+   The miss comes from the part of the replicas' static error that moves
+   with temperature and supply. At slow_cold the dies land -0.2% from the
+   calculator's prediction on average with 1.0% sigma, and the error
+   follows the code: the dies at codes 28 to 30, whose low f0 at 27 C is
+   mostly the replicas' static error, land 0.6 to 1.8% under it, those at
+   codes 24 to 26 up to 1.7% over it, where the die without mismatch lands
+   0.36% under it. The trim takes the static error out at 27 C, but its
+   change to -40 C and 3.0 V outruns the budget's +/-0.5% line for replica
+   tracking. tunestatic reads the final replica cell's static error at
+   3.14% sigma at typical, code 18, and 4.47% at slow_cold, code 27 (30
+   samples each, all locked). The target stays 30 of 30, so replica_static_error
+   stays in signoff/pending; a smaller static error, or one that holds its
+   value over temperature, is the mend.
+
+   Two bench failures were met on the way, neither a die that does not
+   work. The start-up bench's fallback settled at zero supply (bias_core,
+   below). And from the typical nodesets, and even from the same code's
+   mismatch-free state at the corner, Newton and gmin stepping missed 6 of
+   30 slow_cold dies, whose default settling transient then ran past the
+   bench's 10 minutes. The yield run now finds each die at 3.3 V and 27 C
+   at its own code, where Newton does, and carries that state to the
+   corner by dc sweeps of the temperature (5 C steps at 3.3 V) and then
+   the supply (50 mV steps), each point started on the last. Every die of
+   every corner then found its working state, in about a minute.
+
+   The runs were made corner by corner with the commands that make
+   trimyield runs in turn (``signoff sim signoff/dowsefilter.toml trimyield
+   --corner C --samples 30`` and ``signoff sim signoff/dowsefilter.toml
+   startup --corner C --samples 30 --at ramp_us=1``), and ``python3
+   scripts/trimyield.py --reuse`` wrote the record. The start-up run at
+   slow_hot was made before the start-up bench's change, and Newton found
+   every state there, so the change does not touch it; the other corners'
+   start-up runs used the changed deck, slow_cold's made again for it.
+
+   The first run, before the replica cell's last change and with the
+   target at 500 kHz, was stopped for CPU time; every sample that had
+   finished then landed (13 at slow_cold, 8 at slow_hot, 4 at fast_cold
+   and 8 at fast_hot).
 
 bias_core
 ---------

@@ -341,10 +341,15 @@ reason.
      - The replicas' static error (5 to 11% sigma) outran the ladder's 3% of
        spare, so 5 of 13 slow_cold dies could not reach 485 kHz.
      - serious
-     - Replicas in a cell of their own (gm_replica), each device an array of
-       the slice's own device, and a tap string whose law leaves 10 to 13% of
-       spare beyond the corners' codes (H3).
-     - make trimyield (design notes, trim yield)
+     - Partly. Replicas in a cell of their own (gm_replica), each device an
+       array of the slice's own device, and a tap string whose law leaves 10
+       to 13% of spare beyond the corners' codes (H3). Every die now reaches
+       its code: make trimyield landed 119 of 120 dies within 485 to 515 kHz.
+       The static error reads 3.14% sigma at typical and 4.47% at slow_cold,
+       over the 2 to 3% target, and its change with temperature put one
+       slow_cold die at 484.56 kHz; open, listed in signoff/pending
+       (replica_static_error).
+     - make trimyield, tunestatic (design notes, trim yield)
    * - G4
      - At slow_cold 7 of 30 tunegm samples did not lock and 3 of 16 whole
        filter samples had no operating point.
@@ -352,7 +357,10 @@ reason.
      - Newton misses, not dead dies: the clamp diode's nodeset was wrong and
        the whole filter's samples power up into the working state. The loop
        benches fall back to a settling transient and refuse an unsettled
-       state. One tunegm die with a clamp limit cycle stays open.
+       state; the start-up bench holds its sources until the power-up, so
+       that its fallback settles at the working supply; the trim-yield run
+       carries each die's own state from 3.3 V and 27 C to the corner by dc
+       sweeps. All 120 dies of make trimyield locked and started.
      - tunestatic and make trimyield over 30 samples a corner
    * - G5
      - The loop benches drove the reference from an ideal vdd/2 through
@@ -433,8 +441,9 @@ Fourth reading
      - Fixed for the replicas: every device of gm_replica is a k-parallel by
        k-series array of the slice's own device. A series stack has about
        half the drain-induced shift of one device, so k is set per device
-       (1 to 3) to balance the law. The gmC slice of larger area is open
-       (G2).
+       (1 to 3) to balance the law. N gm R_ref - 1 reads -0.10 to -2.64%
+       at codes 0, 18 and 31 over the five corners (design notes). The gmC
+       slice of larger area is open (G2).
      - tunegm at codes 0, 18 and 31 at every corner, tunestatic
    * - H3
      - A linear ladder with three sigma of spare breaks the half-step line.
