@@ -448,10 +448,10 @@ kept in doc/records:
    * - BP noise over the Q settings, typical (model)
      - make model_records
      - 178.2, 172.4 and 266.4 uV at Q of 0.5, 1 and 5 (limit only at Q=1)
-   * - BP THD over input level (25 to 200 mV) at codes 3, 18 and 30, and
+   * - BP THD over input level (25 to 200 mV) at codes 5, 18 and 27, and
        at Q=0.5 and Q=5, typical (extracted slice)
      - make records_tran
-     - -49.2 dB or lower everywhere, every entry passes -30 dB
+     - -49.1 dB or lower everywhere, every entry passes -30 dB
 
 Curves
 ------
