@@ -47,23 +47,31 @@ def against_supply(value):
 CODES = {"0.0": "code < 9", "31.0": "code > 24", "18.0": None}
 
 
+def typical_states(bench, parameter, values, raw_name, out, what, kept):
+    """Runs a bench at typical at each value of a parameter, and reads each run's raw file."""
+    command = ["signoff", "sim", "signoff/dowsefilter.toml", bench, "--corner", "typical",
+               "--at", f"{parameter}=" + ",".join(values), "-j", "3", "--out", str(out)]
+    print(f"nodesets: {what}", flush=True)
+    if subprocess.run(command).returncode != 0:
+        sys.exit(f"nodesets: the run of {bench} failed; {kept}")
+    states = {}
+    for value in values:
+        raw = out / "spec" / bench / f"typical_{parameter}_{value}" / raw_name
+        if not raw.exists():
+            sys.exit(f"nodesets: no operating point at {parameter} = {value} ({raw} missing)")
+        states[value] = read_raw(raw)
+    return states
+
+
 def tuning_level():
     """Nodesets of the tuning level from its own bench at typical, codes 0, 18 and 31."""
     # the last generated file starts the run where it exists, since from the seed alone
     # newton missed code 18 and fell back to slow settling transients
     if not TUNING.exists():
         TUNING.write_text(TUNING_SEED.read_text())
-    command = ["signoff", "sim", "signoff/dowsefilter.toml", "tunegm", "--corner", "typical",
-               "--at", "code=" + ",".join(CODES), "-j", "3", "--out", str(TUNING_OUT)]
-    print("nodesets: the tuning level's operating point at typical, codes 0, 18 and 31", flush=True)
-    if subprocess.run(command).returncode != 0:
-        sys.exit("nodesets: the tuning level's run failed; benches/tuning_op.inc is left as it was")
-    states = {}
-    for code in CODES:
-        raw = TUNING_OUT / "spec" / "tunegm" / f"typical_code_{code}" / "tunegm_op.raw"
-        if not raw.exists():
-            sys.exit(f"nodesets: no operating point of the tuning level at code {code} ({raw} missing)")
-        states[code] = read_raw(raw)
+    states = typical_states("tunegm", "code", CODES, "tunegm_op.raw", TUNING_OUT,
+                            "the tuning level's operating point at typical, codes 0, 18 and 31",
+                            "benches/tuning_op.inc is left as it was")
     nodes = sorted(name[2:-1] for name in states["18.0"]
                    if name.startswith("v(xtune.") and "#" not in name and not name.startswith("v(n."))
     # the benches that step the code from 18 take code 18's values; the loop's own bench
@@ -89,8 +97,6 @@ def tuning_level():
 
 
 def main():
-    command = ["signoff", "sim", "signoff/dowsefilter.toml", "opstate", "--corner", "typical",
-               "--at", "q=" + ",".join(SETTINGS), "-j", "3", "--out", str(OUT)]
     # a node that a changed circuit no longer has can stop ngspice; then start again from
     # the seed alone by removing benches/operating_point.inc
     tuning = tuning_level()
@@ -100,15 +106,9 @@ def main():
             if line.startswith(".nodeset v(xdut.") and not line.startswith(".nodeset v(xdut.xtune.")] if TARGET.exists() else []
     TARGET.write_text(SEED.read_text() + "\n* the last operating point outside the tuning level\n" + "\n".join(last)
                       + "\n* the tuning level from its own operating point\n" + "\n".join(tuning) + "\n")
-    print("nodesets: the whole filter's operating point at typical, q = 0.5, 1 and 5", flush=True)
-    if subprocess.run(command).returncode != 0:
-        sys.exit("nodesets: the operating point run failed; benches/operating_point.inc holds the seed")
-    states = {}
-    for q in SETTINGS:
-        raw = OUT / "spec" / "opstate" / f"typical_q_{q}" / "opstate.raw"
-        if not raw.exists():
-            sys.exit(f"nodesets: no operating point at q = {q} ({raw} missing)")
-        states[q] = read_raw(raw)
+    states = typical_states("opstate", "q", SETTINGS, "opstate.raw", OUT,
+                            "the whole filter's operating point at typical, q = 0.5, 1 and 5",
+                            "benches/operating_point.inc holds the seed and the last state")
     nodes = [name[2:-1] for name in states["1.0"]
              if name.startswith("v(") and not name.startswith("v(n.") and "#" not in name
              and name[2:-1] not in SKIP]
