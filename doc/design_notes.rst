@@ -604,7 +604,14 @@ Loop does not lock at slow_cold
    30 samples locked (tunegm, slow_cold, code 30, linear ladder). In the
    remaining sample the integrator and the 1.1 I_r current clamp form a
    limit cycle, because its replicas asked more bias than the clamp allows.
-   It is listed in signoff/pending (clamp_limit_cycle).
+   It was listed in signoff/pending (clamp_limit_cycle). On the final
+   circuit (replica cell, tap string, second integrator) no die met it
+   again: tunestatic at slow_cold, code 27, locked 30 of 30, make trimyield
+   locked all 120 dies of the four corners, and a tunegm mismatch run at
+   slow_cold, code 27, stopped for time after its first 9 samples, locked
+   those 9. The row was taken off the list. The clamp still sits at 1.1
+   I_r, so a die whose replicas ask more than that would cycle again; none
+   of those 159 did.
 
 Whole filter with no operating point at slow_cold
    The whole-filter samples at slow_cold whose operating point read vcm
