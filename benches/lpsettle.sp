@@ -7,10 +7,12 @@ rsignal signal in 1k
 
 .control
 save v(lp) v(vcm) v(vdd)
-* every node starts at zero and the supply ramps in 1 us
-tran 1u 3m 0 2u uic
+* every node starts at zero and the supply ramps in 1 us; the 1 ns print step sets
+* ngspice's first time step to 0.1 ns, since from 0.1 us (a 1 us print step) the
+* decoder's nodes stopped the run at 200 ns at slow_cold (time step too small)
+tran 1n 3m 0 2u uic
 
-* supply crossing kept as a variable, since linearize opens a new plot
+* supply crossing kept as a variable
 let vdd_final = v(vdd)[length(v(vdd)) - 1]
 let j = 0
 while v(vdd)[j] < 0.9*vdd_final
@@ -20,11 +22,15 @@ let t90 = time[j-1] + (time[j] - time[j-1])*(0.9*vdd_final - v(vdd)[j-1])/(v(vdd
 set t90 = $&t90
 set vdd_final = $&vdd_final
 
-* final value from the last 100 us
-linearize v(lp) v(vcm)
+* final value: the mean of the time points in the last 100 us, which lie on ngspice's
+* largest step of 2 us once the filter has settled
 let n = length(time)
-let final = mean(v(lp)[n - 101, n - 1])
-let vcm_final = mean(v(vcm)[n - 101, n - 1])
+let first = n - 1
+while time[first - 1] > time[n - 1] - 100u
+  let first = first - 1
+end
+let final = mean(v(lp)[first, n - 1])
+let vcm_final = mean(v(vcm)[first, n - 1])
 let error_mv = 1000*(final - vcm_final)
 let centre = abs(vcm_final - $vdd_final/2)
 if abs(error_mv) < 20 & centre < 0.1

@@ -452,7 +452,10 @@ def main():
     if at_nominal and code == trim.NOMINAL_CODE:
         f0_sim, q_sim = f0_nominal, _
     else:
-        f0_sim, q_sim = bench.response("trimmed", code)
+        # started on the filter's state carried to the corner from 3.3 V and 27 C, where
+        # newton finds it; from the typical nodesets a fault's filter fell into the
+        # settling fallback at fast_cold
+        f0_sim, q_sim = bench.response("trimmed", code, start=bench.carried(code))
     f0_model, q_model = model.f0_q(values, 1, code)
     f0_ideal, q_ideal = model.ideal(values, 1, code)
     noise, shares = model.bp_noise(values, 1, code)

@@ -126,22 +126,19 @@ def sweep(name, code, analysis, start, conditions=()):
     return corner_start(name, same_q=True)
 
 
-def trim_yield():
-    # one die of a mismatch run: trimmed on its own f0, judged at the corner
-    f0_nominal, _ = response("nominal", trim.NOMINAL_CODE, nominal=True)
-    code = trim.pick_code(f0_nominal)
-    print(f"untrimmed f0 at 3.3 V and 27 C: {f0_nominal / 1e3:.2f} kHz", flush=True)
-    # from the typical nodesets, and even from the same code's mismatch-free state at the
-    # corner, newton and gmin stepping missed about one slow_cold die in four, and the
-    # settling fallback ran for minutes; at 3.3 V and 27 C newton finds the die at its
-    # code, and that state is carried to the corner by dc sweeps, each point started on
-    # the last
+def carried(code):
+    """Nodesets of the filter at the code at the corner, carried from 3.3 V and 27 C.
+
+    From the typical nodesets, and even from the same code's mismatch-free state at
+    the corner, newton and gmin stepping missed about one slow_cold die in four, and
+    the settling fallback ran for minutes. At 3.3 V and 27 C newton finds the filter
+    at its code, and dc sweeps carry that state to the corner, each point started on
+    the last: the temperature first, at 3.3 V, since a dc point takes the temperature
+    that its sweep sets, then the supply; steps of at most 5 C and 50 mV."""
     response("warm", code, nominal=True, state=True)
     vdd = float(os.environ["SIGNOFF_VDD"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
     start = corner_start("warm", same_q=True)
-    # steps of at most 5 C and 50 mV that end on the corner's own values; the temperature
-    # first, at 3.3 V, since a dc point takes the temperature that its sweep sets
     if abs(temperature - 27) > 1e-9:
         steps = math.ceil(abs(temperature - 27) / 5 - 1e-9)
         start = sweep("temperature", code, f"dc temp 27 {temperature:.6g} {(temperature - 27) / steps:.6g}", start,
@@ -149,7 +146,15 @@ def trim_yield():
     if abs(vdd - 3.3) > 1e-9:
         steps = math.ceil(abs(vdd - 3.3) / 0.05 - 1e-9)
         start = sweep("supply", code, f"dc vsupply 3.3 {vdd:.6g} {(vdd - 3.3) / steps:.6g}", start)
-    f0, q = response("trimmed", code, start=start)
+    return start
+
+
+def trim_yield():
+    # one die of a mismatch run: trimmed on its own f0, judged at the corner
+    f0_nominal, _ = response("nominal", trim.NOMINAL_CODE, nominal=True)
+    code = trim.pick_code(f0_nominal)
+    print(f"untrimmed f0 at 3.3 V and 27 C: {f0_nominal / 1e3:.2f} kHz", flush=True)
+    f0, q = response("trimmed", code, start=carried(code))
     # both runs stop unless the filter and its tuning loop are in their working state
     for name, value in (("locked", 1), ("f0_nominal_khz", f0_nominal / 1e3), ("code", code), ("f0_khz", f0 / 1e3),
                         ("q", q)):

@@ -176,9 +176,11 @@ Q=5 spread over mismatch
    compression at code 18 reached 0.46% at slow_cold and 1.8% at code 0
    (tunegm at codes 0, 18 and 31), over the 0.3% that the trim law allows,
    and at slow_cold 8 of 30 tunegm samples still did not lock, so it was
-   not kept. The row stays in the pending list with 6.33%. The rest of the spread, about 4% from the slices other
-   than the replicas, is itself at the limit, so the row needs both a
-   smaller static error and leads that follow gm.
+   not kept. With the replica cell of the final circuit the row reads
+   4.61%, Q 4.49 to 5.67 (sign-off run on the clean clone), still over
+   4%; the rest of the spread, about 4% from the slices other than the
+   replicas, is itself at the limit, so the row needs both a smaller
+   static error and leads that follow gm, and stays in the pending list.
 
 LP servo winds up at power-up
    At power-up the servo's integrator starts at 0 V, so the LP node rails at
@@ -186,6 +188,19 @@ LP servo winds up at power-up
    9 V/s. x is still at the rail 800 us after power-up, so every LP figure of
    a power-up run (response, lp_offset_sigma) is wrong until the servo gets an
    anti-windup path or a preset of its integrator.
+
+LP settling run stopped at slow_cold
+   The power-up run of lp_settle (every node at zero, the supply ramped in
+   1 us) stopped at 200 ns at slow_cold with a time step too small at the
+   decoder's nodes, in the CI runs since the tap string; the other corners
+   ran. ngspice's first step is a tenth of the smaller of the print step
+   and a hundredth of the run, 0.1 us with the 1 us print step. With a
+   1 ns print step it starts at 0.1 ns and passes the ramp, and the final
+   value is now the mean of the time points of the last 100 us instead of
+   a linearized copy at the print step. slow_cold then read 612.8 us
+   (signoff sim, lpsettle at slow_cold). Starting instead from the
+   operating point at zero supply without uic was tried first and had not
+   reached the end of the 3 ms run after 21 minutes.
 
 Whole-filter decks solved the operating point twice
    The trim, ac, psrr and q5mc decks ran an op to check the working state and
@@ -711,7 +726,9 @@ Trim yield over mismatch
    trimyield runs in turn (``signoff sim signoff/dowsefilter.toml trimyield
    --corner C --samples 30`` and ``signoff sim signoff/dowsefilter.toml
    startup --corner C --samples 30 --at ramp_us=1``), and ``python3
-   scripts/trimyield.py --reuse`` wrote the record. The start-up run at
+   scripts/trimyield.py --reuse`` wrote the record. The trim part took
+   about 7 minutes a corner on 5 cores and the start-up part about 12 on
+   6. The start-up run at
    slow_hot was made before the start-up bench's change, and Newton found
    every state there, so the change does not touch it; the other corners'
    start-up runs used the changed deck, slow_cold's made again for it.
@@ -880,6 +897,18 @@ Every ac run of the tuned-slice deck settled the loop again
    slow_cold, code 27, Newton found the first run's state too, and the
    whole bench took 3.3 minutes with f0_error_pct 0.12% (development runs
    of benches/model.py with the corners' headers, extracted slice).
+
+The planted gmA fault's filter had no operating point at fast_cold
+   In the CI run of the two-run slice deck, the model bench under the
+   planted gmA fault (one gmA slice's inputs swapped) gave no figure at
+   fast_cold: Newton and gmin stepping missed the trimmed filter at code 13
+   from the typical nodesets, and the settling fallback did not reach the
+   working state, so model_f0 had no value there and the fault did not
+   count as caught. The model bench now starts its trimmed run on the
+   filter's state carried from 3.3 V and 27 C, where Newton finds it, by
+   the trim-yield run's dc sweeps of the temperature and the supply. Under
+   the fault the model then read 13.14% at fast_cold (development run of
+   the patched tree at that corner).
 
 The model's law against the unit-count law
    At typical the model's f0 ratio lies 0.65% below the unit-count law at

@@ -101,7 +101,7 @@ make filter     # the whole filter at the typical corner: f0, Q, code, THD and o
 make test       # pytest, the kit-rule script, signoff run on each configuration, signoff/pending
 make crossings  # each block's shortest bench at the corners' crossings, outside CI
 make nodesets   # the benches' nodesets from the typical operating points, after a circuit change
-make trimyield  # 30 mismatch samples a slow and fast corner, each trimmed on its own f0, outside CI
+make trimyield  # 30 mismatch samples a slow and fast corner, each trimmed on its own f0 and started, outside CI (about an hour)
 make layout     # gm_slice's layout into build/layout (make layout-png for its picture)
 make logic      # the register's testbench, reset test and OpenROAD flow
 make plots      # the datasheet's curves into doc/plots, from the benches they plot
