@@ -192,8 +192,8 @@ LP servo winds up at power-up
 LP settling run stopped at slow_cold
    The power-up run of lp_settle (every node at zero, the supply ramped in
    1 us) stopped at 200 ns at slow_cold with a time step too small at the
-   decoder's nodes, in the CI runs since the tap string; the other corners
-   ran. ngspice's first step is a tenth of the smaller of the print step
+   decoder's nodes in the clean-clone CI run of the two-run slice deck (and,
+   by its 50 s run time, in the run before it); the other corners ran. ngspice's first step is a tenth of the smaller of the print step
    and a hundredth of the run, 0.1 us with the 1 us print step. With a
    1 ns print step it starts at 0.1 ns and passes the ramp, and the final
    value is now the mean of the time points of the last 100 us instead of
