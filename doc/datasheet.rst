@@ -202,9 +202,12 @@ The same error split as measured at each corner. The calculator's own
 prediction at 3.3 V and 27 C gives the quantisation. The model at the
 corner's supply and temperature, against that prediction, gives the drift
 and the law's error together. The extracted filter against the model gives
-what the model leaves out. The nominal f0 and the extracted f0 come from the
-trim bench and the model's figures from the model bench, both in the
-sign-off run (extracted slice, other blocks schematic).
+what the model leaves out. The quantisation and the final error are
+against 500 kHz, the two between against the figure before them; the
+calculator aims at 498 kHz. The nominal f0 and the
+extracted f0 come from the trim bench and the model's figures from the
+model bench, both in the sign-off run of the clean-clone CI run of commit
+f53a5dc (extracted slice, other blocks schematic).
 
 .. list-table:: f0 after trim, Q=1
    :header-rows: 1
@@ -218,39 +221,39 @@ sign-off run (extracted slice, other blocks schematic).
      - f0 extracted, error
    * - typical
      - 18
-     - 497.89 kHz
-     - -0.42%
-     - +0.05%
-     - -0.05%
-     - 497.89 kHz, -0.42%
+     - 495.28 kHz
+     - -0.94%
+     - -0.14%
+     - +0.14%
+     - 495.28 kHz, -0.94%
    * - slow_cold
-     - 30
-     - 409.23 kHz
-     - +0.62%
-     - -0.36%
-     - -0.01%
-     - 501.23 kHz, +0.25%
+     - 27
+     - 406.65 kHz
+     - -1.19%
+     - -0.48%
+     - +0.12%
+     - 492.23 kHz, -1.55%
    * - slow_hot
-     - 30
-     - 409.23 kHz
-     - +0.62%
-     - -0.54%
-     - +0.05%
-     - 500.62 kHz, +0.12%
+     - 27
+     - 406.65 kHz
+     - -1.19%
+     - -1.05%
+     - +0.13%
+     - 489.48 kHz, -2.10%
    * - fast_cold
-     - 3
-     - 618.88 kHz
-     - +0.07%
-     - +0.16%
-     - -0.19%
-     - 500.21 kHz, +0.04%
+     - 5
+     - 616.38 kHz
+     - -0.99%
+     - -0.17%
+     - +0.17%
+     - 495.08 kHz, -0.98%
    * - fast_hot
-     - 3
-     - 618.88 kHz
-     - +0.07%
-     - -0.25%
-     - -0.03%
-     - 498.96 kHz, -0.21%
+     - 5
+     - 616.38 kHz
+     - -0.99%
+     - -0.42%
+     - +0.19%
+     - 493.88 kHz, -1.22%
 
 These are nominal dies. Over mismatch the replicas add a static error of
 3.14% sigma at typical, code 18, and 4.47% at slow_cold, code 27
@@ -268,10 +271,12 @@ Performance
 -----------
 
 Every figure below is from the sign-off run (`signoff run
-signoff/dowsefilter.toml`) unless the source says otherwise. "Extracted
-slice" means the 24 signal slices and the 4 replicas are simulated from
-gm_slice's extracted layout, with every other block from its schematic.
-The corners are typical (tt, 3.3 V, 27 C), slow_cold and slow_hot (ss,
+signoff/dowsefilter.toml`) of the clean-clone CI run of commit f53a5dc
+unless the source says otherwise. "Extracted slice" means the 24 signal
+slices are simulated from gm_slice's extracted layout, with every other
+block, the replica cell and the tap string among them, from its schematic;
+"schematic" marks a bench with no signal slice in it. The corners are
+typical (tt, 3.3 V, 27 C), slow_cold and slow_hot (ss,
 3.0 V, wcs passives, -40 and 105 C) and fast_cold and fast_hot (ff, 3.6 V,
 bcs passives, -40 and 105 C).
 
@@ -285,22 +290,22 @@ bcs passives, -40 and 105 C).
      - source
    * - f0 at Q=1, trimmed
      - 485 to 515 kHz
-     - 497.9 kHz
-     - 497.9 kHz at typical, 501.2 kHz at slow_cold
+     - 495.3 kHz
+     - 489.5 kHz at slow_hot, 495.3 kHz at typical
      - extracted slice
    * - Q at Q=1, trimmed
      - 0.88 to 1.12
      - 1.001
-     - 1.021 at fast_hot, 0.984 at slow_cold
+     - 1.020 at fast_hot, 0.985 at slow_cold
      - extracted slice
    * - sigma Q/Q at Q=5
      - 4%
-     - 6.33% over 30 samples (missed)
+     - 4.61% over 30 samples (missed)
      - typical only
      - schematic mismatch, extracted slice
    * - LP offset sigma
      - 3 mV
-     - 1.26 mV over 30 samples
+     - 1.54 mV over 30 samples
      - typical only
      - schematic mismatch, extracted slice
    * - BP noise at Q=1, 1 kHz to 5 MHz
@@ -315,33 +320,33 @@ bcs passives, -40 and 105 C).
      - extracted slice
    * - supply current, Q=0.5 / 1 / 5
      - 180 uA
-     - 126.5 / 109.7 / 96.3 uA
+     - 125.0 / 108.4 / 95.1 uA
      - typical only
      - extracted slice
    * - BP PSRR at 100 kHz (stretch)
      - 40 dB
-     - 47.7 dB
-     - 47.1 dB at fast_cold
+     - 48.6 dB
+     - 47.6 dB at fast_cold
      - extracted slice
    * - untrimmed f0, code 18 (stretch)
      - 375 to 625 kHz
-     - 497.9 kHz
-     - 407.3 kHz at slow_hot, 619.6 kHz at fast_cold
+     - 495.3 kHz
+     - 404.2 kHz at slow_hot, 618.1 kHz at fast_cold
      - extracted slice
    * - HP, BP, LP against the ideal, f0/4 to 4 f0
      - 1 dB
-     - 0.57 dB
-     - 0.67 dB at slow_hot
+     - 0.55 dB
+     - 0.65 dB at slow_hot
      - extracted slice
    * - BP gain error, coil drive
      - 0.5 dB
-     - 0.16 dB
+     - 0.17 dB
      - typical only
      - extracted slice
    * - bias start-up
      - 20 us
-     - 9.8 us (1 us ramp), 11.3 us (100 us ramp)
-     - 13.1 us at slow_hot, 100 us ramp
+     - 12.8 us (1 us ramp), 13.3 us (100 us ramp)
+     - 19.5 us at slow_hot, 100 us ramp
      - extracted slice
    * - vcm buffer phase margin
      - 60 deg
@@ -353,50 +358,55 @@ bcs passives, -40 and 105 C).
      - 81.1 deg
      - 71.8 deg at fast_hot
      - extracted slice (gmB's slices)
-   * - tuning loop phase margin, code 18
+   * - tuning loop phase margin, codes 0, 18 and 31
      - 60 deg
-     - 81.3 deg
-     - 73.4 deg at fast_cold
+     - 76.6 deg (code 0)
+     - 67.4 deg at fast_cold, code 0
      - extracted slice
+   * - sb loop phase margin, code 18 (own)
+     - 60 deg
+     - 66.1 deg
+     - 61.2 deg at fast_cold
+     - schematic (tuning level)
    * - model f0 against the transistors, Q=1
      - 2%
-     - 0.05%
-     - 0.19% at fast_cold
+     - 0.14%
+     - 0.19% at fast_hot
      - model against extracted slice
    * - model Q against the transistors, Q=1 (own)
      - none
-     - 0.20%
-     - 0.38% at fast_cold
+     - 0.22%
+     - 0.33% at fast_hot
      - model against extracted slice
    * - Q=5 ring-down, code 18 (own)
      - 4 to 6
-     - 4.85
-     - 4.36 at slow_cold, 5.59 at fast_hot
+     - 4.86
+     - 4.38 at slow_cold, 5.62 at fast_hot
      - extracted slice
    * - f0 and Q at Q=0.5, trimmed (own)
      - 475 to 525 kHz, 0.44 to 0.56
-     - 518.4 kHz, 0.485
-     - 522.0 kHz at slow_hot, 0.478 at fast_cold
+     - 515.6 kHz, 0.484
+     - 516.3 kHz and 0.477 at fast_cold
      - extracted slice
    * - f0 and Q at Q=5, trimmed (own)
      - 475 to 525 kHz, 4 to 6
-     - 485.5 kHz, 5.08
-     - 483.9 kHz at fast_hot, Q 3.84 at slow_cold and 7.13 at fast_hot
+     - 482.9 kHz, 5.10
+     - 478.9 kHz at fast_hot, Q 3.90 at slow_cold and 7.18 at fast_hot
        (Q missed)
      - extracted slice
    * - LP settling after power-up (own)
      - 1000 us
-     - 420 us
-     - 662 us at slow_hot
+     - 418 us
+     - 660 us at slow_hot
      - extracted slice
-   * - one slice's gm sigma/mean (own)
+   * - one slice's gm sigma/mean, main output (own)
      - 3%
-     - 2.41% over 30 samples
+     - 2.68% over 30 samples
      - typical only
      - schematic mismatch, extracted slice
    * - f0 step through the co-simulated register, code 18 to 31 at Q=5 (own)
      - 3%
-     - 0.11% (481.9 to 603.4 kHz)
+     - 0.04% (478.9 to 632.6 kHz)
      - typical only
      - extracted slice, register in Icarus
    * - register testbench failures, unknown outputs after reset

@@ -30,41 +30,42 @@ The input limits keep w, the largest internal swing, within 100 mV.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/dowsefilter.toml` on this commit, in which gm_slice (the 24 signal slices and the 4 replicas) is simulated from its extracted layout and every other block from its schematic; signoff's table calls these figures schematic because the other blocks are. The register's rows come from Icarus and from the OpenROAD flow in the same run, and the model's row sets the model against the extracted slice. "pending" marks a row that is not met, and signoff/pending gives the reason. The corners are those of the specification (typical: tt, 3.3 V, 27 C; slow_cold and slow_hot: ss, 3.0 V, wcs passives, -40 and 105 C; fast_cold and fast_hot: ff, 3.6 V, bcs passives, -40 and 105 C).
+Every figure below comes from one `signoff run signoff/dowsefilter.toml`, in the clean-clone CI run of commit f53a5dc (the commits after it change documents only), in which gm_slice (the 24 signal slices) is simulated from its extracted layout and every other block, the replica cell and the tap string among them, from its schematic; signoff's table calls these figures schematic because the other blocks are. The register's rows come from Icarus and from the OpenROAD flow in the same run, and the model's row sets the model against the extracted slice. "pending" marks a row that is not met, and signoff/pending gives the reason. The corners are those of the specification (typical: tt, 3.3 V, 27 C; slow_cold and slow_hot: ss, 3.0 V, wcs passives, -40 and 105 C; fast_cold and fast_hot: ff, 3.6 V, bcs passives, -40 and 105 C).
 
 | Row | Limit | Result | Worst | Status |
 |---|---|---|---|---|
-| f0 at Q=1, trimmed (f0_trimmed) | 485 to 515 kHz | 497.9 to 501.2 kHz | typical | met |
-| Q at Q=1, trimmed (q_at_q1) | 0.88 to 1.12 | 0.984 to 1.021 | fast_hot | met |
-| sigma Q/Q at Q=5 (q5_sigma) | at most 4% | 6.33% over 30 samples | typical | pending: missed |
-| LP offset sigma (lp_offset_sigma) | at most 3 mV | 1.26 mV over 30 samples | typical | met |
+| f0 at Q=1, trimmed (f0_trimmed) | 485 to 515 kHz | 489.5 to 495.3 kHz (codes 27, 18 and 5) | slow_hot | met |
+| Q at Q=1, trimmed (q_at_q1) | 0.88 to 1.12 | 0.985 to 1.020 | fast_hot | met |
+| sigma Q/Q at Q=5 (q5_sigma) | at most 4% | 4.61% over 30 samples (Q 4.49 to 5.67) | typical | pending: missed |
+| LP offset sigma (lp_offset_sigma) | at most 3 mV | 1.54 mV over 30 samples | typical | met |
 | BP noise at Q=1, 1 kHz to 5 MHz (bp_noise) | at most 250 uV | 172.5 uV | typical | met |
-| BP THD at Q=1, 100 mV at f0 (bp_thd) | at most -30 dB | -54.5 to -57.4 dB | fast_cold | met |
-| supply current (supply_current) | at most 180 uA | 126.5 uA at Q=0.5, 109.7 at Q=1, 96.3 at Q=5 | typical | met |
-| BP PSRR at 100 kHz (bp_psrr, stretch) | at least 40 dB | 47.1 to 47.7 dB | fast_cold | met |
-| untrimmed f0 (f0_untrimmed, stretch) | 375 to 625 kHz | 407.3 to 619.6 kHz | fast_cold | met |
-| BP gain from the coil drive (bp_transient) | at most 0.5 dB | 0.16 dB | typical | met |
-| HP, BP, LP against the ideal (response) | at most 1 dB | 0.48 to 0.67 dB | slow_hot | met |
-| bias start-up (bias_startup) | at most 20 us | 7.6 to 13.1 us | slow_hot, 100 us ramp | met |
+| BP THD at Q=1, 100 mV at f0 (bp_thd) | at most -30 dB | -54.5 to -57.3 dB | fast_cold | met |
+| supply current (supply_current) | at most 180 uA | 125.0 uA at Q=0.5, 95.1 to 125.0 over the Q settings | typical | met |
+| BP PSRR at 100 kHz (bp_psrr, stretch) | at least 40 dB | 47.6 to 48.9 dB | fast_cold | met |
+| untrimmed f0 (f0_untrimmed, stretch) | 375 to 625 kHz | 404.2 to 618.1 kHz | fast_cold | met |
+| BP gain from the coil drive (bp_transient) | at most 0.5 dB | 0.17 dB | typical | met |
+| HP, BP, LP against the ideal (response) | at most 1 dB | 0.47 to 0.65 dB | slow_hot | met |
+| bias start-up (bias_startup) | at most 20 us | 10.0 to 19.5 us | slow_hot, 100 us ramp | met |
 | vcm buffer phase margin (vcm_buffer_pm) | at least 60 deg | 83.2 to 96.3 deg | fast_hot | met |
 | LP servo phase margin (lp_servo_pm) | at least 60 deg | 71.8 to 85.1 deg, worst over both modes and the fade | fast_hot | met |
-| tuning loop phase margin (tune_loop_pm) | at least 60 deg | 73.4 to 88.5 deg at code 18 | fast_cold | met |
-| model f0 against the transistors, Q=1 (model_f0) | at most 2% | 0.015 to 0.19% (model against extracted slice) | fast_cold | met |
+| tuning loop phase margin (tune_loop_pm) | at least 60 deg | 67.4 to 85.8 deg, worst of codes 0, 18 and 31 (code 0 everywhere) | fast_cold | met |
+| model f0 against the transistors, Q=1 (model_f0) | at most 2% | 0.12 to 0.19% (model against extracted slice) | fast_hot | met |
 | register testbench failures (logic_bench) | 0 | 0 of 114 checks (Icarus) | one corner | met |
 | unknown outputs after reset (logic_reset) | 0 | 0 of 202 checks (Icarus) | one corner | met |
 | register setup slack, slow and fast, 5% derate (flow_setup_slack) | at least 0 ns | 38.95 ns (OpenROAD, routed) | slow | met |
 | register hold slack, slow and fast, 5% derate (flow_hold_slack) | at least 0 ns | 0.22 ns (OpenROAD, routed) | fast | met |
 | register route and DRC violations (flow_violations) | 0 | 0; the kit's chip-level density rules are waived, see below | | met |
-| Q=5 ring-down at code 18 (q5_ringdown, own) | 4 to 6 | 4.36 to 5.59 | slow_cold | met |
-| LP settling after power-up (lp_settle, own) | at most 1000 us | 354 to 662 us | slow_hot | met |
-| one slice's gm sigma/mean (slice_gm_sigma, own) | at most 3% | 2.41% | typical, 30 samples | met |
-| f0 at Q=0.5, trimmed (f0_q05, own) | 475 to 525 kHz | 518.4 to 522.0 kHz | slow_hot | met |
-| Q at Q=0.5, trimmed (q_at_q05, own) | 0.44 to 0.56 | 0.478 to 0.493 | fast_cold | met |
-| f0 at Q=5, trimmed (f0_q5, own) | 475 to 525 kHz | 483.9 to 491.3 kHz | fast_hot | met |
-| Q at Q=5, trimmed (q_at_q5, own) | 4 to 6 | 3.84 to 7.13 | slow_cold and fast_hot | pending: missed |
-| f0 step through the co-simulated register, code 18 to 31 at Q=5 (trim_step_cosim, own) | at most 3% | 0.11% (481.9 to 603.4 kHz) | typical | met |
+| Q=5 ring-down at code 18 (q5_ringdown, own) | 4 to 6 | 4.38 to 5.62 | slow_cold | met |
+| LP settling after power-up (lp_settle, own) | at most 1000 us | 352 to 660 us | slow_hot | met |
+| sb loop phase margin at code 18 (sb_loop_pm, own) | at least 60 deg | 61.2 to 69.3 deg | fast_cold | met |
+| one slice's gm sigma/mean, main output (slice_gm_sigma, own) | at most 3% | 2.68% | typical, 30 samples | met |
+| f0 at Q=0.5, trimmed (f0_q05, own) | 475 to 525 kHz | 510.3 to 516.3 kHz | fast_cold | met |
+| Q at Q=0.5, trimmed (q_at_q05, own) | 0.44 to 0.56 | 0.477 to 0.492 | fast_cold | met |
+| f0 at Q=5, trimmed (f0_q5, own) | 475 to 525 kHz | 478.9 to 482.9 kHz | fast_hot | met |
+| Q at Q=5, trimmed (q_at_q5, own) | 4 to 6 | 3.90 to 7.18 | slow_cold and fast_hot | pending: missed |
+| f0 step through the co-simulated register, code 18 to 31 at Q=5 (trim_step_cosim, own) | at most 3% | 0.04% (478.9 to 632.6 kHz) | typical | met |
 
-The model's Q at Q=1 lies within 0.03 to 0.38% of the transistors' (a figure of the project's own, with no limit). The flow's violation count leaves out the kit deck's 15 global and 800 um-window density and fill-coverage items, which the chip's own fill meets and a 130 um block cannot. This is a waiver, and the flow script prints those items on a line of their own.
+The model's Q at Q=1 lies within 0.03 to 0.33% of the transistors' (a figure of the project's own, with no limit). The flow's violation count leaves out the kit deck's 15 global and 800 um-window density and fill-coverage items, which the chip's own fill meets and a 130 um block cannot. This is a waiver, and the flow script prints those items on a line of their own.
 
 The slice's own configuration, `signoff run signoff/gm_slice.toml`, passes: DRC zero, LVS match, extracted gm at 0.5 uA of bias 2.92 to 4.45 uS over the five corners, and the planted layout fault caught by LVS. The project's kit-rule script (scripts/kit_rules.py) measures LU.b and the wide-metal spacing rules on the slice's GDS and finds no violation.
 
