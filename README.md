@@ -69,7 +69,7 @@ The model's Q at Q=1 lies within 0.03 to 0.33% of the transistors' (a figure of 
 
 The slice's own configuration, `signoff run signoff/gm_slice.toml`, passes: DRC zero, LVS match, extracted gm at 0.5 uA of bias 2.92 to 4.45 uS over the five corners, and the planted layout fault caught by LVS. The project's kit-rule script (scripts/kit_rules.py) measures LU.b and the wide-metal spacing rules on the slice's GDS and finds no violation.
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME: pytest, the kit-rule script, both sign-off runs) took 15.5 minutes on 8 cores (72 CPU-minutes) and ended SIGNOFF OPEN for dowsefilter, with q5_sigma and q_at_q5 open, and SIGNOFF PASS for gm_slice. Its three planted faults in the dowsefilter configuration were caught: the register's reset code typed in hex by the testbench (6 failures), the vcm buffer's Miller capacitor ten times too small by vcm_buffer_pm (26.6 deg at fast_cold), and a gmA slice with swapped inputs by model_f0 (13.3 to 13.5% at every corner). `make filter` took 1.5 minutes on a clean clone, layout and extraction included, and printed f0 497.9 kHz, Q 1.001, code 18, THD -56.4 dB and output gains of -0.33 (HP), -0.17 (BP) and -0.03 dB (LP) at typical.
+The whole CI run (`.ci/run` on a clean clone of f53a5dc with an empty HOME: pytest, the kit-rule script, both sign-off runs) took 35.0 minutes on 8 cores, over the 30 minutes that CI aims at: the dowsefilter configuration's benches took 21.9 minutes and its planted faults 12.9, nearly all of it the model bench under the gmA fault, whose corners ran two at a time for 2 to 6 minutes each, its tuned-slice deck stepping from code 18 to codes 13 to 31 and falling back to ngspice's settling transient at four of them. It ended SIGNOFF OPEN for dowsefilter, with q5_sigma and q_at_q5 open, and SIGNOFF PASS for gm_slice. Its three planted faults in the dowsefilter configuration were caught: the register's reset code typed in hex by the testbench (6 failures), the vcm buffer's Miller capacitor ten times too small by vcm_buffer_pm (26.6 deg at fast_cold), and a gmA slice with swapped inputs by model_f0 (13.1 to 13.3% at every corner). `make filter` was not run again on this revision; on the revision before the tap string it took 1.5 minutes on a clean clone, layout and extraction included.
 
 ## Blocks
 
