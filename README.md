@@ -30,7 +30,7 @@ The input limits keep w, the largest internal swing, within 100 mV.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/dowsefilter.toml`, in the clean-clone CI run of commit f53a5dc (the commits after it change documents only), in which gm_slice (the 24 signal slices) is simulated from its extracted layout and every other block, the replica cell and the tap string among them, from its schematic; signoff's table calls these figures schematic because the other blocks are. The register's rows come from Icarus and from the OpenROAD flow in the same run, and the model's row sets the model against the extracted slice. "pending" marks a row that is not met, and signoff/pending gives the reason. The corners are those of the specification (typical: tt, 3.3 V, 27 C; slow_cold and slow_hot: ss, 3.0 V, wcs passives, -40 and 105 C; fast_cold and fast_hot: ff, 3.6 V, bcs passives, -40 and 105 C).
+Every figure below comes from one `signoff run signoff/dowsefilter.toml`, in the clean-clone CI run of commit f53a5dc (the commits after it change documents and the pending list alone), in which gm_slice (the 24 signal slices) is simulated from its extracted layout and every other block, the replica cell and the tap string among them, from its schematic; signoff's table calls these figures schematic because the other blocks are. The register's rows come from Icarus and from the OpenROAD flow in the same run, and the model's row sets the model against the extracted slice. "pending" marks a row that is not met, and signoff/pending gives the reason. The corners are those of the specification (typical: tt, 3.3 V, 27 C; slow_cold and slow_hot: ss, 3.0 V, wcs passives, -40 and 105 C; fast_cold and fast_hot: ff, 3.6 V, bcs passives, -40 and 105 C).
 
 | Row | Limit | Result | Worst | Status |
 |---|---|---|---|---|
