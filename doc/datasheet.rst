@@ -159,9 +159,12 @@ Trim procedure:
 2. Give that figure to the trim calculator (dowsefilter.trim.pick_code). It
    predicts f0 at every code with the law above plus the residue that the
    model gives at typical (dowsefilter/f0_residue.txt), and picks the code
-   nearest 498 kHz. The target sits 2 kHz low because the fast corners land
-   0.5 to 0.8% above their prediction at 27 C, and f0 at Q=0.5 sits about
-   4.4% above f0 at Q=1.
+   nearest 498 kHz. The target sits 2 kHz low because on an earlier cut of
+   the replica cell the fast corners landed 0.5 to 0.8% above their
+   prediction at 27 C, and f0 at Q=0.5 sits about 4.4% above f0 at Q=1. In
+   the CI run of f53a5dc they land +0.01% (fast_cold) and -0.24%
+   (fast_hot) from it, and f0 at Q=0.5 reads at most 516.3 kHz, so the
+   2 kHz no longer buys margin that a row needs.
 3. Write that code through the control register. It is then held over
    supply and temperature.
 
