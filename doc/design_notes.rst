@@ -177,10 +177,10 @@ Q=5 spread over mismatch
    (tunegm at codes 0, 18 and 31), over the 0.3% that the trim law allows,
    and at slow_cold 8 of 30 tunegm samples still did not lock, so it was
    not kept. With the replica cell of the final circuit the row reads
-   4.61%, Q 4.49 to 5.67 (sign-off run on the clean clone), still over
-   4%; the rest of the spread, about 4% from the slices other than the
-   replicas, is itself at the limit, so the row needs both a smaller
-   static error and leads that follow gm, and stays in the pending list.
+   4.61%, Q 4.49 to 5.67 (sign-off run on the clean clone), still over 4%;
+   the rest of the spread, about 4% from the slices other than the
+   replicas, is itself at the limit, so the row needs both a smaller static
+   error and leads that follow gm, and stays in the pending list.
 
 LP servo winds up at power-up
    At power-up the servo's integrator starts at 0 V, so the LP node rails at
@@ -192,15 +192,16 @@ LP servo winds up at power-up
 LP settling run stopped at slow_cold
    The power-up run of lp_settle (every node at zero, the supply ramped in
    1 us) stopped at 200 ns at slow_cold with a time step too small at the
-   decoder's nodes in the clean-clone CI run of the two-run slice deck (and,
-   by its 50 s run time, in the run before it); the other corners ran. ngspice's first step is a tenth of the smaller of the print step
-   and a hundredth of the run, 0.1 us with the 1 us print step. With a
-   1 ns print step it starts at 0.1 ns and passes the ramp, and the final
-   value is now the mean of the time points of the last 100 us instead of
-   a linearized copy at the print step. slow_cold then read 612.8 us
-   (signoff sim, lpsettle at slow_cold). Starting instead from the
-   operating point at zero supply without uic was tried first and had not
-   reached the end of the 3 ms run after 21 minutes.
+   decoder's nodes in the clean-clone CI run of the two-run slice deck
+   (and, by its 50 s run time, in the run before it); the other corners
+   ran. ngspice's first step is a tenth of the smaller of the print step
+   and a hundredth of the run, 0.1 us with the 1 us print step. With a 1 ns
+   print step it starts at 0.1 ns and passes the ramp, and the final value
+   is now the mean of the time points of the last 100 us instead of a
+   linearized copy at the print step. slow_cold then read 612.8 us (signoff
+   sim, lpsettle at slow_cold). Starting instead from the operating point
+   at zero supply without uic was tried first and had not reached the end
+   of the 3 ms run after 21 minutes.
 
 Whole-filter decks solved the operating point twice
    The trim, ac, psrr and q5mc decks ran an op to check the working state and
@@ -707,9 +708,9 @@ Trim yield over mismatch
    change to -40 C and 3.0 V outruns the budget's +/-0.5% line for replica
    tracking. tunestatic reads the final replica cell's static error at
    3.14% sigma at typical, code 18, and 4.47% at slow_cold, code 27 (30
-   samples each, all locked). The target stays 30 of 30, so replica_static_error
-   stays in signoff/pending; a smaller static error, or one that holds its
-   value over temperature, is the mend.
+   samples each, all locked). The target stays 30 of 30, so
+   replica_static_error stays in signoff/pending; a smaller static error,
+   or one that holds its value over temperature, is the mend.
 
    Two bench failures were met on the way, neither a die that does not
    work. The start-up bench's fallback settled at zero supply (bias_core,
@@ -727,11 +728,11 @@ Trim yield over mismatch
    --corner C --samples 30`` and ``signoff sim signoff/dowsefilter.toml
    startup --corner C --samples 30 --at ramp_us=1``), and ``python3
    scripts/trimyield.py --reuse`` wrote the record. The trim part took
-   about 7 minutes a corner on 5 cores and the start-up part about 12 on
-   6. The start-up run at
-   slow_hot was made before the start-up bench's change, and Newton found
-   every state there, so the change does not touch it; the other corners'
-   start-up runs used the changed deck, slow_cold's made again for it.
+   about 7 minutes a corner on 5 cores and the start-up part about 12 on 6.
+   The start-up run at slow_hot was made before the start-up bench's
+   change, and Newton found every state there, so the change does not touch
+   it; the other corners' start-up runs used the changed deck, slow_cold's
+   made again for it.
 
    The first run, before the replica cell's last change and with the
    target at 500 kHz, was stopped for CPU time; every sample that had
