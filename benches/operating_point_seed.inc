@@ -13,7 +13,7 @@
 .nodeset v(xdut.xtune.sa)={vdd/2} v(xdut.xtune.sb)={vdd/2-0.008}
 .nodeset v(xdut.xtune.ibr0)={vdd-0.94} v(xdut.xtune.ibr1)={vdd-0.94}
 .nodeset v(xdut.xtune.ibr2)={vdd-0.94} v(xdut.xtune.ibr3)={vdd-0.94}
-.nodeset v(xdut.xtune.xloop.vg)=0.82 v(xdut.xtune.xloop.zi)={vdd/2} v(xdut.xtune.xloop.dn)=0.79
+.nodeset v(xdut.xtune.vg)=0.82 v(xdut.xtune.xloop.zi)={vdd/2} v(xdut.xtune.xloop.dn)=0.79
 .nodeset v(xdut.xtune.xloop.tail)={vdd/2+0.68} v(xdut.xtune.xloop.ctail)={vdd/2+0.62}
 .nodeset v(xdut.xtune.xloop.cg)=0.66 v(xdut.xtune.xloop.cl)={vdd-0.08} v(xdut.xtune.xloop.clb)=0.53
 .nodeset v(xdut.xtune.xloop.ph)={vdd-0.93} v(xdut.xtune.xloop.gh)={vdd/2+0.9}

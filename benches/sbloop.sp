@@ -25,7 +25,7 @@ vtrimb4 t4_b 0 {(1 - b4)*vdd}
 * the tuning level closed as in the product, with the sb pair's gate on a probe
 xref vdd 0 ref tuning_reference
 xcore vdd 0 ib_buf ib_servo irp bottom bias_core
-xloop vdd 0 ref irp top sa sb sa sense
+xloop vdd 0 ref irp top sa sb sa sense vg vg
 + ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11
 + ib12 ib13 ib14 ib15 ib16 ib17 ib18 ib19 ib20 ib21 ib22 ib23
 + ibr0 ibr1 ibr2 ibr3 gm_tune
@@ -87,7 +87,7 @@ let offb = abs(v(sb) - v(ref))
 let rest = abs(v(xloop.zi) - v(sa))
 let good = (icore gt 0.5u) & (icore lt 2u) & (offa lt 20m) & (offb lt 50m) & (rest lt 100u)
 let good = good & (ibias gt 0.5) & (ibias lt 2.5) & (clamp gt 0) & (v(xloop.ch) lt 0.3)
-echo "sbloop: core $&icore A, sa $&v(sa) sb $&v(sb) ref $&v(ref) vg $&v(xloop.vg) cg $&v(xloop.cg)"
+echo "sbloop: core $&icore A, sa $&v(sa) sb $&v(sb) ref $&v(ref) vg $&v(vg) cg $&v(xloop.cg)"
 if good eq 1
   echo "sbloop: working state"
 else

@@ -1,5 +1,5 @@
-startup: the bias chain powered up with the supply ramped
-.param ramp_us=1 code=18
+startup: the bias chain powered up with the supply ramped, at the corner's trim code
+.param ramp_us=1
 .csparam ramp_us={ramp_us}
 .include spice/tuning.spice
 .option method=gear reltol=1e-4
@@ -13,18 +13,35 @@ vsupply vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 vcmsource cmsrc 0 dc {vdd/2} pwl(0 {vdd/2} 1 {vdd/2})
 rcm cmsrc vcm 200
 
-* trim code 18 from drivers on the ramping supply
+* the calculator's code at each corner, from drivers on the ramping supply: 27 at the
+* slow corners, which run at 3.0 v, 5 at the fast ones, at 3.6 v, and 18 at typical
+.param code={vdd < 3.15 ? 27 : (vdd > 3.45 ? 5 : 18)}
+.param b0={floor(code/1) - 2*floor(code/2)}
+.param b1={floor(code/2) - 2*floor(code/4)}
+.param b2={floor(code/4) - 2*floor(code/8)}
+.param b3={floor(code/8) - 2*floor(code/16)}
+.param b4={floor(code/16) - 2*floor(code/32)}
 vhigh high 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
-rtrim0 t0 0 1k
-rtrimb0 high t0_b 1k
-rtrim1 high t1 1k
-rtrimb1 t1_b 0 1k
-rtrim2 t2 0 1k
-rtrimb2 high t2_b 1k
-rtrim3 t3 0 1k
-rtrimb3 high t3_b 1k
-rtrim4 high t4 1k
-rtrimb4 t4_b 0 1k
+etrim0 d0 0 high 0 {b0}
+etrimb0 d0_b 0 high 0 {1 - b0}
+etrim1 d1 0 high 0 {b1}
+etrimb1 d1_b 0 high 0 {1 - b1}
+etrim2 d2 0 high 0 {b2}
+etrimb2 d2_b 0 high 0 {1 - b2}
+etrim3 d3 0 high 0 {b3}
+etrimb3 d3_b 0 high 0 {1 - b3}
+etrim4 d4 0 high 0 {b4}
+etrimb4 d4_b 0 high 0 {1 - b4}
+rtrim0 d0 t0 1k
+rtrimb0 d0_b t0_b 1k
+rtrim1 d1 t1 1k
+rtrimb1 d1_b t1_b 1k
+rtrim2 d2 t2 1k
+rtrimb2 d2_b t2_b 1k
+rtrim3 d3 t3 1k
+rtrimb3 d3_b t3_b 1k
+rtrim4 d4 t4 1k
+rtrimb4 d4_b t4_b 1k
 
 xtune vdd 0 t0 t0_b t1 t1_b t2 t2_b t3 t3_b t4 t4_b ib_buf ib_servo
 + ibs ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11

@@ -87,7 +87,7 @@ let offb = abs(v(xtune.sb) - v(xtune.ref))
 let rest = abs(v(xtune.xloop.zi) - v(xtune.sa))
 let good = (icore gt 0.5u) & (icore lt 2u) & (offa lt 20m) & (offb lt 50m) & (rest lt 100u)
 let good = good & (islice gt 1u) & (islice lt 12u) & (ibias gt 0.5) & (ibias lt 2.5) & (clamp gt 0) & (v(xtune.xloop.ch) lt 0.3)
-echo "tunegm: core $&icore A, slice $&islice A, sa $&v(xtune.sa) sb $&v(xtune.sb) ref $&v(xtune.ref) rz $&rest V cl $&v(xtune.xloop.cl) vg $&v(xtune.xloop.vg) ch $&v(xtune.xloop.ch) gh $&v(xtune.xloop.gh) ph $&v(xtune.xloop.ph)"
+echo "tunegm: core $&icore A, slice $&islice A, sa $&v(xtune.sa) sb $&v(xtune.sb) ref $&v(xtune.ref) rz $&rest V cl $&v(xtune.xloop.cl) vg $&v(xtune.vg) ch $&v(xtune.xloop.ch) gh $&v(xtune.xloop.gh) ph $&v(xtune.xloop.ph)"
 if good eq 1
   echo "tunegm: working state"
   write tunegm_op.raw
@@ -103,7 +103,7 @@ set dv = "$&dv"
 set half = "$&half"
 set nhalf = "$&nhalf"
 set slice = "$&sliceua"
-let gate = v(xtune.xloop.vg)
+let gate = v(xtune.vg)
 set gate = "$&gate"
 
 * small-signal gm of the measured slice
@@ -127,7 +127,7 @@ alter vinp dc=$half
 alter vinn dc=$nhalf
 op
 let iplus = i(vout)
-let moved = abs(v(xtune.xloop.vg) - $gate)
+let moved = abs(v(xtune.vg) - $gate)
 let offa = abs(v(xtune.sa) - v(xtune.ref))
 let rest = abs(v(xtune.xloop.zi) - v(xtune.sa))
 if (moved lt 1m) & (offa lt 20m) & (rest lt 100u)
@@ -141,7 +141,7 @@ alter vinp dc=$nhalf
 alter vinn dc=$half
 op
 let iminus = i(vout)
-let moved = abs(v(xtune.xloop.vg) - $gate)
+let moved = abs(v(xtune.vg) - $gate)
 let offa = abs(v(xtune.sa) - v(xtune.ref))
 let rest = abs(v(xtune.xloop.zi) - v(xtune.sa))
 if (moved lt 1m) & (offa lt 20m) & (rest lt 100u)

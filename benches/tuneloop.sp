@@ -1,11 +1,16 @@
-tuneloop: return ratio of the tuning loop, broken at the integrator input, at codes 0, 18 and 31
+tuneloop: return ratio of the tuning loop, by voltage and current injection in the bank's gate line, at codes 0, 18 and 31 and the corner's own
 .param code=18
+
+* the calculator's code at each corner: 27 at the slow corners, which run at 3.0 v,
+* 5 at the fast ones, at 3.6 v, and 18 at typical
+.param own={vdd < 3.15 ? 27 : (vdd > 3.45 ? 5 : 18)}
+.csparam own={own}
 .include spice/tuning.spice
 .option method=gear reltol=1e-4
 
 vsupply vdd 0 {vdd}
 
-* ac ground for the break, the buffer's output through its resistance
+* signal ground through the buffer's output resistance
 vcmsource cmsrc 0 {vdd/2}
 rcm cmsrc vcm 200
 
@@ -26,11 +31,12 @@ vtrimb3 t3_b 0 {(1 - b3)*vdd}
 vtrim4 t4 0 {b4*vdd}
 vtrimb4 t4_b 0 {(1 - b4)*vdd}
 
-* the tuning level with its loop broken: the summing node sa sees an ac short,
-* the integrator input is fed through the large inductor at dc
+* the tuning level closed as in the product but for the probes in the gate line from the
+* integrator to the bank, through which every path of the loop passes: the replicas'
+* outputs at sa, and the replicas' and tap string's reach into ref, the integrator's reference
 xref vdd 0 ref tuning_reference
 xcore vdd 0 ib_buf ib_servo irp bottom bias_core
-xloop vdd 0 ref irp top sa sb ia sb
+xloop vdd 0 ref irp top sa sb sa sb vg bank
 + ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11
 + ib12 ib13 ib14 ib15 ib16 ib17 ib18 ib19 ib20 ib21 ib22 ib23
 + ibr0 ibr1 ibr2 ibr3 gm_tune
@@ -40,10 +46,9 @@ xreplica1 vdd 0 ra rb sa ibr1 gm_replica
 xreplica2 vdd 0 rb ra sb ibr2 gm_replica
 xreplica3 vdd 0 rb ra sb ibr3 gm_replica
 
-lbreak sa ia 1e6
-vreturn sa ret 0
-cbreak ret vcm 1
-iinject vcm ia dc 0 ac 1
+* series voltage probe from the integrator's output to the bank, shunt current probe into vg
+vprobe bank vg dc 0 ac 0
+iprobe 0 vg dc 0 ac 0
 
 xload0 ib0 ib0 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
 * the slices' and the blocks' bias inputs, as their own pmos diodes
@@ -75,14 +80,17 @@ xload23 ib23 ib23 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
 
 * the tuning level's parts from their typical operating point, with the bench's own nodes
 .include benches/tuning_parts_op.inc
-.nodeset v(ia)={vdd/2} v(ib0)={vdd-0.94}
+.nodeset v(ib0)={vdd-0.94}
 
 .control
 * each code from its own operating point, newton starting from that code's nodesets; a run
-* keeps its mismatch sample across reset. no transient fallback here, because through the
-* break's inductor the loop cannot settle within one
+* keeps its mismatch sample across reset
+set codes = ( 0 18 31 )
+if own ne 18
+  set codes = ( 0 18 31 $&own )
+end
 set worst = 1000
-foreach code 0 18 31
+foreach code $codes
   alterparam code=$code
   reset
   op
@@ -92,12 +100,12 @@ foreach code 0 18 31
   let icore = v(xcore.rb)/100k
   let ibias = v(vdd) - v(ib0)
   let clamp = v(xloop.cl) - v(vdd)/2
-  let offa = abs(v(ia) - v(ref))
+  let offa = abs(v(sa) - v(ref))
   let offb = abs(v(sb) - v(ref))
-  let rest = abs(v(xloop.zi) - v(ia))
+  let rest = abs(v(xloop.zi) - v(sa))
   let good = (icore gt 0.5u) & (icore lt 2u) & (offa lt 20m) & (offb lt 50m) & (rest lt 100u)
   let good = good & (ibias gt 0.5) & (ibias lt 2.5) & (clamp gt 0) & (v(xloop.ch) lt 0.3)
-  echo "tuneloop: code $code, core $&icore A, ia $&v(ia) sb $&v(sb) ref $&v(ref) vg $&v(xloop.vg)"
+  echo "tuneloop: code $code, core $&icore A, sa $&v(sa) sb $&v(sb) ref $&v(ref) vg $&v(vg)"
   if good eq 1
     echo "tuneloop: working state"
   else
@@ -105,8 +113,19 @@ foreach code 0 18 31
     quit 1
   end
 
+  * voltage injection, then current injection (middlebrook)
+  alter vprobe ac=1
+  alter iprobe ac=0
   ac dec 40 100 100meg
-  let loop = -i(vreturn)
+  let tv = -v(vg)/v(bank)
+  set voltage_run = $curplot
+  alter vprobe ac=0
+  alter iprobe ac=1
+  ac dec 40 100 100meg
+  let ix = -i(vprobe)
+  let ti = (1 - ix)/ix
+  let tv = {$voltage_run}.tv
+  let loop = (tv*ti - 1)/(tv + ti + 2)
   let gain = db(loop)
   let phase = 180/pi*cph(loop)
   meas ac crossover when gain=0 fall=1

@@ -12,7 +12,7 @@ from dowsefilter import ngspice  # noqa: E402
 
 RUN = os.environ.get("SIGNOFF_DIR", ".")
 KIT_DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
-GATE_LINE = "xtune.xloop.vg"
+GATE_LINE = "xtune.vg"
 
 
 class BenchError(RuntimeError):
@@ -65,8 +65,8 @@ def mismatch_free_unit(lines):
         raise BenchError("ib0 of gm_tune is not fed by exactly one kit device")
     words = units[0]
     drain, gate, source, bulk = words[1:5]
-    if gate != "vg" or source != "vss" or bulk != "vss":
-        raise BenchError(f"the bank unit {words[0]} is not a plain nmos on vg")
+    if gate != "bank" or source != "vss" or bulk != "vss":
+        raise BenchError(f"the bank unit {words[0]} is not a plain nmos on the bank line")
     return " ".join(["xsenseunit", "sense_bias", GATE_LINE, "0", "0"] + words[5:] + ["mm_ok=0"])
 
 
@@ -120,7 +120,7 @@ def deck(code, header, free_slice, free_unit, nodesets=(), nominal=False):
         ".nodeset v(xtune.xcore.vn)=0.79 v(xtune.xcore.vp)={vdd-1.09} v(xtune.xcore.su)=0.005 v(xtune.xcore.rb)=0.1",
         ".nodeset v(xtune.irp)={vdd-1.1}",
         ".nodeset v(xtune.sa)={vdd/2} v(xtune.sb)={vdd/2-0.008}",
-        ".nodeset v(xtune.xloop.vg)=0.82 v(xtune.xloop.zi)={vdd/2} v(xtune.xloop.tail)={vdd/2+0.68}",
+        ".nodeset v(xtune.vg)=0.82 v(xtune.xloop.zi)={vdd/2} v(xtune.xloop.tail)={vdd/2+0.68}",
         ".nodeset v(xtune.xloop.dn)=0.79 v(xtune.xloop.ctail)={vdd/2+0.62} v(xtune.xloop.cg)=0.66",
         ".nodeset v(xtune.xloop.cl)={vdd-0.08} v(xtune.xloop.clb)=0.15 v(xtune.xloop.ph)={vdd-0.93}",
         ".nodeset v(xtune.xloop.gh)={vdd/2+0.9} v(xtune.xloop.dh)=0.62 v(xtune.xloop.ch)=0.05 v(xtune.xloop.kd)=0.6",

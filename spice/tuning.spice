@@ -17,7 +17,7 @@ xctu ref vss cap_cmim w=20u l=20u m=1
 xref vdd vss ref tuning_reference
 xcore vdd vss ib_buf ib_servo irp bottom bias_core
 
-xloop vdd vss ref irp top sa sb sa sb
+xloop vdd vss ref irp top sa sb sa sb vg vg
 + ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11
 + ib12 ib13 ib14 ib15 ib16 ib17 ib18 ib19 ib20 ib21 ib22 ib23
 + ibr0 ibr1 ibr2 ibr3 gm_tune

@@ -12,6 +12,7 @@ def ppd(r):
 s = Sheet("gm_tune")
 ports = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "vcm")]
 ports += [("iopin", "irp"), ("opin", "top"), ("iopin", "sa"), ("iopin", "sb"), ("ipin", "ia"), ("ipin", "sb_sense")]
+ports += [("opin", "vg"), ("ipin", "bank")]
 ports += [("opin", f"ib{k}") for k in range(24)] + [("opin", f"ibr{k}") for k in range(4)]
 s.ports(ports, x=-700, y=-1500)
 
@@ -43,7 +44,7 @@ s.rppd("RZ", 3900, -1100, "0.5e-6", ppd(RZ), p="zi", m="ia", note="sets the cros
 s.text("current clamp", 4200, -1480, 0.3)
 s.text("the comparison sits at mid-supply, where mcl is saturated, so the trip follows the mirror ratio", 4200, -1450)
 s.pmos("MPL", 4200, -1360, "1.1u", "10u", 1, d="cl", g="irp", s="vdd", note="0.275 i_r")
-s.nmos("MCL", 4200, -1040, "0.35u", "7u", 1, d="cl", g="vg", s="vss", note="quarter bank unit, trips at 1.1 i_r")
+s.nmos("MCL", 4200, -1040, "0.35u", "7u", 1, d="cl", g="bank", s="vss", note="quarter bank unit, trips at 1.1 i_r")
 s.pmos("MLI", 4400, -1360, "1u", "2u", 1, d="clb", g="cl", s="vdd", note="on once cl falls")
 s.nmos("MLD", 4400, -1040, "1u", "2u", 1, d="clb", g="clb", s="vss", note="clamp mirror diode")
 s.nmos("MLM", 4600, -1040, "2u", "2u", 1, d="vg", g="clb", s="vss", note="pulls vg down")
@@ -53,7 +54,7 @@ s.pmos("MLA", 4500, -1360, "0.4u", "80u", 1, d="clb", g="irp", s="vdd",
 s.text("headroom clamp", 4900, -1480, 0.3)
 s.text("a quarter-scale copy of the slice's bias input and level shifter source, so the clamp follows the slice's own headroom", 4900, -1450)
 s.text("once mh1 leaves saturation the excess of mh2 flows into mkc and mlk takes two hundred times it from vg", 4900, -1430)
-s.nmos("MBH", 4900, -1040, "0.35u", "7u", 1, d="ph", g="vg", s="vss", note="quarter bank unit")
+s.nmos("MBH", 4900, -1040, "0.35u", "7u", 1, d="ph", g="bank", s="vss", note="quarter bank unit")
 s.pmos("MPH", 4900, -1360, "2u", "16u", 1, d="ph", g="ph", s="vdd", note="quarter of the slice's bias diode")
 s.pmos("MH1", 5100, -1360, "0.9u", "16u", 1, d="gh", g="ph", s="vdd", note="quarter of the slice's shifter source")
 s.pmos("MLH", 5100, -1200, "0.3u", "6u", 1, d="dh", g="vcm", s="gh", b="gh", note="quarter of the slice's shifter by w/l")
@@ -70,7 +71,7 @@ s.text("bias bank, one unit per slice and replica", 0, -800, 0.3)
 outs = [f"ib{k}" for k in range(24)] + [f"ibr{k}" for k in range(4)]
 for k, net in enumerate(outs):
     name = f"MB{k}" if k < 24 else f"MBR{k - 24}"
-    s.nmos(name, 160 * (k % 14), -660 + 200 * (k // 14), "1.4u", "7u", 1, d=net, g="vg", s="vss",
+    s.nmos(name, 160 * (k % 14), -660 + 200 * (k // 14), "1.4u", "7u", 1, d=net, g="bank", s="vss",
            note="10 um2, 0.9% of gm, half the gate line load" if k == 0 else None)
 
 for k, net in enumerate(["tail", "dn", "cl", "clb", "irp", "ctail", "cg", "vg", "zi", "ph", "gh", "dh", "ch", "kd", "tm"]):

@@ -14,34 +14,36 @@ C {iopin.sym} -700 -1400 0 0 {name=p6 lab=sa}
 C {iopin.sym} -700 -1380 0 0 {name=p7 lab=sb}
 C {ipin.sym} -700 -1360 0 0 {name=p8 lab=ia}
 C {ipin.sym} -700 -1340 0 0 {name=p9 lab=sb_sense}
-C {opin.sym} -700 -1320 0 0 {name=p10 lab=ib0}
-C {opin.sym} -700 -1300 0 0 {name=p11 lab=ib1}
-C {opin.sym} -700 -1280 0 0 {name=p12 lab=ib2}
-C {opin.sym} -700 -1260 0 0 {name=p13 lab=ib3}
-C {opin.sym} -700 -1240 0 0 {name=p14 lab=ib4}
-C {opin.sym} -700 -1220 0 0 {name=p15 lab=ib5}
-C {opin.sym} -700 -1200 0 0 {name=p16 lab=ib6}
-C {opin.sym} -700 -1180 0 0 {name=p17 lab=ib7}
-C {opin.sym} -700 -1160 0 0 {name=p18 lab=ib8}
-C {opin.sym} -700 -1140 0 0 {name=p19 lab=ib9}
-C {opin.sym} -700 -1120 0 0 {name=p20 lab=ib10}
-C {opin.sym} -700 -1100 0 0 {name=p21 lab=ib11}
-C {opin.sym} -700 -1080 0 0 {name=p22 lab=ib12}
-C {opin.sym} -700 -1060 0 0 {name=p23 lab=ib13}
-C {opin.sym} -700 -1040 0 0 {name=p24 lab=ib14}
-C {opin.sym} -700 -1020 0 0 {name=p25 lab=ib15}
-C {opin.sym} -700 -1000 0 0 {name=p26 lab=ib16}
-C {opin.sym} -700 -980 0 0 {name=p27 lab=ib17}
-C {opin.sym} -700 -960 0 0 {name=p28 lab=ib18}
-C {opin.sym} -700 -940 0 0 {name=p29 lab=ib19}
-C {opin.sym} -700 -920 0 0 {name=p30 lab=ib20}
-C {opin.sym} -700 -900 0 0 {name=p31 lab=ib21}
-C {opin.sym} -700 -880 0 0 {name=p32 lab=ib22}
-C {opin.sym} -700 -860 0 0 {name=p33 lab=ib23}
-C {opin.sym} -700 -840 0 0 {name=p34 lab=ibr0}
-C {opin.sym} -700 -820 0 0 {name=p35 lab=ibr1}
-C {opin.sym} -700 -800 0 0 {name=p36 lab=ibr2}
-C {opin.sym} -700 -780 0 0 {name=p37 lab=ibr3}
+C {opin.sym} -700 -1320 0 0 {name=p10 lab=vg}
+C {ipin.sym} -700 -1300 0 0 {name=p11 lab=bank}
+C {opin.sym} -700 -1280 0 0 {name=p12 lab=ib0}
+C {opin.sym} -700 -1260 0 0 {name=p13 lab=ib1}
+C {opin.sym} -700 -1240 0 0 {name=p14 lab=ib2}
+C {opin.sym} -700 -1220 0 0 {name=p15 lab=ib3}
+C {opin.sym} -700 -1200 0 0 {name=p16 lab=ib4}
+C {opin.sym} -700 -1180 0 0 {name=p17 lab=ib5}
+C {opin.sym} -700 -1160 0 0 {name=p18 lab=ib6}
+C {opin.sym} -700 -1140 0 0 {name=p19 lab=ib7}
+C {opin.sym} -700 -1120 0 0 {name=p20 lab=ib8}
+C {opin.sym} -700 -1100 0 0 {name=p21 lab=ib9}
+C {opin.sym} -700 -1080 0 0 {name=p22 lab=ib10}
+C {opin.sym} -700 -1060 0 0 {name=p23 lab=ib11}
+C {opin.sym} -700 -1040 0 0 {name=p24 lab=ib12}
+C {opin.sym} -700 -1020 0 0 {name=p25 lab=ib13}
+C {opin.sym} -700 -1000 0 0 {name=p26 lab=ib14}
+C {opin.sym} -700 -980 0 0 {name=p27 lab=ib15}
+C {opin.sym} -700 -960 0 0 {name=p28 lab=ib16}
+C {opin.sym} -700 -940 0 0 {name=p29 lab=ib17}
+C {opin.sym} -700 -920 0 0 {name=p30 lab=ib18}
+C {opin.sym} -700 -900 0 0 {name=p31 lab=ib19}
+C {opin.sym} -700 -880 0 0 {name=p32 lab=ib20}
+C {opin.sym} -700 -860 0 0 {name=p33 lab=ib21}
+C {opin.sym} -700 -840 0 0 {name=p34 lab=ib22}
+C {opin.sym} -700 -820 0 0 {name=p35 lab=ib23}
+C {opin.sym} -700 -800 0 0 {name=p36 lab=ibr0}
+C {opin.sym} -700 -780 0 0 {name=p37 lab=ibr1}
+C {opin.sym} -700 -760 0 0 {name=p38 lab=ibr2}
+C {opin.sym} -700 -740 0 0 {name=p39 lab=ibr3}
 T {i_r copies} 0 -1480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -1360 0 0 {name=MPR l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -1330 0 1 {name=l1 lab=irp}
@@ -158,7 +160,7 @@ C {lab_pin.sym} 4220 -1360 0 1 {name=l70 lab=vdd}
 T {0.275 i_r} 4240 -1320 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4200 -1040 0 0 {name=MCL l=7u w=0.35u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 -1070 0 1 {name=l71 lab=cl}
-C {lab_pin.sym} 4180 -1040 0 0 {name=l72 lab=vg}
+C {lab_pin.sym} 4180 -1040 0 0 {name=l72 lab=bank}
 C {lab_pin.sym} 4220 -1010 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 4220 -1040 0 1 {name=l74 lab=vss}
 T {quarter bank unit, trips at 1.1 i_r} 4240 -1000 0 0 0.15 0.15 {}
@@ -191,7 +193,7 @@ T {a quarter-scale copy of the slice's bias input and level shifter source, so t
 T {once mh1 leaves saturation the excess of mh2 flows into mkc and mlk takes two hundred times it from vg} 4900 -1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4900 -1040 0 0 {name=MBH l=7u w=0.35u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4920 -1070 0 1 {name=l91 lab=ph}
-C {lab_pin.sym} 4880 -1040 0 0 {name=l92 lab=vg}
+C {lab_pin.sym} 4880 -1040 0 0 {name=l92 lab=bank}
 C {lab_pin.sym} 4920 -1010 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 4920 -1040 0 1 {name=l94 lab=vss}
 T {quarter bank unit} 4940 -1000 0 0 0.15 0.15 {}
@@ -264,143 +266,143 @@ T {two hundred times mkc, a sharp clamp} 6140 -1000 0 0 0.15 0.15 {}
 T {bias bank, one unit per slice and replica} 0 -800 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -660 0 0 {name=MB0 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -690 0 1 {name=l139 lab=ib0}
-C {lab_pin.sym} -20 -660 0 0 {name=l140 lab=vg}
+C {lab_pin.sym} -20 -660 0 0 {name=l140 lab=bank}
 C {lab_pin.sym} 20 -630 0 1 {name=l141 lab=vss}
 C {lab_pin.sym} 20 -660 0 1 {name=l142 lab=vss}
 T {10 um2, 0.9% of gm, half the gate line load} 40 -620 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 160 -660 0 0 {name=MB1 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -690 0 1 {name=l143 lab=ib1}
-C {lab_pin.sym} 140 -660 0 0 {name=l144 lab=vg}
+C {lab_pin.sym} 140 -660 0 0 {name=l144 lab=bank}
 C {lab_pin.sym} 180 -630 0 1 {name=l145 lab=vss}
 C {lab_pin.sym} 180 -660 0 1 {name=l146 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 -660 0 0 {name=MB2 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -690 0 1 {name=l147 lab=ib2}
-C {lab_pin.sym} 300 -660 0 0 {name=l148 lab=vg}
+C {lab_pin.sym} 300 -660 0 0 {name=l148 lab=bank}
 C {lab_pin.sym} 340 -630 0 1 {name=l149 lab=vss}
 C {lab_pin.sym} 340 -660 0 1 {name=l150 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 -660 0 0 {name=MB3 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 -690 0 1 {name=l151 lab=ib3}
-C {lab_pin.sym} 460 -660 0 0 {name=l152 lab=vg}
+C {lab_pin.sym} 460 -660 0 0 {name=l152 lab=bank}
 C {lab_pin.sym} 500 -630 0 1 {name=l153 lab=vss}
 C {lab_pin.sym} 500 -660 0 1 {name=l154 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 -660 0 0 {name=MB4 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 -690 0 1 {name=l155 lab=ib4}
-C {lab_pin.sym} 620 -660 0 0 {name=l156 lab=vg}
+C {lab_pin.sym} 620 -660 0 0 {name=l156 lab=bank}
 C {lab_pin.sym} 660 -630 0 1 {name=l157 lab=vss}
 C {lab_pin.sym} 660 -660 0 1 {name=l158 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -660 0 0 {name=MB5 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -690 0 1 {name=l159 lab=ib5}
-C {lab_pin.sym} 780 -660 0 0 {name=l160 lab=vg}
+C {lab_pin.sym} 780 -660 0 0 {name=l160 lab=bank}
 C {lab_pin.sym} 820 -630 0 1 {name=l161 lab=vss}
 C {lab_pin.sym} 820 -660 0 1 {name=l162 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 -660 0 0 {name=MB6 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -690 0 1 {name=l163 lab=ib6}
-C {lab_pin.sym} 940 -660 0 0 {name=l164 lab=vg}
+C {lab_pin.sym} 940 -660 0 0 {name=l164 lab=bank}
 C {lab_pin.sym} 980 -630 0 1 {name=l165 lab=vss}
 C {lab_pin.sym} 980 -660 0 1 {name=l166 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1120 -660 0 0 {name=MB7 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 -690 0 1 {name=l167 lab=ib7}
-C {lab_pin.sym} 1100 -660 0 0 {name=l168 lab=vg}
+C {lab_pin.sym} 1100 -660 0 0 {name=l168 lab=bank}
 C {lab_pin.sym} 1140 -630 0 1 {name=l169 lab=vss}
 C {lab_pin.sym} 1140 -660 0 1 {name=l170 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -660 0 0 {name=MB8 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 -690 0 1 {name=l171 lab=ib8}
-C {lab_pin.sym} 1260 -660 0 0 {name=l172 lab=vg}
+C {lab_pin.sym} 1260 -660 0 0 {name=l172 lab=bank}
 C {lab_pin.sym} 1300 -630 0 1 {name=l173 lab=vss}
 C {lab_pin.sym} 1300 -660 0 1 {name=l174 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 -660 0 0 {name=MB9 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 -690 0 1 {name=l175 lab=ib9}
-C {lab_pin.sym} 1420 -660 0 0 {name=l176 lab=vg}
+C {lab_pin.sym} 1420 -660 0 0 {name=l176 lab=bank}
 C {lab_pin.sym} 1460 -630 0 1 {name=l177 lab=vss}
 C {lab_pin.sym} 1460 -660 0 1 {name=l178 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -660 0 0 {name=MB10 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -690 0 1 {name=l179 lab=ib10}
-C {lab_pin.sym} 1580 -660 0 0 {name=l180 lab=vg}
+C {lab_pin.sym} 1580 -660 0 0 {name=l180 lab=bank}
 C {lab_pin.sym} 1620 -630 0 1 {name=l181 lab=vss}
 C {lab_pin.sym} 1620 -660 0 1 {name=l182 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1760 -660 0 0 {name=MB11 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 -690 0 1 {name=l183 lab=ib11}
-C {lab_pin.sym} 1740 -660 0 0 {name=l184 lab=vg}
+C {lab_pin.sym} 1740 -660 0 0 {name=l184 lab=bank}
 C {lab_pin.sym} 1780 -630 0 1 {name=l185 lab=vss}
 C {lab_pin.sym} 1780 -660 0 1 {name=l186 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1920 -660 0 0 {name=MB12 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 -690 0 1 {name=l187 lab=ib12}
-C {lab_pin.sym} 1900 -660 0 0 {name=l188 lab=vg}
+C {lab_pin.sym} 1900 -660 0 0 {name=l188 lab=bank}
 C {lab_pin.sym} 1940 -630 0 1 {name=l189 lab=vss}
 C {lab_pin.sym} 1940 -660 0 1 {name=l190 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2080 -660 0 0 {name=MB13 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 -690 0 1 {name=l191 lab=ib13}
-C {lab_pin.sym} 2060 -660 0 0 {name=l192 lab=vg}
+C {lab_pin.sym} 2060 -660 0 0 {name=l192 lab=bank}
 C {lab_pin.sym} 2100 -630 0 1 {name=l193 lab=vss}
 C {lab_pin.sym} 2100 -660 0 1 {name=l194 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -460 0 0 {name=MB14 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -490 0 1 {name=l195 lab=ib14}
-C {lab_pin.sym} -20 -460 0 0 {name=l196 lab=vg}
+C {lab_pin.sym} -20 -460 0 0 {name=l196 lab=bank}
 C {lab_pin.sym} 20 -430 0 1 {name=l197 lab=vss}
 C {lab_pin.sym} 20 -460 0 1 {name=l198 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 160 -460 0 0 {name=MB15 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -490 0 1 {name=l199 lab=ib15}
-C {lab_pin.sym} 140 -460 0 0 {name=l200 lab=vg}
+C {lab_pin.sym} 140 -460 0 0 {name=l200 lab=bank}
 C {lab_pin.sym} 180 -430 0 1 {name=l201 lab=vss}
 C {lab_pin.sym} 180 -460 0 1 {name=l202 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 -460 0 0 {name=MB16 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -490 0 1 {name=l203 lab=ib16}
-C {lab_pin.sym} 300 -460 0 0 {name=l204 lab=vg}
+C {lab_pin.sym} 300 -460 0 0 {name=l204 lab=bank}
 C {lab_pin.sym} 340 -430 0 1 {name=l205 lab=vss}
 C {lab_pin.sym} 340 -460 0 1 {name=l206 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 -460 0 0 {name=MB17 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 -490 0 1 {name=l207 lab=ib17}
-C {lab_pin.sym} 460 -460 0 0 {name=l208 lab=vg}
+C {lab_pin.sym} 460 -460 0 0 {name=l208 lab=bank}
 C {lab_pin.sym} 500 -430 0 1 {name=l209 lab=vss}
 C {lab_pin.sym} 500 -460 0 1 {name=l210 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 -460 0 0 {name=MB18 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 -490 0 1 {name=l211 lab=ib18}
-C {lab_pin.sym} 620 -460 0 0 {name=l212 lab=vg}
+C {lab_pin.sym} 620 -460 0 0 {name=l212 lab=bank}
 C {lab_pin.sym} 660 -430 0 1 {name=l213 lab=vss}
 C {lab_pin.sym} 660 -460 0 1 {name=l214 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -460 0 0 {name=MB19 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -490 0 1 {name=l215 lab=ib19}
-C {lab_pin.sym} 780 -460 0 0 {name=l216 lab=vg}
+C {lab_pin.sym} 780 -460 0 0 {name=l216 lab=bank}
 C {lab_pin.sym} 820 -430 0 1 {name=l217 lab=vss}
 C {lab_pin.sym} 820 -460 0 1 {name=l218 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 -460 0 0 {name=MB20 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -490 0 1 {name=l219 lab=ib20}
-C {lab_pin.sym} 940 -460 0 0 {name=l220 lab=vg}
+C {lab_pin.sym} 940 -460 0 0 {name=l220 lab=bank}
 C {lab_pin.sym} 980 -430 0 1 {name=l221 lab=vss}
 C {lab_pin.sym} 980 -460 0 1 {name=l222 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1120 -460 0 0 {name=MB21 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 -490 0 1 {name=l223 lab=ib21}
-C {lab_pin.sym} 1100 -460 0 0 {name=l224 lab=vg}
+C {lab_pin.sym} 1100 -460 0 0 {name=l224 lab=bank}
 C {lab_pin.sym} 1140 -430 0 1 {name=l225 lab=vss}
 C {lab_pin.sym} 1140 -460 0 1 {name=l226 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -460 0 0 {name=MB22 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 -490 0 1 {name=l227 lab=ib22}
-C {lab_pin.sym} 1260 -460 0 0 {name=l228 lab=vg}
+C {lab_pin.sym} 1260 -460 0 0 {name=l228 lab=bank}
 C {lab_pin.sym} 1300 -430 0 1 {name=l229 lab=vss}
 C {lab_pin.sym} 1300 -460 0 1 {name=l230 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 -460 0 0 {name=MB23 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 -490 0 1 {name=l231 lab=ib23}
-C {lab_pin.sym} 1420 -460 0 0 {name=l232 lab=vg}
+C {lab_pin.sym} 1420 -460 0 0 {name=l232 lab=bank}
 C {lab_pin.sym} 1460 -430 0 1 {name=l233 lab=vss}
 C {lab_pin.sym} 1460 -460 0 1 {name=l234 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -460 0 0 {name=MBR0 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -490 0 1 {name=l235 lab=ibr0}
-C {lab_pin.sym} 1580 -460 0 0 {name=l236 lab=vg}
+C {lab_pin.sym} 1580 -460 0 0 {name=l236 lab=bank}
 C {lab_pin.sym} 1620 -430 0 1 {name=l237 lab=vss}
 C {lab_pin.sym} 1620 -460 0 1 {name=l238 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1760 -460 0 0 {name=MBR1 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 -490 0 1 {name=l239 lab=ibr1}
-C {lab_pin.sym} 1740 -460 0 0 {name=l240 lab=vg}
+C {lab_pin.sym} 1740 -460 0 0 {name=l240 lab=bank}
 C {lab_pin.sym} 1780 -430 0 1 {name=l241 lab=vss}
 C {lab_pin.sym} 1780 -460 0 1 {name=l242 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1920 -460 0 0 {name=MBR2 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 -490 0 1 {name=l243 lab=ibr2}
-C {lab_pin.sym} 1900 -460 0 0 {name=l244 lab=vg}
+C {lab_pin.sym} 1900 -460 0 0 {name=l244 lab=bank}
 C {lab_pin.sym} 1940 -430 0 1 {name=l245 lab=vss}
 C {lab_pin.sym} 1940 -460 0 1 {name=l246 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2080 -460 0 0 {name=MBR3 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 -490 0 1 {name=l247 lab=ibr3}
-C {lab_pin.sym} 2060 -460 0 0 {name=l248 lab=vg}
+C {lab_pin.sym} 2060 -460 0 0 {name=l248 lab=bank}
 C {lab_pin.sym} 2100 -430 0 1 {name=l249 lab=vss}
 C {lab_pin.sym} 2100 -460 0 1 {name=l250 lab=vss}
 C {capa.sym} 2500 -600 0 0 {name=CW1 m=1 value=2f}
@@ -463,24 +465,24 @@ C {capa.sym} 4180 -600 0 0 {name=CW15 m=1 value=2f}
 C {lab_pin.sym} 4180 -630 0 1 {name=l279 lab=tm}
 C {lab_pin.sym} 4180 -570 0 1 {name=l280 lab=vss}
 T {wire load estimate} 4200 -610 0 0 0.2 0.2 {}
-N -20 -660 -20 -460 {lab=vg}
-N 140 -660 140 -460 {lab=vg}
+N -20 -660 -20 -460 {lab=bank}
+N 140 -660 140 -460 {lab=bank}
 N 180 -1360 180 -1200 {lab=irp}
 N 220 -1330 220 -1230 {lab=tm}
-N 300 -660 300 -460 {lab=vg}
-N 460 -660 460 -460 {lab=vg}
-N 620 -660 620 -460 {lab=vg}
-N 780 -660 780 -460 {lab=vg}
+N 300 -660 300 -460 {lab=bank}
+N 460 -660 460 -460 {lab=bank}
+N 620 -660 620 -460 {lab=bank}
+N 780 -660 780 -460 {lab=bank}
 N 820 -1330 820 -1230 {lab=ctail}
-N 940 -660 940 -460 {lab=vg}
+N 940 -660 940 -460 {lab=bank}
 N 1020 -1170 1020 -1070 {lab=cg}
-N 1100 -660 1100 -460 {lab=vg}
-N 1260 -660 1260 -460 {lab=vg}
-N 1420 -660 1420 -460 {lab=vg}
-N 1580 -660 1580 -460 {lab=vg}
-N 1740 -660 1740 -460 {lab=vg}
-N 1900 -660 1900 -460 {lab=vg}
-N 2060 -660 2060 -460 {lab=vg}
+N 1100 -660 1100 -460 {lab=bank}
+N 1260 -660 1260 -460 {lab=bank}
+N 1420 -660 1420 -460 {lab=bank}
+N 1580 -660 1580 -460 {lab=bank}
+N 1740 -660 1740 -460 {lab=bank}
+N 1900 -660 1900 -460 {lab=bank}
+N 2060 -660 2060 -460 {lab=bank}
 N 3520 -1330 3520 -1230 {lab=tail}
 N 3520 -1170 3520 -1070 {lab=vg}
 N 3720 -1170 3720 -1070 {lab=dn}
