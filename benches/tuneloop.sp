@@ -84,7 +84,10 @@ xload23 ib23 ib23 vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1
 
 .control
 * each code from its own operating point, newton starting from that code's nodesets; a run
-* keeps its mismatch sample across reset
+* keeps its mismatch sample across reset. where newton misses, ngspice falls back to a
+* transient from zero; 300 us lets every loop settle there, and the check on rz below
+* tells an equilibrium from a slewing state
+optran 1 1 1 100n 300u 0
 set codes = ( 0 18 31 )
 if own ne 18
   set codes = ( 0 18 31 $&own )

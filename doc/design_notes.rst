@@ -662,8 +662,9 @@ Loop margin with the replicas' arrays
    slow_hot, and bias_startup 19.5 us at slow_hot with the 100 us ramp and
    15.7 us with the 1 us ramp; CSB of 0.31 pF gives the sb loop 61.3
    degrees at fast_cold (tuneloop, sbloop and startup at the corners named).
-   Both rows are close to their limits, and the next step is a preset of
-   the gate line at power-up, so that the loop can be slowed.
+   Both rows were close to their limits, and both were then found missed
+   where the product works (start-up and loop margin at the corners'
+   codes, below).
 
 Loop benches and Newton
    With the tap string's 64 taps and tree nodes and the replicas' stack
@@ -738,6 +739,109 @@ Trim yield over mismatch
    target at 500 kHz, was stopped for CPU time; every sample that had
    finished then landed (13 at slow_cold, 8 at slow_hot, 4 at fast_cold
    and 8 at fast_hot).
+
+Start-up and loop margin at the corners' codes
+----------------------------------------------
+
+Figures are from ``signoff sim`` runs of the benches named, extracted slice,
+every other block schematic, outside CI.
+
+Benches away from the product's own state
+   The start-up bench drove the trim pins at code 18 at every corner, while
+   the calculator picks 27 at the slow corners and 5 at the fast ones. The
+   loop bench broke the loop between sa and the integrator's input, which
+   left a second path closed inside the measurement: the bank's swing
+   reaches the replicas' level shifters and the tap string, and through
+   them ref, which is the integrator's reference (MA2) and the sb loop's
+   (MC2). The start-up bench now takes the corner's code, and the loop bench
+   injects voltage and current in the line from the integrator's output
+   (vg) to the bank's gates (bank), which gm_tune brings out on ports of
+   their own, at codes 0, 18, 31 and the corner's own. On the unchanged
+   circuit they read bias_startup 37.6 us at slow_hot with the 100 us ramp
+   and 29.5 us with the 1 us ramp, 25.0 and 24.2 us at slow_cold, and
+   tune_loop_pm 55.2 degrees at fast_cold and 59.3 at fast_hot, code 0.
+   With MA2's gate held at ref's dc level the same bench read 65.3 degrees
+   at fast_cold, so the path through ref cost about 10 degrees there.
+
+Integrator wound up on the clamps
+   At power-up sa and CI's plate on its side start at 0 V and must reach
+   ref. The OTA drives vg up, the current clamp and the headroom clamp
+   hold vg, and from then on only the replicas' excess current over the
+   clamped bias, about 0.3 uA at slow_hot, charges sa through CI: sa rose
+   at about 45 mV/us. At code 27 the bank locks at 0.85 uA against the
+   clamp's 1.34 uA, nearer than at code 18, so the excess is smaller. With
+   the 100 us ramp the headroom clamp held the bank during the ramp and sa
+   lagged ref by 1.1 V at 80 us. Each clamp now also feeds the
+   integrator's input ia: MLX copies the current clamp's diode MLD and MLJ
+   a quarter of the headroom clamp's MLK into kp, MKT takes the first
+   0.05 I_r there, and MKS gives ia twice the rest. CI then keeps the
+   charge that lock needs while a clamp holds vg, and the loop leaves the
+   clamp from near lock. A first form, a copy of MLI straight into ia,
+   started as fast (11.4 and 15.3 us at slow_hot), but at fast_hot and
+   code 31, where the bank runs at 0.99 of the current clamp's trip, its
+   subthreshold current followed vg and made the integrator lossy: the
+   loop's phase at 1 kHz read -82 instead of -90 degrees and its gain at
+   100 Hz fell by 4.5 dB. The threshold holds kp at the rail at rest.
+
+Margin with every path of the loop
+   Broken in the gate line, the loop's transconductance from the bank to sa
+   lags 72 degrees at 400 kHz at fast_cold, code 0 (the replicas' array
+   mirrors), and the integrator 20 degrees more than RZ and CI alone, so
+   the crossover of 380 kHz had to come down. At fast_cold, code 0: a
+   5.4 pF capacitor on ref read 62.1 degrees; ref filtered for MA2 and MC2
+   through 1 Mohm of rhigh and 2 pF read 62.9, but the filter lagged ref at
+   power-up and the start-up read 27 to 35 us at the slow corners; 2.4 pF
+   on ref with CI of 8.5 pF slowed the start-up to 20.1 us at slow_cold.
+   The start-up's settling tail goes as CI (1/g + RZ), with g the loop's
+   transconductance, smallest at the slow corners' code. In scratch decks
+   with the anti-windup, at fast_cold, code 0, and slow_hot, code 27, with
+   the 100 us ramp: 9 pF with 130 kohm read 65.6 degrees and 17.3 us, 9 pF
+   with 115 kohm 65.0 degrees and 16.8 us, 8.5 pF with 150 kohm 61.5
+   degrees and 17.4 us, and 10 pF with 110 kohm 69.5 degrees and 17.7 us,
+   which was kept. With MA2's gate held, the final loop reads 73.0 degrees
+   at fast_cold, code 0, so the path through ref still costs 3.7 degrees
+   there.
+
+   .. list-table:: tune_loop_pm in degrees, with the crossover in kHz
+      :header-rows: 1
+
+      * - Corner
+        - code 0
+        - code 18
+        - code 31
+        - own code
+      * - typical
+        - 76.9 (192)
+        - 88.1 (143)
+        - 92.8 (104)
+        - 18
+      * - slow_cold
+        - 85.4 (184)
+        - 94.7 (132)
+        - 97.4 (94)
+        - 97.0 at 27 (105)
+      * - slow_hot
+        - 81.4 (136)
+        - 89.3 (101)
+        - 92.3 (68)
+        - 91.8 at 27 (80)
+      * - fast_cold
+        - 69.3 (271)
+        - 85.5 (205)
+        - 93.2 (146)
+        - 74.3 at 5 (255)
+      * - fast_hot
+        - 69.8 (203)
+        - 82.7 (156)
+        - 89.2 (113)
+        - 74.0 at 5 (191)
+
+   bias_startup reads 9.7 and 14.5 us at typical (1 and 100 us ramps, code
+   18), 13.5 and 17.2 us at slow_cold, 13.7 and 17.7 us at slow_hot (code
+   27), 15.9 and 12.7 us at fast_cold and 5.8 and 12.3 us at fast_hot
+   (code 5). At code 31, the top of the string, the slow corners read 13.8
+   and 17.7 us (slow_cold) and 14.3 and 18.9 us (slow_hot). sb_loop_pm
+   reads 60.9 to 69.1 degrees (fast_cold worst, code 18).
 
 bias_core
 ---------

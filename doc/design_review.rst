@@ -464,3 +464,24 @@ Fourth reading
      - minor
      - Open. It belongs with the Q=5 revision (G1).
      - project row f0_q05
+
+Later findings
+--------------
+
+Findings from the project's own runs after the fourth reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - At code 27, start-up read 37.6 us (slow_hot); broken in the bank's
+       gate line, tune_loop_pm read 55.2 deg (fast_cold, code 0).
+     - serious
+     - Clamps also feed the integrator's input; CI 10 pF, RZ 110 kohm.
+     - rows bias_startup, tune_loop_pm at corners' codes

@@ -1,6 +1,6 @@
 from sheet import Sheet
 
-RZ = 130e3
+RZ = 110e3
 
 PPD_HEAD, PPD_PER_UM = 140.0, 507.8     # rppd at 0.5 um width, typical
 
@@ -38,8 +38,8 @@ s.pmos("MA1", 3500, -1200, "20u", "2u", 4, d="vg", g="ia", s="tail", b="tail", n
 s.pmos("MA2", 3700, -1200, "20u", "2u", 4, d="dn", g="vcm", s="tail", b="tail", note="40 um2 pair, integrator offset")
 s.nmos("MA3", 3500, -1040, "2u", "4u", 1, d="vg", g="dn", s="vss", note="mirror load, long for gain")
 s.nmos("MA4", 3700, -1040, "2u", "4u", 1, d="dn", g="dn", s="vss", note="matched to ma3")
-s.mim("CI", 3900, -1260, "69e-6", "69e-6", p="vg", m="zi", note="7.2 pf, margin at code 0 against the replicas' slower mirrors, start-up within 20 us")
-s.rppd("RZ", 3900, -1100, "0.5e-6", ppd(RZ), p="zi", m="ia", note="sets the crossover, lowered so that the replicas' mirror poles cost less margin at code 0")
+s.mim("CI", 3900, -1260, "81.3e-6", "81.3e-6", p="vg", m="zi", note="10 pf, margin at code 0 where the bank line and ref both carry the loop")
+s.rppd("RZ", 3900, -1100, "0.5e-6", ppd(RZ), p="zi", m="ia", note="zero near 145 khz, traded against the settling tail ci (1/g + rz) at the slow corners")
 
 s.text("current clamp", 4200, -1480, 0.3)
 s.text("the comparison sits at mid-supply, where mcl is saturated, so the trip follows the mirror ratio", 4200, -1450)
@@ -67,6 +67,15 @@ s.nmos("MKN", 5700, -1040, "0.5u", "4u", 1, d="ch", g="kd", s="vss", note="curre
 s.nmos("MKC", 5900, -1040, "0.3u", "8u", 1, d="ch", g="ch", s="vss", note="diode, keeps ch a low-impedance node")
 s.nmos("MLK", 6100, -1040, "15u", "2u", 3, d="vg", g="ch", s="vss", note="two hundred times mkc, a sharp clamp")
 
+s.text("anti-windup", 6400, -1480, 0.3)
+s.text("a clamp that holds vg also feeds ia, so that ci keeps its charge and the loop leaves the clamp from lock", 6400, -1450)
+s.text("mkt takes the first 0.05 i_r, so mks stays off at rest and cannot make the integrator lossy", 6400, -1430)
+s.nmos("MLX", 6400, -1040, "1u", "2u", 1, d="kp", g="clb", s="vss", note="copies mld, 0.0125 i_r at rest")
+s.nmos("MLJ", 6600, -1040, "3.75u", "2u", 1, d="kp", g="ch", s="vss", note="a quarter of mlk")
+s.pmos("MKT", 6400, -1360, "0.4u", "20u", 1, d="kp", g="irp", s="vdd", note="0.05 i_r threshold, four times mlx at rest")
+s.pmos("MKP", 6600, -1360, "2u", "2u", 1, d="kp", g="kp", s="vdd", note="takes the excess over the threshold")
+s.pmos("MKS", 6800, -1360, "4u", "2u", 1, d="ia", g="kp", s="vdd", note="twice mkp, into the integrator input")
+
 s.text("bias bank, one unit per slice and replica", 0, -800, 0.3)
 outs = [f"ib{k}" for k in range(24)] + [f"ibr{k}" for k in range(4)]
 for k, net in enumerate(outs):
@@ -74,6 +83,6 @@ for k, net in enumerate(outs):
     s.nmos(name, 160 * (k % 14), -660 + 200 * (k // 14), "1.4u", "7u", 1, d=net, g="bank", s="vss",
            note="10 um2, 0.9% of gm, half the gate line load" if k == 0 else None)
 
-for k, net in enumerate(["tail", "dn", "cl", "clb", "irp", "ctail", "cg", "vg", "zi", "ph", "gh", "dh", "ch", "kd", "tm"]):
+for k, net in enumerate(["tail", "dn", "cl", "clb", "irp", "ctail", "cg", "vg", "zi", "ph", "gh", "dh", "ch", "kd", "tm", "kp"]):
     s.wire_load(f"CW{k + 1}", 2500 + 120 * k, -600, net)
 s.write()

@@ -142,14 +142,14 @@ C {lab_pin.sym} 3680 -1040 0 0 {name=l60 lab=dn}
 C {lab_pin.sym} 3720 -1010 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 3720 -1040 0 1 {name=l62 lab=vss}
 T {matched to ma3} 3740 -1000 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 3900 -1260 0 0 {name=CI model=cap_cmim w=69e-6 l=69e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3900 -1260 0 0 {name=CI model=cap_cmim w=81.3e-6 l=81.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3900 -1290 0 1 {name=l63 lab=vg}
 C {lab_pin.sym} 3900 -1230 0 1 {name=l64 lab=zi}
-T {7.2 pf, margin at code 0 against the replicas' slower mirrors, start-up within 20 us} 3940 -1220 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 3900 -1100 0 0 {name=RZ w=0.5e-6 l=255.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {10 pf, margin at code 0 where the bank line and ref both carry the loop} 3940 -1220 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 3900 -1100 0 0 {name=RZ w=0.5e-6 l=216.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3900 -1130 0 1 {name=l65 lab=zi}
 C {lab_pin.sym} 3900 -1070 0 1 {name=l66 lab=ia}
-T {sets the crossover, lowered so that the replicas' mirror poles cost less margin at code 0} 3940 -1060 0 0 0.15 0.15 {}
+T {zero near 145 khz, traded against the settling tail ci (1/g + rz) at the slow corners} 3940 -1060 0 0 0.15 0.15 {}
 T {current clamp} 4200 -1480 0 0 0.3 0.3 {}
 T {the comparison sits at mid-supply, where mcl is saturated, so the trip follows the mirror ratio} 4200 -1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4200 -1360 0 0 {name=MPL l=10u w=1.1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -263,208 +263,245 @@ C {lab_pin.sym} 6080 -1040 0 0 {name=l136 lab=ch}
 C {lab_pin.sym} 6120 -1010 0 1 {name=l137 lab=vss}
 C {lab_pin.sym} 6120 -1040 0 1 {name=l138 lab=vss}
 T {two hundred times mkc, a sharp clamp} 6140 -1000 0 0 0.15 0.15 {}
+T {anti-windup} 6400 -1480 0 0 0.3 0.3 {}
+T {a clamp that holds vg also feeds ia, so that ci keeps its charge and the loop leaves the clamp from lock} 6400 -1450 0 0 0.2 0.2 {}
+T {mkt takes the first 0.05 i_r, so mks stays off at rest and cannot make the integrator lossy} 6400 -1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6400 -1040 0 0 {name=MLX l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6420 -1070 0 1 {name=l139 lab=kp}
+C {lab_pin.sym} 6380 -1040 0 0 {name=l140 lab=clb}
+C {lab_pin.sym} 6420 -1010 0 1 {name=l141 lab=vss}
+C {lab_pin.sym} 6420 -1040 0 1 {name=l142 lab=vss}
+T {copies mld, 0.0125 i_r at rest} 6440 -1000 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6600 -1040 0 0 {name=MLJ l=2u w=3.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6620 -1070 0 1 {name=l143 lab=kp}
+C {lab_pin.sym} 6580 -1040 0 0 {name=l144 lab=ch}
+C {lab_pin.sym} 6620 -1010 0 1 {name=l145 lab=vss}
+C {lab_pin.sym} 6620 -1040 0 1 {name=l146 lab=vss}
+T {a quarter of mlk} 6640 -1000 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6400 -1360 0 0 {name=MKT l=20u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6420 -1330 0 1 {name=l147 lab=kp}
+C {lab_pin.sym} 6380 -1360 0 0 {name=l148 lab=irp}
+C {lab_pin.sym} 6420 -1390 0 1 {name=l149 lab=vdd}
+C {lab_pin.sym} 6420 -1360 0 1 {name=l150 lab=vdd}
+T {0.05 i_r threshold, four times mlx at rest} 6440 -1320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6600 -1360 0 0 {name=MKP l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6620 -1330 0 1 {name=l151 lab=kp}
+C {lab_pin.sym} 6580 -1360 0 0 {name=l152 lab=kp}
+C {lab_pin.sym} 6620 -1390 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 6620 -1360 0 1 {name=l154 lab=vdd}
+T {takes the excess over the threshold} 6640 -1320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6800 -1360 0 0 {name=MKS l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6820 -1330 0 1 {name=l155 lab=ia}
+C {lab_pin.sym} 6780 -1360 0 0 {name=l156 lab=kp}
+C {lab_pin.sym} 6820 -1390 0 1 {name=l157 lab=vdd}
+C {lab_pin.sym} 6820 -1360 0 1 {name=l158 lab=vdd}
+T {twice mkp, into the integrator input} 6840 -1320 0 0 0.15 0.15 {}
 T {bias bank, one unit per slice and replica} 0 -800 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -660 0 0 {name=MB0 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -690 0 1 {name=l139 lab=ib0}
-C {lab_pin.sym} -20 -660 0 0 {name=l140 lab=bank}
-C {lab_pin.sym} 20 -630 0 1 {name=l141 lab=vss}
-C {lab_pin.sym} 20 -660 0 1 {name=l142 lab=vss}
+C {lab_pin.sym} 20 -690 0 1 {name=l159 lab=ib0}
+C {lab_pin.sym} -20 -660 0 0 {name=l160 lab=bank}
+C {lab_pin.sym} 20 -630 0 1 {name=l161 lab=vss}
+C {lab_pin.sym} 20 -660 0 1 {name=l162 lab=vss}
 T {10 um2, 0.9% of gm, half the gate line load} 40 -620 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 160 -660 0 0 {name=MB1 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 -690 0 1 {name=l143 lab=ib1}
-C {lab_pin.sym} 140 -660 0 0 {name=l144 lab=bank}
-C {lab_pin.sym} 180 -630 0 1 {name=l145 lab=vss}
-C {lab_pin.sym} 180 -660 0 1 {name=l146 lab=vss}
+C {lab_pin.sym} 180 -690 0 1 {name=l163 lab=ib1}
+C {lab_pin.sym} 140 -660 0 0 {name=l164 lab=bank}
+C {lab_pin.sym} 180 -630 0 1 {name=l165 lab=vss}
+C {lab_pin.sym} 180 -660 0 1 {name=l166 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 -660 0 0 {name=MB2 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 -690 0 1 {name=l147 lab=ib2}
-C {lab_pin.sym} 300 -660 0 0 {name=l148 lab=bank}
-C {lab_pin.sym} 340 -630 0 1 {name=l149 lab=vss}
-C {lab_pin.sym} 340 -660 0 1 {name=l150 lab=vss}
+C {lab_pin.sym} 340 -690 0 1 {name=l167 lab=ib2}
+C {lab_pin.sym} 300 -660 0 0 {name=l168 lab=bank}
+C {lab_pin.sym} 340 -630 0 1 {name=l169 lab=vss}
+C {lab_pin.sym} 340 -660 0 1 {name=l170 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 -660 0 0 {name=MB3 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 -690 0 1 {name=l151 lab=ib3}
-C {lab_pin.sym} 460 -660 0 0 {name=l152 lab=bank}
-C {lab_pin.sym} 500 -630 0 1 {name=l153 lab=vss}
-C {lab_pin.sym} 500 -660 0 1 {name=l154 lab=vss}
+C {lab_pin.sym} 500 -690 0 1 {name=l171 lab=ib3}
+C {lab_pin.sym} 460 -660 0 0 {name=l172 lab=bank}
+C {lab_pin.sym} 500 -630 0 1 {name=l173 lab=vss}
+C {lab_pin.sym} 500 -660 0 1 {name=l174 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 -660 0 0 {name=MB4 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 -690 0 1 {name=l155 lab=ib4}
-C {lab_pin.sym} 620 -660 0 0 {name=l156 lab=bank}
-C {lab_pin.sym} 660 -630 0 1 {name=l157 lab=vss}
-C {lab_pin.sym} 660 -660 0 1 {name=l158 lab=vss}
+C {lab_pin.sym} 660 -690 0 1 {name=l175 lab=ib4}
+C {lab_pin.sym} 620 -660 0 0 {name=l176 lab=bank}
+C {lab_pin.sym} 660 -630 0 1 {name=l177 lab=vss}
+C {lab_pin.sym} 660 -660 0 1 {name=l178 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -660 0 0 {name=MB5 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -690 0 1 {name=l159 lab=ib5}
-C {lab_pin.sym} 780 -660 0 0 {name=l160 lab=bank}
-C {lab_pin.sym} 820 -630 0 1 {name=l161 lab=vss}
-C {lab_pin.sym} 820 -660 0 1 {name=l162 lab=vss}
+C {lab_pin.sym} 820 -690 0 1 {name=l179 lab=ib5}
+C {lab_pin.sym} 780 -660 0 0 {name=l180 lab=bank}
+C {lab_pin.sym} 820 -630 0 1 {name=l181 lab=vss}
+C {lab_pin.sym} 820 -660 0 1 {name=l182 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 -660 0 0 {name=MB6 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 -690 0 1 {name=l163 lab=ib6}
-C {lab_pin.sym} 940 -660 0 0 {name=l164 lab=bank}
-C {lab_pin.sym} 980 -630 0 1 {name=l165 lab=vss}
-C {lab_pin.sym} 980 -660 0 1 {name=l166 lab=vss}
+C {lab_pin.sym} 980 -690 0 1 {name=l183 lab=ib6}
+C {lab_pin.sym} 940 -660 0 0 {name=l184 lab=bank}
+C {lab_pin.sym} 980 -630 0 1 {name=l185 lab=vss}
+C {lab_pin.sym} 980 -660 0 1 {name=l186 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1120 -660 0 0 {name=MB7 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1140 -690 0 1 {name=l167 lab=ib7}
-C {lab_pin.sym} 1100 -660 0 0 {name=l168 lab=bank}
-C {lab_pin.sym} 1140 -630 0 1 {name=l169 lab=vss}
-C {lab_pin.sym} 1140 -660 0 1 {name=l170 lab=vss}
+C {lab_pin.sym} 1140 -690 0 1 {name=l187 lab=ib7}
+C {lab_pin.sym} 1100 -660 0 0 {name=l188 lab=bank}
+C {lab_pin.sym} 1140 -630 0 1 {name=l189 lab=vss}
+C {lab_pin.sym} 1140 -660 0 1 {name=l190 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -660 0 0 {name=MB8 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 -690 0 1 {name=l171 lab=ib8}
-C {lab_pin.sym} 1260 -660 0 0 {name=l172 lab=bank}
-C {lab_pin.sym} 1300 -630 0 1 {name=l173 lab=vss}
-C {lab_pin.sym} 1300 -660 0 1 {name=l174 lab=vss}
+C {lab_pin.sym} 1300 -690 0 1 {name=l191 lab=ib8}
+C {lab_pin.sym} 1260 -660 0 0 {name=l192 lab=bank}
+C {lab_pin.sym} 1300 -630 0 1 {name=l193 lab=vss}
+C {lab_pin.sym} 1300 -660 0 1 {name=l194 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 -660 0 0 {name=MB9 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 -690 0 1 {name=l175 lab=ib9}
-C {lab_pin.sym} 1420 -660 0 0 {name=l176 lab=bank}
-C {lab_pin.sym} 1460 -630 0 1 {name=l177 lab=vss}
-C {lab_pin.sym} 1460 -660 0 1 {name=l178 lab=vss}
+C {lab_pin.sym} 1460 -690 0 1 {name=l195 lab=ib9}
+C {lab_pin.sym} 1420 -660 0 0 {name=l196 lab=bank}
+C {lab_pin.sym} 1460 -630 0 1 {name=l197 lab=vss}
+C {lab_pin.sym} 1460 -660 0 1 {name=l198 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -660 0 0 {name=MB10 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -690 0 1 {name=l179 lab=ib10}
-C {lab_pin.sym} 1580 -660 0 0 {name=l180 lab=bank}
-C {lab_pin.sym} 1620 -630 0 1 {name=l181 lab=vss}
-C {lab_pin.sym} 1620 -660 0 1 {name=l182 lab=vss}
+C {lab_pin.sym} 1620 -690 0 1 {name=l199 lab=ib10}
+C {lab_pin.sym} 1580 -660 0 0 {name=l200 lab=bank}
+C {lab_pin.sym} 1620 -630 0 1 {name=l201 lab=vss}
+C {lab_pin.sym} 1620 -660 0 1 {name=l202 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1760 -660 0 0 {name=MB11 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 -690 0 1 {name=l183 lab=ib11}
-C {lab_pin.sym} 1740 -660 0 0 {name=l184 lab=bank}
-C {lab_pin.sym} 1780 -630 0 1 {name=l185 lab=vss}
-C {lab_pin.sym} 1780 -660 0 1 {name=l186 lab=vss}
+C {lab_pin.sym} 1780 -690 0 1 {name=l203 lab=ib11}
+C {lab_pin.sym} 1740 -660 0 0 {name=l204 lab=bank}
+C {lab_pin.sym} 1780 -630 0 1 {name=l205 lab=vss}
+C {lab_pin.sym} 1780 -660 0 1 {name=l206 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1920 -660 0 0 {name=MB12 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 -690 0 1 {name=l187 lab=ib12}
-C {lab_pin.sym} 1900 -660 0 0 {name=l188 lab=bank}
-C {lab_pin.sym} 1940 -630 0 1 {name=l189 lab=vss}
-C {lab_pin.sym} 1940 -660 0 1 {name=l190 lab=vss}
+C {lab_pin.sym} 1940 -690 0 1 {name=l207 lab=ib12}
+C {lab_pin.sym} 1900 -660 0 0 {name=l208 lab=bank}
+C {lab_pin.sym} 1940 -630 0 1 {name=l209 lab=vss}
+C {lab_pin.sym} 1940 -660 0 1 {name=l210 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2080 -660 0 0 {name=MB13 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 -690 0 1 {name=l191 lab=ib13}
-C {lab_pin.sym} 2060 -660 0 0 {name=l192 lab=bank}
-C {lab_pin.sym} 2100 -630 0 1 {name=l193 lab=vss}
-C {lab_pin.sym} 2100 -660 0 1 {name=l194 lab=vss}
+C {lab_pin.sym} 2100 -690 0 1 {name=l211 lab=ib13}
+C {lab_pin.sym} 2060 -660 0 0 {name=l212 lab=bank}
+C {lab_pin.sym} 2100 -630 0 1 {name=l213 lab=vss}
+C {lab_pin.sym} 2100 -660 0 1 {name=l214 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -460 0 0 {name=MB14 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -490 0 1 {name=l195 lab=ib14}
-C {lab_pin.sym} -20 -460 0 0 {name=l196 lab=bank}
-C {lab_pin.sym} 20 -430 0 1 {name=l197 lab=vss}
-C {lab_pin.sym} 20 -460 0 1 {name=l198 lab=vss}
+C {lab_pin.sym} 20 -490 0 1 {name=l215 lab=ib14}
+C {lab_pin.sym} -20 -460 0 0 {name=l216 lab=bank}
+C {lab_pin.sym} 20 -430 0 1 {name=l217 lab=vss}
+C {lab_pin.sym} 20 -460 0 1 {name=l218 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 160 -460 0 0 {name=MB15 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 -490 0 1 {name=l199 lab=ib15}
-C {lab_pin.sym} 140 -460 0 0 {name=l200 lab=bank}
-C {lab_pin.sym} 180 -430 0 1 {name=l201 lab=vss}
-C {lab_pin.sym} 180 -460 0 1 {name=l202 lab=vss}
+C {lab_pin.sym} 180 -490 0 1 {name=l219 lab=ib15}
+C {lab_pin.sym} 140 -460 0 0 {name=l220 lab=bank}
+C {lab_pin.sym} 180 -430 0 1 {name=l221 lab=vss}
+C {lab_pin.sym} 180 -460 0 1 {name=l222 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 -460 0 0 {name=MB16 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 -490 0 1 {name=l203 lab=ib16}
-C {lab_pin.sym} 300 -460 0 0 {name=l204 lab=bank}
-C {lab_pin.sym} 340 -430 0 1 {name=l205 lab=vss}
-C {lab_pin.sym} 340 -460 0 1 {name=l206 lab=vss}
+C {lab_pin.sym} 340 -490 0 1 {name=l223 lab=ib16}
+C {lab_pin.sym} 300 -460 0 0 {name=l224 lab=bank}
+C {lab_pin.sym} 340 -430 0 1 {name=l225 lab=vss}
+C {lab_pin.sym} 340 -460 0 1 {name=l226 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 -460 0 0 {name=MB17 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 -490 0 1 {name=l207 lab=ib17}
-C {lab_pin.sym} 460 -460 0 0 {name=l208 lab=bank}
-C {lab_pin.sym} 500 -430 0 1 {name=l209 lab=vss}
-C {lab_pin.sym} 500 -460 0 1 {name=l210 lab=vss}
+C {lab_pin.sym} 500 -490 0 1 {name=l227 lab=ib17}
+C {lab_pin.sym} 460 -460 0 0 {name=l228 lab=bank}
+C {lab_pin.sym} 500 -430 0 1 {name=l229 lab=vss}
+C {lab_pin.sym} 500 -460 0 1 {name=l230 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 -460 0 0 {name=MB18 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 -490 0 1 {name=l211 lab=ib18}
-C {lab_pin.sym} 620 -460 0 0 {name=l212 lab=bank}
-C {lab_pin.sym} 660 -430 0 1 {name=l213 lab=vss}
-C {lab_pin.sym} 660 -460 0 1 {name=l214 lab=vss}
+C {lab_pin.sym} 660 -490 0 1 {name=l231 lab=ib18}
+C {lab_pin.sym} 620 -460 0 0 {name=l232 lab=bank}
+C {lab_pin.sym} 660 -430 0 1 {name=l233 lab=vss}
+C {lab_pin.sym} 660 -460 0 1 {name=l234 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -460 0 0 {name=MB19 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -490 0 1 {name=l215 lab=ib19}
-C {lab_pin.sym} 780 -460 0 0 {name=l216 lab=bank}
-C {lab_pin.sym} 820 -430 0 1 {name=l217 lab=vss}
-C {lab_pin.sym} 820 -460 0 1 {name=l218 lab=vss}
+C {lab_pin.sym} 820 -490 0 1 {name=l235 lab=ib19}
+C {lab_pin.sym} 780 -460 0 0 {name=l236 lab=bank}
+C {lab_pin.sym} 820 -430 0 1 {name=l237 lab=vss}
+C {lab_pin.sym} 820 -460 0 1 {name=l238 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 -460 0 0 {name=MB20 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 -490 0 1 {name=l219 lab=ib20}
-C {lab_pin.sym} 940 -460 0 0 {name=l220 lab=bank}
-C {lab_pin.sym} 980 -430 0 1 {name=l221 lab=vss}
-C {lab_pin.sym} 980 -460 0 1 {name=l222 lab=vss}
+C {lab_pin.sym} 980 -490 0 1 {name=l239 lab=ib20}
+C {lab_pin.sym} 940 -460 0 0 {name=l240 lab=bank}
+C {lab_pin.sym} 980 -430 0 1 {name=l241 lab=vss}
+C {lab_pin.sym} 980 -460 0 1 {name=l242 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1120 -460 0 0 {name=MB21 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1140 -490 0 1 {name=l223 lab=ib21}
-C {lab_pin.sym} 1100 -460 0 0 {name=l224 lab=bank}
-C {lab_pin.sym} 1140 -430 0 1 {name=l225 lab=vss}
-C {lab_pin.sym} 1140 -460 0 1 {name=l226 lab=vss}
+C {lab_pin.sym} 1140 -490 0 1 {name=l243 lab=ib21}
+C {lab_pin.sym} 1100 -460 0 0 {name=l244 lab=bank}
+C {lab_pin.sym} 1140 -430 0 1 {name=l245 lab=vss}
+C {lab_pin.sym} 1140 -460 0 1 {name=l246 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -460 0 0 {name=MB22 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 -490 0 1 {name=l227 lab=ib22}
-C {lab_pin.sym} 1260 -460 0 0 {name=l228 lab=bank}
-C {lab_pin.sym} 1300 -430 0 1 {name=l229 lab=vss}
-C {lab_pin.sym} 1300 -460 0 1 {name=l230 lab=vss}
+C {lab_pin.sym} 1300 -490 0 1 {name=l247 lab=ib22}
+C {lab_pin.sym} 1260 -460 0 0 {name=l248 lab=bank}
+C {lab_pin.sym} 1300 -430 0 1 {name=l249 lab=vss}
+C {lab_pin.sym} 1300 -460 0 1 {name=l250 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 -460 0 0 {name=MB23 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 -490 0 1 {name=l231 lab=ib23}
-C {lab_pin.sym} 1420 -460 0 0 {name=l232 lab=bank}
-C {lab_pin.sym} 1460 -430 0 1 {name=l233 lab=vss}
-C {lab_pin.sym} 1460 -460 0 1 {name=l234 lab=vss}
+C {lab_pin.sym} 1460 -490 0 1 {name=l251 lab=ib23}
+C {lab_pin.sym} 1420 -460 0 0 {name=l252 lab=bank}
+C {lab_pin.sym} 1460 -430 0 1 {name=l253 lab=vss}
+C {lab_pin.sym} 1460 -460 0 1 {name=l254 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -460 0 0 {name=MBR0 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -490 0 1 {name=l235 lab=ibr0}
-C {lab_pin.sym} 1580 -460 0 0 {name=l236 lab=bank}
-C {lab_pin.sym} 1620 -430 0 1 {name=l237 lab=vss}
-C {lab_pin.sym} 1620 -460 0 1 {name=l238 lab=vss}
+C {lab_pin.sym} 1620 -490 0 1 {name=l255 lab=ibr0}
+C {lab_pin.sym} 1580 -460 0 0 {name=l256 lab=bank}
+C {lab_pin.sym} 1620 -430 0 1 {name=l257 lab=vss}
+C {lab_pin.sym} 1620 -460 0 1 {name=l258 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1760 -460 0 0 {name=MBR1 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 -490 0 1 {name=l239 lab=ibr1}
-C {lab_pin.sym} 1740 -460 0 0 {name=l240 lab=bank}
-C {lab_pin.sym} 1780 -430 0 1 {name=l241 lab=vss}
-C {lab_pin.sym} 1780 -460 0 1 {name=l242 lab=vss}
+C {lab_pin.sym} 1780 -490 0 1 {name=l259 lab=ibr1}
+C {lab_pin.sym} 1740 -460 0 0 {name=l260 lab=bank}
+C {lab_pin.sym} 1780 -430 0 1 {name=l261 lab=vss}
+C {lab_pin.sym} 1780 -460 0 1 {name=l262 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1920 -460 0 0 {name=MBR2 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 -490 0 1 {name=l243 lab=ibr2}
-C {lab_pin.sym} 1900 -460 0 0 {name=l244 lab=bank}
-C {lab_pin.sym} 1940 -430 0 1 {name=l245 lab=vss}
-C {lab_pin.sym} 1940 -460 0 1 {name=l246 lab=vss}
+C {lab_pin.sym} 1940 -490 0 1 {name=l263 lab=ibr2}
+C {lab_pin.sym} 1900 -460 0 0 {name=l264 lab=bank}
+C {lab_pin.sym} 1940 -430 0 1 {name=l265 lab=vss}
+C {lab_pin.sym} 1940 -460 0 1 {name=l266 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2080 -460 0 0 {name=MBR3 l=7u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 -490 0 1 {name=l247 lab=ibr3}
-C {lab_pin.sym} 2060 -460 0 0 {name=l248 lab=bank}
-C {lab_pin.sym} 2100 -430 0 1 {name=l249 lab=vss}
-C {lab_pin.sym} 2100 -460 0 1 {name=l250 lab=vss}
+C {lab_pin.sym} 2100 -490 0 1 {name=l267 lab=ibr3}
+C {lab_pin.sym} 2060 -460 0 0 {name=l268 lab=bank}
+C {lab_pin.sym} 2100 -430 0 1 {name=l269 lab=vss}
+C {lab_pin.sym} 2100 -460 0 1 {name=l270 lab=vss}
 C {capa.sym} 2500 -600 0 0 {name=CW1 m=1 value=2f}
-C {lab_pin.sym} 2500 -630 0 1 {name=l251 lab=tail}
-C {lab_pin.sym} 2500 -570 0 1 {name=l252 lab=vss}
+C {lab_pin.sym} 2500 -630 0 1 {name=l271 lab=tail}
+C {lab_pin.sym} 2500 -570 0 1 {name=l272 lab=vss}
 T {wire load estimate} 2520 -610 0 0 0.2 0.2 {}
 C {capa.sym} 2620 -600 0 0 {name=CW2 m=1 value=2f}
-C {lab_pin.sym} 2620 -630 0 1 {name=l253 lab=dn}
-C {lab_pin.sym} 2620 -570 0 1 {name=l254 lab=vss}
+C {lab_pin.sym} 2620 -630 0 1 {name=l273 lab=dn}
+C {lab_pin.sym} 2620 -570 0 1 {name=l274 lab=vss}
 T {wire load estimate} 2640 -610 0 0 0.2 0.2 {}
 C {capa.sym} 2740 -600 0 0 {name=CW3 m=1 value=2f}
-C {lab_pin.sym} 2740 -630 0 1 {name=l255 lab=cl}
-C {lab_pin.sym} 2740 -570 0 1 {name=l256 lab=vss}
+C {lab_pin.sym} 2740 -630 0 1 {name=l275 lab=cl}
+C {lab_pin.sym} 2740 -570 0 1 {name=l276 lab=vss}
 T {wire load estimate} 2760 -610 0 0 0.2 0.2 {}
 C {capa.sym} 2860 -600 0 0 {name=CW4 m=1 value=2f}
-C {lab_pin.sym} 2860 -630 0 1 {name=l257 lab=clb}
-C {lab_pin.sym} 2860 -570 0 1 {name=l258 lab=vss}
+C {lab_pin.sym} 2860 -630 0 1 {name=l277 lab=clb}
+C {lab_pin.sym} 2860 -570 0 1 {name=l278 lab=vss}
 T {wire load estimate} 2880 -610 0 0 0.2 0.2 {}
 C {capa.sym} 2980 -600 0 0 {name=CW5 m=1 value=2f}
-C {lab_pin.sym} 2980 -630 0 1 {name=l259 lab=irp}
-C {lab_pin.sym} 2980 -570 0 1 {name=l260 lab=vss}
+C {lab_pin.sym} 2980 -630 0 1 {name=l279 lab=irp}
+C {lab_pin.sym} 2980 -570 0 1 {name=l280 lab=vss}
 T {wire load estimate} 3000 -610 0 0 0.2 0.2 {}
 C {capa.sym} 3100 -600 0 0 {name=CW6 m=1 value=2f}
-C {lab_pin.sym} 3100 -630 0 1 {name=l261 lab=ctail}
-C {lab_pin.sym} 3100 -570 0 1 {name=l262 lab=vss}
+C {lab_pin.sym} 3100 -630 0 1 {name=l281 lab=ctail}
+C {lab_pin.sym} 3100 -570 0 1 {name=l282 lab=vss}
 T {wire load estimate} 3120 -610 0 0 0.2 0.2 {}
 C {capa.sym} 3220 -600 0 0 {name=CW7 m=1 value=2f}
-C {lab_pin.sym} 3220 -630 0 1 {name=l263 lab=cg}
-C {lab_pin.sym} 3220 -570 0 1 {name=l264 lab=vss}
+C {lab_pin.sym} 3220 -630 0 1 {name=l283 lab=cg}
+C {lab_pin.sym} 3220 -570 0 1 {name=l284 lab=vss}
 T {wire load estimate} 3240 -610 0 0 0.2 0.2 {}
 C {capa.sym} 3340 -600 0 0 {name=CW8 m=1 value=2f}
-C {lab_pin.sym} 3340 -630 0 1 {name=l265 lab=vg}
-C {lab_pin.sym} 3340 -570 0 1 {name=l266 lab=vss}
+C {lab_pin.sym} 3340 -630 0 1 {name=l285 lab=vg}
+C {lab_pin.sym} 3340 -570 0 1 {name=l286 lab=vss}
 T {wire load estimate} 3360 -610 0 0 0.2 0.2 {}
 C {capa.sym} 3460 -600 0 0 {name=CW9 m=1 value=2f}
-C {lab_pin.sym} 3460 -630 0 1 {name=l267 lab=zi}
-C {lab_pin.sym} 3460 -570 0 1 {name=l268 lab=vss}
+C {lab_pin.sym} 3460 -630 0 1 {name=l287 lab=zi}
+C {lab_pin.sym} 3460 -570 0 1 {name=l288 lab=vss}
 T {wire load estimate} 3480 -610 0 0 0.2 0.2 {}
 C {capa.sym} 3580 -600 0 0 {name=CW10 m=1 value=2f}
-C {lab_pin.sym} 3580 -630 0 1 {name=l269 lab=ph}
-C {lab_pin.sym} 3580 -570 0 1 {name=l270 lab=vss}
+C {lab_pin.sym} 3580 -630 0 1 {name=l289 lab=ph}
+C {lab_pin.sym} 3580 -570 0 1 {name=l290 lab=vss}
 T {wire load estimate} 3600 -610 0 0 0.2 0.2 {}
 C {capa.sym} 3700 -600 0 0 {name=CW11 m=1 value=2f}
-C {lab_pin.sym} 3700 -630 0 1 {name=l271 lab=gh}
-C {lab_pin.sym} 3700 -570 0 1 {name=l272 lab=vss}
+C {lab_pin.sym} 3700 -630 0 1 {name=l291 lab=gh}
+C {lab_pin.sym} 3700 -570 0 1 {name=l292 lab=vss}
 T {wire load estimate} 3720 -610 0 0 0.2 0.2 {}
 C {capa.sym} 3820 -600 0 0 {name=CW12 m=1 value=2f}
-C {lab_pin.sym} 3820 -630 0 1 {name=l273 lab=dh}
-C {lab_pin.sym} 3820 -570 0 1 {name=l274 lab=vss}
+C {lab_pin.sym} 3820 -630 0 1 {name=l293 lab=dh}
+C {lab_pin.sym} 3820 -570 0 1 {name=l294 lab=vss}
 T {wire load estimate} 3840 -610 0 0 0.2 0.2 {}
 C {capa.sym} 3940 -600 0 0 {name=CW13 m=1 value=2f}
-C {lab_pin.sym} 3940 -630 0 1 {name=l275 lab=ch}
-C {lab_pin.sym} 3940 -570 0 1 {name=l276 lab=vss}
+C {lab_pin.sym} 3940 -630 0 1 {name=l295 lab=ch}
+C {lab_pin.sym} 3940 -570 0 1 {name=l296 lab=vss}
 T {wire load estimate} 3960 -610 0 0 0.2 0.2 {}
 C {capa.sym} 4060 -600 0 0 {name=CW14 m=1 value=2f}
-C {lab_pin.sym} 4060 -630 0 1 {name=l277 lab=kd}
-C {lab_pin.sym} 4060 -570 0 1 {name=l278 lab=vss}
+C {lab_pin.sym} 4060 -630 0 1 {name=l297 lab=kd}
+C {lab_pin.sym} 4060 -570 0 1 {name=l298 lab=vss}
 T {wire load estimate} 4080 -610 0 0 0.2 0.2 {}
 C {capa.sym} 4180 -600 0 0 {name=CW15 m=1 value=2f}
-C {lab_pin.sym} 4180 -630 0 1 {name=l279 lab=tm}
-C {lab_pin.sym} 4180 -570 0 1 {name=l280 lab=vss}
+C {lab_pin.sym} 4180 -630 0 1 {name=l299 lab=tm}
+C {lab_pin.sym} 4180 -570 0 1 {name=l300 lab=vss}
 T {wire load estimate} 4200 -610 0 0 0.2 0.2 {}
+C {capa.sym} 4300 -600 0 0 {name=CW16 m=1 value=2f}
+C {lab_pin.sym} 4300 -630 0 1 {name=l301 lab=kp}
+C {lab_pin.sym} 4300 -570 0 1 {name=l302 lab=vss}
+T {wire load estimate} 4320 -610 0 0 0.2 0.2 {}
 N -20 -660 -20 -460 {lab=bank}
 N 140 -660 140 -460 {lab=bank}
 N 180 -1360 180 -1200 {lab=irp}
@@ -494,3 +531,5 @@ N 5120 -1330 5120 -1230 {lab=gh}
 N 5120 -1170 5120 -1070 {lab=dh}
 N 5320 -1330 5320 -1070 {lab=ch}
 N 5520 -1330 5520 -1070 {lab=kd}
+N 6420 -1330 6420 -1070 {lab=kp}
+N 6620 -1330 6620 -1070 {lab=kp}

@@ -78,7 +78,7 @@ The whole CI run (`.ci/run` on a clean clone of f53a5dc with an empty HOME: pyte
 | gm_slice | xschem/gm_slice.sch, layout/gm_slice.tcl | unit cross-coupled n/p quad with level shifters, mirrored output, second output, enable; drawn in Magic by the script, 92 by 77 um |
 | vdga | spice/vdga.spice | gmA (9 slices), gmB (5, second output to lp), gmC (10, 5 or 1 enabled) |
 | bias_core | xschem/bias_core.sch | constant-gm reference on a fixed rppd Rb, with start-up: I_r and the currents of vcm_buffer and lp_servo |
-| gm_tune | xschem/gm_tune.sch | the tuning loop less its replicas and R_ref: I_r copies, the loop that holds sb, integrator with clamps, bias bank of 28 outputs |
+| gm_tune | xschem/gm_tune.sch | the tuning loop less its replicas and R_ref: I_r copies, the loop that holds sb, integrator with clamps that also feed its input, bias bank of 28 outputs |
 | gm_replica | xschem/gm_replica.sch | replica slice, each device a k-parallel by k-series array (k of 1 to 3) of the slice's own device, always on, schematic with estimated wire loads |
 | ref_taps | xschem/ref_taps.sch | R_ref: an rppd and rhigh string with 32 tap pairs about vcm, picked by a tree of transmission gates on the trim bits |
 | tuning | spice/tuning.spice | bias_core, gm_tune, ref_taps, four gm_replica cells and the reference divider at the tap string's midpoint |
