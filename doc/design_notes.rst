@@ -843,6 +843,17 @@ Margin with every path of the loop
    and 17.7 us (slow_cold) and 14.3 and 18.9 us (slow_hot). sb_loop_pm
    reads 60.9 to 69.1 degrees (fast_cold worst, code 18).
 
+   At the crossings of make crossings the loop bench reads 71.2 to 82.1
+   degrees, worst at ff, 105 C and 3.0 V, code 0. At ss and 105 C with bcs
+   passives Newton missed every code and the settling transient found
+   codes 0 and 18 locked (76.2 and 86.2 degrees), but at code 31 the loop
+   sat 28 mV under ref with the bank at 1.6 uA and the current clamp
+   acting; with the current clamp at twice its trip the headroom clamp
+   held the bank at 2.35 uA instead (scratch op), so the replicas there
+   need more gm than the slices' headroom gives. That code is far from the
+   one the calculator picks with bcs passives, and the case is listed in
+   signoff/pending (crossing_loop_headroom).
+
 bias_core
 ---------
 
