@@ -1,5 +1,8 @@
-ac response at the nominal code against the ideal biquad
+ac response at the corner's trim code against the ideal biquad
 .include benches/filter_bench.inc
+* the calculator's code at each corner: 27 at the slow corners, which run at 3.0 v,
+* 5 at the fast ones, at 3.6 v, and 18 at typical
+.param code={vdd < 3.15 ? 27 : (vdd > 3.45 ? 5 : 18)}
 .include benches/operating_point.inc
 vsignal signal 0 dc 0 ac 1
 rsignal signal in 1k

@@ -220,6 +220,41 @@ Whole-filter decks solved the operating point twice
    every figure as before to four digits (development runs of
    benches/trim.py with the corner's header, extracted slice).
 
+Response at the corners' codes
+   The ac bench judged code 18 at every corner. At each corner's own code
+   (27 at the slow corners, 5 at the fast ones) it read 1.64 dB at slow_hot
+   and 1.50 dB at slow_cold, both LP at 1.94 MHz, against 1 dB, 0.84 and
+   0.77 dB at fast_cold and fast_hot and 0.55 dB at typical (``signoff sim``
+   of the ac bench, extracted slice). At slow_hot, code 27, three parts make
+   the LP error:
+
+   - LP's gain, (1 + gmC R1) C1/C3, follows the code, because gmC does and
+     R1's rppd part does not: +0.64 dB at f0/10 at code 27 and -0.63 dB at
+     code 5. This part comes with the rppd share s of R1eff, and only a
+     smaller share or an R1 that follows the code would shrink it.
+   - vcm's ripple: the outputs' 50 fF loads to vcm inject the outputs'
+     current into vcm, whose buffer had about 6 kohm at 2 MHz. vcm read
+     -45.5 dB of the input at 2 MHz. With those loads to ground instead the
+     same deck read 1.29 dB.
+   - The zero of Rz with C2, which z and so BP and LP carry: BP read
+     +0.87 dB at 1.94 MHz. It is lowest at the slow corners, where Rz C2 is
+     largest after the trim.
+
+   Attempt 1 doubled the buffer's output stage (M6 and M7, 9 to 18 uA):
+   vcm -52 dB at 2 MHz, response 1.41 dB at slow_hot and 1.30 dB at
+   slow_cold, 0.84 and 0.78 dB at the fast corners and 0.39 dB at typical;
+   vcm_buffer_pm 95.0 to 109.7 degrees, bp_psrr 48.0 to 49.6 dB, bp_noise
+   171.3 uV and supply_current 134.6 uA at Q=0.5 (``signoff sim``, extracted
+   slice, the buffer schematic). It was kept. Attempt 2 added a 3.3% larger
+   C3, so that LP's gain sits between the corners' codes: 1.15 and 1.04 dB
+   at slow_hot and slow_cold, but 1.11 and 1.05 dB at fast_cold and
+   fast_hot, where the row holds, so it was not kept. Attempt 3 scaled Rz
+   by R_ref's code ratio (0.794 at code 27, 1.282 at code 5) in scratch
+   decks, standing in for a lead that follows the slices' gm: 1.15 dB at
+   slow_hot and 0.83 dB at fast_cold with attempt 1. Such a lead is the
+   open Q=5 work (q_at_q5), and a design of it is not built. The row stays
+   in signoff/pending with attempt 1's figure.
+
 gm_slice
 --------
 

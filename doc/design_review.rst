@@ -485,3 +485,9 @@ Findings from the project's own runs after the fourth reading.
      - serious
      - Clamps also feed the integrator's input; CI 10 pF, RZ 110 kohm.
      - rows bias_startup, tune_loop_pm at corners' codes
+   * - J2
+     - The ac bench ran code 18 everywhere; at code 27 the response read
+       1.64 dB (slow_hot).
+     - serious
+     - Open: LP's gain follows the code. vcm's buffer stiffened, 1.41 dB.
+     - row response at corners' codes, listed in signoff/pending

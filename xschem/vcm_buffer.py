@@ -25,7 +25,7 @@ s.pmos('MB', 100, -150, '2e-6', '4e-6', 1, d='ibias', g='ibias', s='vdd', b='vdd
 s.rhigh('RN', 100, -50, '0.5e-6', '169e-6', p='ibias', m='pbias', note='bias noise filter, 500 kohm')
 s.mim('CN', 200, -50, '44.7e-6', '44.7e-6', p='vdd', m='pbias', note='pole near 100 khz')
 s.pmos('MT', 300, -150, '12e-6', '4e-6', 6, d='tail', g='pbias', s='vdd', b='vdd', note='tail, 6 units')
-s.pmos('M7', 500, -150, '18e-6', '4e-6', 9, d='vcm', g='pbias', s='vdd', b='vdd', note='second stage load, 9 units')
+s.pmos('M7', 500, -150, '36e-6', '4e-6', 18, d='vcm', g='pbias', s='vdd', b='vdd', note='second stage load, 18 units for 1/gm6 near 2 kohm at 2 mhz')
 
 # input pair and mirror load
 s.text('input stage', 100, 0, 0.3)
@@ -36,7 +36,7 @@ s.nmos('M4', 300, 250, '1e-6', '4e-6', 1, d='out1', g='n1', s='vss', b='vss', no
 
 # output stage and compensation
 s.text('output stage', 500, 0, 0.3)
-s.nmos('M6', 500, 250, '40e-6', '2e-6', 4, d='vcm', g='out1', s='vss', b='vss', note='gm well above the pair for p2')
+s.nmos('M6', 500, 250, '80e-6', '2e-6', 8, d='vcm', g='out1', s='vss', b='vss', note='gm well above the pair for p2, and vcm stiff against the outputs\' loads')
 s.rppd('RZ', 700, 100, '0.5e-6', '19e-6', p='out1', m='zc', note='10 kohm, zero above crossover')
 s.mim('CC', 700, 250, '44.7e-6', '44.7e-6', p='zc', m='vcm', note='3 pf miller')
 

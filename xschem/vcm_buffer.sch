@@ -93,12 +93,12 @@ C {lab_pin.sym} 280 -150 0 0 {name=l48 lab=pbias}
 C {lab_pin.sym} 320 -180 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 320 -150 0 1 {name=l50 lab=vdd}
 T {tail, 6 units} 340 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -150 0 0 {name=M7 l=4e-6 w=18e-6 ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -150 0 0 {name=M7 l=4e-6 w=36e-6 ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -120 0 1 {name=l51 lab=vcm}
 C {lab_pin.sym} 480 -150 0 0 {name=l52 lab=pbias}
 C {lab_pin.sym} 520 -180 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 520 -150 0 1 {name=l54 lab=vdd}
-T {second stage load, 9 units} 540 -110 0 0 0.15 0.15 {}
+T {second stage load, 18 units for 1/gm6 near 2 kohm at 2 mhz} 540 -110 0 0 0.15 0.15 {}
 T {input stage} 100 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 100 0 0 {name=M1 l=1e-6 w=40e-6 ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 130 0 1 {name=l55 lab=n1}
@@ -125,12 +125,12 @@ C {lab_pin.sym} 320 280 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 320 250 0 1 {name=l70 lab=vss}
 T {matches m3} 340 290 0 0 0.15 0.15 {}
 T {output stage} 500 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 250 0 0 {name=M6 l=2e-6 w=40e-6 ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 250 0 0 {name=M6 l=2e-6 w=80e-6 ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 220 0 1 {name=l71 lab=vcm}
 C {lab_pin.sym} 480 250 0 0 {name=l72 lab=out1}
 C {lab_pin.sym} 520 280 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 520 250 0 1 {name=l74 lab=vss}
-T {gm well above the pair for p2} 540 290 0 0 0.15 0.15 {}
+T {gm well above the pair for p2, and vcm stiff against the outputs' loads} 540 290 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 700 100 0 0 {name=RZ w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 70 0 1 {name=l75 lab=out1}
 C {lab_pin.sym} 700 130 0 1 {name=l76 lab=zc}
