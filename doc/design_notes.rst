@@ -878,6 +878,23 @@ Margin with every path of the loop
    and 17.7 us (slow_cold) and 14.3 and 18.9 us (slow_hot). sb_loop_pm
    reads 60.9 to 69.1 degrees (fast_cold worst, code 18).
 
+   Over 30 fixed-seed mismatch samples at code 27 (``signoff sim ... startup
+   --samples 30``) every die started: 13.3 to 14.6 us at slow_hot and 13.0
+   to 14.4 us at slow_cold with the 1 us ramp (sigma 0.28 and 0.29 us), and
+   17.0 to 19.0 us at slow_hot with the 100 us ramp (sigma 0.49 us), which
+   leaves 1.0 us to the row's 20 us. make trimyield was not run again on
+   this revision.
+
+   The five devices that the anti-windup adds to gm_tune come ahead of the
+   slices in the netlist, and mismatch values are drawn in netlist order,
+   so the same 30 seeds are now other dies: q5_sigma read 4.92% (Q 4.71 to
+   5.76) against 4.61%, and lp_offset_sigma 1.46 mV against 1.54 mV (sign-off
+   run on the clean clone). With each sample's draw held, the first six
+   q5mc samples, rerun with CI, RZ and the vcm buffer as they were and
+   MKS's drain taken off ia, read Q 0.10 to 0.12% higher, every one of
+   them, so the move of the spread is the new draw's and not the
+   circuit's.
+
    At the crossings of make crossings the loop bench reads 71.2 to 82.1
    degrees, worst at ff, 105 C and 3.0 V, code 0. At ss and 105 C with bcs
    passives Newton missed every code and the settling transient found
