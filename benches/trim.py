@@ -165,11 +165,13 @@ def main():
     f0_nominal, _ = response("nominal", trim.NOMINAL_CODE, nominal=True)
     code = trim.pick_code(f0_nominal)
 
-    # the untrimmed run's operating point at the corner starts the runs after it; at
+    # the untrimmed run's operating point at the corner starts the trimmed run; at
     # slow_cold newton took 3,000 iterations from the typical nodesets and 26 from it
     f0_untrimmed, _ = response("untrimmed", trim.NOMINAL_CODE, state=True)
-    start = corner_start("untrimmed")
-    f0, q = response("trimmed", code, start=start)
+    f0, q = response("trimmed", code, start=corner_start("untrimmed"), state=True)
+    # the trimmed run's, at the code, starts the rest: at fast_cold from the code-18
+    # state each of them needed gmin stepping, about 3 minutes a run alone on a core
+    start = corner_start("trimmed")
     f0_q05, q_q05 = response("q05", code, q=0.5, start=start)
     f0_q5, q_q5 = response("q5", code, q=5, start=start)
     thd, level = distortion(code, f0, start)

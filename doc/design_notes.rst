@@ -1140,3 +1140,16 @@ ngspice control-block traps
    model's decks use three and read the first and last), an expression can
    be indexed only once ``let`` has assigned it, and after a second noise
    analysis ``setplot noise1`` finds nothing (``setplot previous`` does).
+
+Trim bench over its time-out at fast_cold
+   The clean-clone CI run of 4c0f068 stopped the trim bench at fast_cold
+   after its 15 minutes, so every row that it measures went without a value
+   there. Each run after the untrimmed one started at code 5 from code 18's
+   operating point, where Newton failed and dynamic gmin stepping took about
+   3 minutes a run. Alone on one core, with the CI run's netlist, the bench
+   took 21.7 minutes. The trimmed run now writes its operating point out,
+   and it starts the runs at Q=0.5, at Q=5 and the distortion transient,
+   which then converge directly: 11.2 minutes alone, with the same figures
+   to five digits (f0 494.999 kHz, Q 1.01088, THD -54.56 dB, f0 516.12 and
+   479.93 kHz at Q=0.5 and Q=5). In the CI run its runs took 1.1 to 1.6
+   times their time alone, so the bench's limit is now 25 minutes.
