@@ -1141,7 +1141,7 @@ ngspice control-block traps
    be indexed only once ``let`` has assigned it, and after a second noise
    analysis ``setplot noise1`` finds nothing (``setplot previous`` does).
 
-Trim bench over its time-out at fast_cold
+Benches over their time-outs in CI runs
    The clean-clone CI run of 4c0f068 stopped the trim bench at fast_cold
    after its 15 minutes, so every row that it measures went without a value
    there. Each run after the untrimmed one started at code 5 from code 18's
@@ -1152,4 +1152,12 @@ Trim bench over its time-out at fast_cold
    which then converge directly: 11.2 minutes alone, with the same figures
    to five digits (f0 494.999 kHz, Q 1.01088, THD -54.56 dB, f0 516.12 and
    479.93 kHz at Q=0.5 and Q=5). In the CI run its runs took 1.1 to 1.6
-   times their time alone, so the bench's limit is now 25 minutes.
+   times their time alone, so the bench's limit is now 25 minutes. The CI
+   run of dbb1a02 then stopped q5ring at slow_cold after 8 minutes, where
+   its operating point falls into gmin stepping from the typical nodesets,
+   and the co-simulated power-up after 15; alone they took 5.8 and 12.9
+   minutes. Each bench's limit now leaves room for a loaded run over its
+   longest time alone or in a CI run (q5ring 20 minutes, cosim 40, the
+   model bench 45 after 20 at fast_hot, ac and psrr 15 after 4 and 3.4),
+   and the co-simulated power-up is the first of the project's own rows,
+   so that it starts beside the other benches rather than alone at the end.
