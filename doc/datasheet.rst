@@ -19,7 +19,8 @@ With R1eff = R1 + 1/gmC and C1' = C1 plus the capacitance of node n,
    Q = \omega_0 R_{1eff} C_1'.
 
 HP has the gain C1/C1', BP at z has the gain -Q^2/beta = -Q at f0, and LP has
-the gain -gmC R1eff C1/C3, which is 1 by design in every Q setting.
+the gain -gmC R1eff C1/C3, which is 1 by design in every Q setting at code 18
+and moves with the trim code (Limitations).
 
 Pins
 ----
@@ -162,8 +163,8 @@ Trim procedure:
    nearest 498 kHz. The target sits 2 kHz low because on an earlier cut of
    the replica cell the fast corners landed 0.5 to 0.8% above their
    prediction at 27 C, and f0 at Q=0.5 sits about 4.4% above f0 at Q=1. In
-   the CI run of f53a5dc they land +0.01% (fast_cold) and -0.24%
-   (fast_hot) from it, and f0 at Q=0.5 reads at most 516.3 kHz, so the
+   the CI run of 4173a46 they land +0.02% (fast_cold) and -0.23%
+   (fast_hot) from it, and f0 at Q=0.5 reads at most 516.1 kHz, so the
    2 kHz no longer buys margin that a row needs.
 3. Write that code through the control register. It is then held over
    supply and temperature.
@@ -210,7 +211,7 @@ against 500 kHz, the two between against the figure before them; the
 calculator aims at 498 kHz. The nominal f0 and the
 extracted f0 come from the trim bench and the model's figures from the
 model bench, both in the sign-off run of the clean-clone CI run of commit
-f53a5dc (extracted slice, other blocks schematic).
+4173a46 (extracted slice, other blocks schematic).
 
 .. list-table:: f0 after trim, Q=1
    :header-rows: 1
@@ -224,39 +225,39 @@ f53a5dc (extracted slice, other blocks schematic).
      - f0 extracted, error
    * - typical
      - 18
-     - 495.28 kHz
-     - -0.94%
-     - -0.14%
-     - +0.14%
-     - 495.28 kHz, -0.94%
+     - 495.20 kHz
+     - -0.96%
+     - -0.12%
+     - +0.12%
+     - 495.20 kHz, -0.96%
    * - slow_cold
      - 27
-     - 406.65 kHz
-     - -1.19%
-     - -0.48%
-     - +0.12%
-     - 492.23 kHz, -1.55%
+     - 406.55 kHz
+     - -1.22%
+     - -0.46%
+     - +0.09%
+     - 492.07 kHz, -1.59%
    * - slow_hot
      - 27
-     - 406.65 kHz
-     - -1.19%
-     - -1.05%
-     - +0.13%
-     - 489.48 kHz, -2.10%
+     - 406.55 kHz
+     - -1.22%
+     - -1.03%
+     - +0.09%
+     - 489.27 kHz, -2.15%
    * - fast_cold
      - 5
-     - 616.38 kHz
-     - -0.99%
-     - -0.17%
-     - +0.17%
-     - 495.08 kHz, -0.98%
+     - 616.21 kHz
+     - -1.02%
+     - -0.14%
+     - +0.16%
+     - 495.00 kHz, -1.00%
    * - fast_hot
      - 5
-     - 616.38 kHz
-     - -0.99%
-     - -0.42%
-     - +0.19%
-     - 493.88 kHz, -1.22%
+     - 616.21 kHz
+     - -1.02%
+     - -0.40%
+     - +0.17%
+     - 493.77 kHz, -1.25%
 
 These are nominal dies. Over mismatch the replicas add a static error of
 3.14% sigma at typical, code 18, and 4.47% at slow_cold, code 27
@@ -264,7 +265,9 @@ These are nominal dies. Over mismatch the replicas add a static error of
 die, so it is trimmed out with f0 and takes from the string's spare. Its
 change with temperature and supply is not trimmed out: over 30 mismatch
 samples a corner, each trimmed at 3.3 V and 27 C (make trimyield,
-doc/records/trimyield.txt), every die locked and started, and 119 of 120
+doc/records/trimyield.txt, run before the tuning loop's clamps fed its
+input and before the start-up bench took the corners' codes), every die
+locked and started, and 119 of 120
 landed within 485 to 515 kHz; at slow_cold the trimmed f0 spread by 1.0%
 sigma about the calculator's prediction, and one die landed at 484.56 kHz.
 The replicas' static error is still over its 2 to 3% target and is listed
@@ -274,7 +277,7 @@ Performance
 -----------
 
 Every figure below is from the sign-off run (`signoff run
-signoff/dowsefilter.toml`) of the clean-clone CI run of commit f53a5dc
+signoff/dowsefilter.toml`) of the clean-clone CI run of commit 4173a46
 unless the source says otherwise. "Extracted slice" means the 24 signal
 slices are simulated from gm_slice's extracted layout, with every other
 block, the replica cell and the tap string among them, from its schematic;
@@ -293,8 +296,8 @@ bcs passives, -40 and 105 C).
      - source
    * - f0 at Q=1, trimmed
      - 485 to 515 kHz
-     - 495.3 kHz
-     - 489.5 kHz at slow_hot, 495.3 kHz at typical
+     - 495.2 kHz
+     - 489.3 kHz at slow_hot, 495.2 kHz at typical
      - extracted slice
    * - Q at Q=1, trimmed
      - 0.88 to 1.12
@@ -303,104 +306,109 @@ bcs passives, -40 and 105 C).
      - extracted slice
    * - sigma Q/Q at Q=5
      - 4%
-     - 4.61% over 30 samples (missed)
+     - 4.92% over 30 samples (missed)
      - typical only
      - schematic mismatch, extracted slice
    * - LP offset sigma
      - 3 mV
-     - 1.54 mV over 30 samples
+     - 1.46 mV over 30 samples
      - typical only
      - schematic mismatch, extracted slice
    * - BP noise at Q=1, 1 kHz to 5 MHz
      - 250 uV
-     - 172.5 uV
+     - 171.3 uV
      - typical only
      - .noise, extracted slice
    * - BP THD at Q=1, 100 mV at f0
      - -30 dB
-     - -56.4 dB
-     - -54.5 dB at fast_cold
+     - -56.5 dB
+     - -54.6 dB at fast_cold
      - extracted slice
    * - supply current, Q=0.5 / 1 / 5
      - 180 uA
-     - 125.0 / 108.4 / 95.1 uA
+     - 134.6 / 118.0 / 104.7 uA
      - typical only
      - extracted slice
-   * - BP PSRR at 100 kHz (stretch)
+   * - BP PSRR at 100 kHz (stretch), supply to bp against vcm
+       (output-referred)
      - 40 dB
-     - 48.6 dB
-     - 47.6 dB at fast_cold
+     - 49.3 dB
+     - 48.0 dB at fast_cold; divided by the BP gain at 100 kHz
+       (input-referred) it falls below 40 dB, 35.3 dB at typical, where
+       the ac bench passes -13.95 dB at 100 kHz
      - extracted slice
    * - untrimmed f0, code 18 (stretch)
      - 375 to 625 kHz
-     - 495.3 kHz
-     - 404.2 kHz at slow_hot, 618.1 kHz at fast_cold
+     - 495.2 kHz
+     - 404.1 kHz at slow_hot, 618.0 kHz at fast_cold
      - extracted slice
-   * - HP, BP, LP against the ideal, f0/4 to 4 f0
+   * - HP, BP, LP against the ideal, f0/4 to 4 f0, at the corners' codes
      - 1 dB
-     - 0.55 dB
-     - 0.65 dB at slow_hot
+     - 0.39 dB
+     - 1.41 dB at slow_hot and 1.30 dB at slow_cold (missed), 0.84 dB at
+       fast_cold
      - extracted slice
    * - BP gain error, coil drive
      - 0.5 dB
-     - 0.17 dB
+     - 0.18 dB
      - typical only
      - extracted slice
-   * - bias start-up
+   * - bias start-up, at the corners' codes
      - 20 us
-     - 12.8 us (1 us ramp), 13.3 us (100 us ramp)
-     - 19.5 us at slow_hot, 100 us ramp
+     - 9.7 us (1 us ramp), 14.5 us (100 us ramp)
+     - 17.7 us at slow_hot, 100 us ramp
      - extracted slice
    * - vcm buffer phase margin
      - 60 deg
-     - 89.4 deg
-     - 83.2 deg at fast_hot
+     - 101.8 deg
+     - 95.0 deg at fast_hot
      - schematic
    * - LP servo phase margin, both modes
      - 60 deg
      - 81.1 deg
      - 71.8 deg at fast_hot
      - extracted slice (gmB's slices)
-   * - tuning loop phase margin, codes 0, 18 and 31
+   * - tuning loop phase margin, broken in the bank's gate line, codes 0,
+       18, 31 and the corner's own
      - 60 deg
-     - 76.6 deg (code 0)
-     - 67.4 deg at fast_cold, code 0
+     - 76.9 deg (code 0)
+     - 69.3 deg at fast_cold, code 0
      - extracted slice
    * - sb loop phase margin, code 18 (own)
      - 60 deg
-     - 66.1 deg
-     - 61.2 deg at fast_cold
+     - 65.9 deg
+     - 60.9 deg at fast_cold
      - schematic (tuning level)
    * - model f0 against the transistors, Q=1
      - 2%
-     - 0.14%
-     - 0.19% at fast_hot
+     - 0.12%
+     - 0.17% at fast_hot
      - model against extracted slice
    * - model Q against the transistors, Q=1 (own)
      - none
-     - 0.22%
-     - 0.33% at fast_hot
+     - 0.14%
+     - 0.32% at fast_hot
      - model against extracted slice
    * - Q=5 ring-down, code 18 (own)
      - 4 to 6
      - 4.86
-     - 4.38 at slow_cold, 5.62 at fast_hot
+     - 4.37 at slow_cold, 5.61 at fast_hot
      - extracted slice
    * - f0 and Q at Q=0.5, trimmed (own)
      - 475 to 525 kHz, 0.44 to 0.56
-     - 515.6 kHz, 0.484
-     - 516.3 kHz and 0.477 at fast_cold
+     - 515.5 kHz, 0.484
+     - 516.1 kHz and 0.478 at fast_cold
      - extracted slice
    * - f0 and Q at Q=5, trimmed (own)
      - 475 to 525 kHz, 4 to 6
-     - 482.9 kHz, 5.10
-     - 478.9 kHz at fast_hot, Q 3.90 at slow_cold and 7.18 at fast_hot
+     - 482.8 kHz, 5.09
+     - 478.8 kHz at fast_hot, Q 3.90 at slow_cold and 7.17 at fast_hot
        (Q missed)
      - extracted slice
    * - LP settling after power-up (own)
      - 1000 us
-     - 418 us
-     - 660 us at slow_hot
+     - 420 us
+     - 661 us at slow_hot
      - extracted slice
    * - one slice's gm sigma/mean, main output (own)
      - 3%
@@ -409,7 +417,7 @@ bcs passives, -40 and 105 C).
      - schematic mismatch, extracted slice
    * - f0 step through the co-simulated register, code 18 to 31 at Q=5 (own)
      - 3%
-     - 0.04% (478.9 to 632.6 kHz)
+     - 0.03% (478.8 to 632.6 kHz)
      - typical only
      - extracted slice, register in Icarus
    * - register testbench failures, unknown outputs after reset
@@ -443,11 +451,13 @@ loop's own current, the ladder at the code, R1 through the decoder and the
 kit's capacitors, all at the corner's own supply and temperature, and then
 compares the model's f0 and Q at Q=1 with the whole filter's ac at the code
 the calculator picks. The model also gives the BP noise from the slices',
-the resistors' and the vcm buffer's noise densities: 172.4 uV at typical
-(make model_records on this circuit) against the noise bench's 172.5 uV.
+the resistors' and the vcm buffer's noise densities: 171.4 uV at typical
+(model bench, sign-off run) against the noise bench's 171.3 uV.
 
 Records that take longer than CI are make targets, and their tables are
-kept in doc/records:
+kept in doc/records. They were made before the tuning loop's anti-windup
+and the vcm buffer's wider output stage, and were not run again on this
+revision:
 
 .. list-table::
    :header-rows: 1
@@ -487,11 +497,21 @@ slice, unless the title says otherwise).
 Limitations
 -----------
 
-- Q at the Q=5 setting moves from 3.84 to 7.13 over the corners, with the
-  process corner's trim code, and its mismatch sigma is 6.33%. Both are
-  missed after three recorded attempts each (design notes).
-- At slow_cold the tuning loop does not lock in 7 of 30 mismatch samples,
-  whose replicas need more gm than the slice gives there.
+- Q at the Q=5 setting moves from 3.90 to 7.17 over the corners, with the
+  process corner's trim code, and its mismatch sigma is 4.92% over 30
+  samples, both from the sign-off run above. Both are missed after three
+  recorded attempts each (design notes).
+- LP's gain (1 + gmC R1) C1/C3 follows the trim code, since gmC does and
+  R1's rppd part does not: +0.64 dB at the slow corners' code 27 and
+  -0.63 dB at the fast corners' code 5. With the zero of Rz and C2 toward
+  4 f0, the response against the ideal reads 1.41 dB at slow_hot and
+  1.30 dB at slow_cold, over the 1 dB limit; it is missed after three
+  recorded attempts (design notes).
+- Over 30 mismatch samples at each slow and fast corner every die locked
+  and started (make trimyield, a record made before this revision's tuning
+  loop changes and not run again), and one of 120 landed under 485 kHz
+  (484.56 kHz at slow_cold), from the replicas' static error, which is
+  over its 2 to 3% target.
 - vcm settles with a time constant of about 60 us after a supply ramp (cosim
   bench, development runs at typical).
 - Current-mode outputs are not part of this IP.

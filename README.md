@@ -30,46 +30,46 @@ The input limits keep w, the largest internal swing, within 100 mV.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/dowsefilter.toml`, in the clean-clone CI run of commit f53a5dc (the commits after it change documents and the pending list alone), in which gm_slice (the 24 signal slices) is simulated from its extracted layout and every other block, the replica cell and the tap string among them, from its schematic; signoff's table calls these figures schematic because the other blocks are. The register's rows come from Icarus and from the OpenROAD flow in the same run, and the model's row sets the model against the extracted slice. "pending" marks a row that is not met, and signoff/pending gives the reason. The corners are those of the specification (typical: tt, 3.3 V, 27 C; slow_cold and slow_hot: ss, 3.0 V, wcs passives, -40 and 105 C; fast_cold and fast_hot: ff, 3.6 V, bcs passives, -40 and 105 C).
+Every figure below comes from one `signoff run signoff/dowsefilter.toml`, in the clean-clone CI run of commit 4173a46 (the commits after it change documents alone), in which gm_slice (the 24 signal slices) is simulated from its extracted layout and every other block, the replica cell and the tap string among them, from its schematic; signoff's table calls these figures schematic because the other blocks are. The register's rows come from Icarus and from the OpenROAD flow in the same run, and the model's row sets the model against the extracted slice. "pending" marks a row that is not met, and signoff/pending gives the reason. The corners are those of the specification (typical: tt, 3.3 V, 27 C; slow_cold and slow_hot: ss, 3.0 V, wcs passives, -40 and 105 C; fast_cold and fast_hot: ff, 3.6 V, bcs passives, -40 and 105 C).
 
 | Row | Limit | Result | Worst | Status |
 |---|---|---|---|---|
-| f0 at Q=1, trimmed (f0_trimmed) | 485 to 515 kHz | 489.5 to 495.3 kHz (codes 27, 18 and 5) | slow_hot | met |
+| f0 at Q=1, trimmed (f0_trimmed) | 485 to 515 kHz | 489.3 to 495.2 kHz (codes 27, 18 and 5) | slow_hot | met |
 | Q at Q=1, trimmed (q_at_q1) | 0.88 to 1.12 | 0.985 to 1.020 | fast_hot | met |
-| sigma Q/Q at Q=5 (q5_sigma) | at most 4% | 4.61% over 30 samples (Q 4.49 to 5.67) | typical | pending: missed |
-| LP offset sigma (lp_offset_sigma) | at most 3 mV | 1.54 mV over 30 samples | typical | met |
-| BP noise at Q=1, 1 kHz to 5 MHz (bp_noise) | at most 250 uV | 172.5 uV | typical | met |
-| BP THD at Q=1, 100 mV at f0 (bp_thd) | at most -30 dB | -54.5 to -57.3 dB | fast_cold | met |
-| supply current (supply_current) | at most 180 uA | 125.0 uA at Q=0.5, 95.1 to 125.0 over the Q settings | typical | met |
-| BP PSRR at 100 kHz (bp_psrr, stretch) | at least 40 dB | 47.6 to 48.9 dB | fast_cold | met |
-| untrimmed f0 (f0_untrimmed, stretch) | 375 to 625 kHz | 404.2 to 618.1 kHz | fast_cold | met |
-| BP gain from the coil drive (bp_transient) | at most 0.5 dB | 0.17 dB | typical | met |
-| HP, BP, LP against the ideal (response) | at most 1 dB | 0.47 to 0.65 dB | slow_hot | met |
-| bias start-up (bias_startup) | at most 20 us | 10.0 to 19.5 us | slow_hot, 100 us ramp | met |
-| vcm buffer phase margin (vcm_buffer_pm) | at least 60 deg | 83.2 to 96.3 deg | fast_hot | met |
+| sigma Q/Q at Q=5 (q5_sigma) | at most 4% | 4.92% over 30 samples (Q 4.71 to 5.76) | typical | pending: missed |
+| LP offset sigma (lp_offset_sigma) | at most 3 mV | 1.46 mV over 30 samples | typical | met |
+| BP noise at Q=1, 1 kHz to 5 MHz (bp_noise) | at most 250 uV | 171.3 uV | typical | met |
+| BP THD at Q=1, 100 mV at f0 (bp_thd) | at most -30 dB | -54.6 to -57.4 dB | fast_cold | met |
+| supply current (supply_current) | at most 180 uA | 134.6 uA at Q=0.5, 104.7 to 134.6 over the Q settings | typical | met |
+| BP PSRR at 100 kHz (bp_psrr, stretch) | at least 40 dB | supply to bp against vcm (output-referred), 48.0 to 49.6 dB; divided by the BP gain at 100 kHz (input-referred) it falls below 40 dB, 35.3 dB at typical | fast_cold | met output-referred, missed input-referred |
+| untrimmed f0 (f0_untrimmed, stretch) | 375 to 625 kHz | 404.1 to 618.0 kHz | fast_cold | met |
+| BP gain from the coil drive (bp_transient) | at most 0.5 dB | 0.18 dB | typical | met |
+| HP, BP, LP against the ideal at the corners' codes (response) | at most 1 dB | 0.39 to 1.41 dB (LP at 1.94 MHz at the slow corners) | slow_hot | pending: missed |
+| bias start-up at the corners' codes (bias_startup) | at most 20 us | 5.8 to 17.7 us | slow_hot, 100 us ramp | met |
+| vcm buffer phase margin (vcm_buffer_pm) | at least 60 deg | 95.0 to 109.7 deg | fast_hot | met |
 | LP servo phase margin (lp_servo_pm) | at least 60 deg | 71.8 to 85.1 deg, worst over both modes and the fade | fast_hot | met |
-| tuning loop phase margin (tune_loop_pm) | at least 60 deg | 67.4 to 85.8 deg, worst of codes 0, 18 and 31 (code 0 everywhere) | fast_cold | met |
-| model f0 against the transistors, Q=1 (model_f0) | at most 2% | 0.12 to 0.19% (model against extracted slice) | fast_hot | met |
+| tuning loop phase margin, broken in the bank's gate line (tune_loop_pm) | at least 60 deg | 69.3 to 85.4 deg, worst of codes 0, 18, 31 and the corner's own (code 0 everywhere) | fast_cold | met |
+| model f0 against the transistors, Q=1 (model_f0) | at most 2% | 0.09 to 0.17% (model against extracted slice) | fast_hot | met |
 | register testbench failures (logic_bench) | 0 | 0 of 114 checks (Icarus) | one corner | met |
 | unknown outputs after reset (logic_reset) | 0 | 0 of 202 checks (Icarus) | one corner | met |
 | register setup slack, slow and fast, 5% derate (flow_setup_slack) | at least 0 ns | 38.95 ns (OpenROAD, routed) | slow | met |
 | register hold slack, slow and fast, 5% derate (flow_hold_slack) | at least 0 ns | 0.22 ns (OpenROAD, routed) | fast | met |
 | register route and DRC violations (flow_violations) | 0 | 0; the kit's chip-level density rules are waived, see below | | met |
-| Q=5 ring-down at code 18 (q5_ringdown, own) | 4 to 6 | 4.38 to 5.62 | slow_cold | met |
-| LP settling after power-up (lp_settle, own) | at most 1000 us | 352 to 660 us | slow_hot | met |
-| sb loop phase margin at code 18 (sb_loop_pm, own) | at least 60 deg | 61.2 to 69.3 deg | fast_cold | met |
+| Q=5 ring-down at code 18 (q5_ringdown, own) | 4 to 6 | 4.37 to 5.61 | slow_cold | met |
+| LP settling after power-up (lp_settle, own) | at most 1000 us | 354 to 661 us | slow_hot | met |
+| sb loop phase margin at code 18 (sb_loop_pm, own) | at least 60 deg | 60.9 to 69.1 deg | fast_cold | met |
 | one slice's gm sigma/mean, main output (slice_gm_sigma, own) | at most 3% | 2.68% | typical, 30 samples | met |
-| f0 at Q=0.5, trimmed (f0_q05, own) | 475 to 525 kHz | 510.3 to 516.3 kHz | fast_cold | met |
-| Q at Q=0.5, trimmed (q_at_q05, own) | 0.44 to 0.56 | 0.477 to 0.492 | fast_cold | met |
-| f0 at Q=5, trimmed (f0_q5, own) | 475 to 525 kHz | 478.9 to 482.9 kHz | fast_hot | met |
-| Q at Q=5, trimmed (q_at_q5, own) | 4 to 6 | 3.90 to 7.18 | slow_cold and fast_hot | pending: missed |
-| f0 step through the co-simulated register, code 18 to 31 at Q=5 (trim_step_cosim, own) | at most 3% | 0.04% (478.9 to 632.6 kHz) | typical | met |
+| f0 at Q=0.5, trimmed (f0_q05, own) | 475 to 525 kHz | 510.1 to 516.1 kHz | fast_cold | met |
+| Q at Q=0.5, trimmed (q_at_q05, own) | 0.44 to 0.56 | 0.478 to 0.492 | fast_cold | met |
+| f0 at Q=5, trimmed (f0_q5, own) | 475 to 525 kHz | 478.8 to 482.8 kHz | fast_hot | met |
+| Q at Q=5, trimmed (q_at_q5, own) | 4 to 6 | 3.90 to 7.17 | slow_cold and fast_hot | pending: missed |
+| f0 step through the co-simulated register, code 18 to 31 at Q=5 (trim_step_cosim, own) | at most 3% | 0.03% (478.8 to 632.6 kHz) | typical | met |
 
-The model's Q at Q=1 lies within 0.03 to 0.33% of the transistors' (a figure of the project's own, with no limit). The flow's violation count leaves out the kit deck's 15 global and 800 um-window density and fill-coverage items, which the chip's own fill meets and a 130 um block cannot. This is a waiver, and the flow script prints those items on a line of their own.
+The model's Q at Q=1 lies within 0.03 to 0.32% of the transistors' (a figure of the project's own, with no limit). The flow's violation count leaves out the kit deck's 15 global and 800 um-window density and fill-coverage items, which the chip's own fill meets and a 130 um block cannot. This is a waiver, and the flow script prints those items on a line of their own.
 
 The slice's own configuration, `signoff run signoff/gm_slice.toml`, passes: DRC zero, LVS match, extracted gm at 0.5 uA of bias 2.92 to 4.45 uS over the five corners, and the planted layout fault caught by LVS. The project's kit-rule script (scripts/kit_rules.py) measures LU.b and the wide-metal spacing rules on the slice's GDS and finds no violation.
 
-The whole CI run (`.ci/run` on a clean clone of f53a5dc with an empty HOME: pytest, the kit-rule script, both sign-off runs) took 35.0 minutes on 8 cores, over the 30 minutes that CI aims at: the dowsefilter configuration's benches took 21.9 minutes and its planted faults 12.9, nearly all of it the model bench under the gmA fault, whose corners ran two at a time for 2 to 6 minutes each, its tuned-slice deck stepping from code 18 to codes 13 to 31 and falling back to ngspice's settling transient at four of them. It ended SIGNOFF OPEN for dowsefilter, with q5_sigma and q_at_q5 open, and SIGNOFF PASS for gm_slice. Its three planted faults in the dowsefilter configuration were caught: the register's reset code typed in hex by the testbench (6 failures), the vcm buffer's Miller capacitor ten times too small by vcm_buffer_pm (26.6 deg at fast_cold), and a gmA slice with swapped inputs by model_f0 (13.1 to 13.3% at every corner). `make filter` was not run again on this revision; on the revision before the tap string it took 1.5 minutes on a clean clone, layout and extraction included.
+The whole CI run (`.ci/run` on a clean clone of 4173a46 with an empty HOME: pytest, the kit-rule script, both sign-off runs) took 73.6 minutes on 8 cores, over the 30 minutes that CI aims at: the dowsefilter configuration's benches took 37.8 minutes and its planted faults 35.3, nearly all of that the model bench under the gmA fault, whose corners ran two at a time for 5.5 to 17.7 minutes each, its tuned-slice deck settling the tuning loop by ngspice's transient at four of the five corners. It ended SIGNOFF OPEN for dowsefilter, with q5_sigma, response and q_at_q5 open, and SIGNOFF PASS for gm_slice. Its three planted faults in the dowsefilter configuration were caught: the register's reset code typed in hex by the testbench (6 failures), the vcm buffer's Miller capacitor ten times too small by vcm_buffer_pm (38.5 deg at fast_cold), and a gmA slice with swapped inputs by model_f0 (13.15 to 13.36% at every corner). `make filter` was not run again on this revision; on the revision before the tap string it took 1.5 minutes on a clean clone, layout and extraction included.
 
 ## Blocks
 
