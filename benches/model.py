@@ -250,7 +250,7 @@ def passive_deck():
 
     # two-terminal groups: ac 1 on terminal a, the current through terminal b
     groups = {
-        "c1": (["xc1"], "hp", "in"), "c2": (["xc2a", "xc2b"], "c2", "vss"), "c3": (["xc3"], "lp", "vss"),
+        "c1": (["xc1"], "hp", "in"), "c2": (["xc2a", "xc2b"], "c2", "vss"),
         "cb": (["xcb"], "hp", "w"), "rz": ([n for n in top if re.fullmatch(r"xrzh?\d+", n)], "bp", "c2"),
         "load_hp": (["xload_hp"], "hp", "vcm"), "load_bp": (["xload_bp"], "bp", "vcm"),
         "load_lp": (["xload_lp"], "lp", "vcm"),
@@ -301,6 +301,10 @@ def passive_deck():
     pins = " ".join(f"lt{i} lt{i}_b" for i in range(5))
     lines += [f"xladder vdd 0 mid ltop lbottom {pins} lra lrb ref_taps", "iladder lbottom ltop dc 0 ac 1u"]
     lines += [f"vlt{i} lt{i} 0 0" for i in range(5)] + [f"vlt{i}b lt{i}_b 0 {{vdd}}" for i in range(5)]
+
+    # c3's bank on the same code pins, its top plate at mid-supply
+    lines += [instance(top["xc3"], "c3", {"lp": "c3_a", **{f"t{i}": f"lt{i}" for i in range(5)}}),
+              "vc3a c3_a mid dc 0 ac 1"]
     for code in trim.CODES:
         for index, bit in enumerate(trim.bits(code)):
             control += [f"alter vlt{index} dc={'$&supply' if bit else 0}",
@@ -308,6 +312,7 @@ def passive_deck():
         control += ["op", "if (abs(v(lra) - v(mid)) gt 0.02) | (abs(v(lrb) - v(mid)) gt 0.02)",
                     f"  echo \"error: the ladder left mid-supply at code {code}\"", "  quit 1", "end"]
         control += ac_point("1k", [(f"ladder_{code}", "(v(lra) - v(lrb))/1u")])
+        control += ac_point("500k", [(f"c3_{code}", "-i(vc3a)")])
     lines.insert(4, ".csparam supply={vdd}")
     control += [".endc", ".end"]
     values = ngspice("passives", lines + control)
@@ -315,7 +320,7 @@ def passive_deck():
     def pair(name):
         return complex(values[f"{name}_re"], values[f"{name}_im"])
 
-    result = {name: pair(name).imag / OMEGA for name in ("c1", "c2", "c3", "cb", "load_hp", "load_bp", "load_lp")}
+    result = {name: pair(name).imag / OMEGA for name in ("c1", "c2", "cb", "load_hp", "load_bp", "load_lp")}
     result["rz"] = (1 / pair("rz_low")).real
     result["r1"] = {}
     for q in Q_SETTINGS:
@@ -330,6 +335,7 @@ def passive_deck():
             "end_w": pair(f"{tag}_b_self").imag / OMEGA - line / 3,
         }
     result["ladder"] = {str(code): pair(f"ladder_{code}").real for code in trim.CODES}
+    result["c3"] = {str(code): pair(f"c3_{code}").imag / OMEGA for code in trim.CODES}
     return result
 
 
@@ -381,6 +387,8 @@ def parameters(data, code):
     ladder = passives["ladder"]
     if sorted(ladder, key=int) != [str(c) for c in trim.CODES]:
         raise model.ModelError("the passives hold the tap string at some codes only")
+    if not isinstance(passives["c3"], dict) or sorted(passives["c3"], key=int) != [str(c) for c in trim.CODES]:
+        raise model.ModelError("the passives hold C3's bank at some codes only")
     fields = {name: between(name) for name in ("plus_gain", "minus_gain", "plus_phase", "minus_phase",
                                                "output_conductance", "input_plus", "input_minus", "output",
                                                "second_gain", "second_conductance", "second_on", "second_off",
@@ -390,7 +398,8 @@ def parameters(data, code):
     return model.Parameters(
         slice=piece,
         r1={float(q) if q == "0.5" else int(q): model.Line(**line) for q, line in passives["r1"].items()},
-        c1=passives["c1"], c2=passives["c2"], c3=passives["c3"], cb=passives["cb"], rz=passives["rz"],
+        c1=passives["c1"], c2=passives["c2"], c3=tuple(passives["c3"][str(c)] for c in trim.CODES),
+        cb=passives["cb"], rz=passives["rz"],
         ground=dict(data["wiring"]),
         to_vcm={"n": passives["load_hp"], "z": passives["load_bp"], "x": passives["load_lp"]},
         ladder_taps=tuple(ladder[str(c)] for c in trim.CODES),

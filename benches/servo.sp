@@ -19,7 +19,14 @@ ib1 ib1 0 0.5u
 ib2 ib2 0 0.5u
 ib3 ib3 0 0.5u
 ib4 ib4 0 0.5u
-xc3 x 0 cap_cmim w=61.6u l=61.6u m=1
+* c3 at code 31, its largest, where the margin is least (70.0 deg against
+* 74.2 at code 0, fast_hot)
+xc3 0 x t0 t1 t2 t3 t4 c3_bank
+vt0 t0 0 {vdd}
+vt1 t1 0 {vdd}
+vt2 t2 0 {vdd}
+vt3 t3 0 {vdd}
+vt4 t4 0 {vdd}
 xload x vcm cap_cmim w=5.8u l=5.8u m=1
 cwire x 0 25f
 

@@ -19,8 +19,8 @@ With R1eff = R1 + 1/gmC and C1' = C1 plus the capacitance of node n,
    Q = \omega_0 R_{1eff} C_1'.
 
 HP has the gain C1/C1', BP at z has the gain -Q^2/beta = -Q at f0, and LP has
-the gain -gmC R1eff C1/C3, which is 1 by design in every Q setting at code 18
-and moves with the trim code (Limitations).
+the gain -gmC R1eff C1/C3, which is 1 by design in every Q setting. gmC R1eff
+follows the trim code, so C3 is a bank that the code switches with it (Trim).
 
 Pins
 ----
@@ -148,7 +148,14 @@ rppd part does not, so to first order
 
    \frac{f_0(\mathrm{code})}{f_0(18)} = \frac{1}{\sqrt{r\,(s + (1-s)\,r)}}
 
-and Q moves by at most +4% and -3% over the codes that the corners need. The
+and Q moves by at most +4% and -3% over the codes that the corners need.
+LP's gain goes as (1 + gmC R1) C1/C3 and so as (1 + 0.44/r), from -0.81 dB
+at code 0 to +0.99 dB at code 31 against code 18 with a fixed C3. C3 is
+therefore a fixed 5.07 pF and five binary-weighted capacitors of 39.3 fF to
+629 fF, each with an nMOS switch to vss at its bottom plate, driven by the
+trim bits. That line in the code meets (1 + 0.44/r) within 1.7% at every
+code, so the code moves LP's gain by at most 0.3 dB, where a fixed C3
+would let it move by 1.8 dB. The
 half step of f0 is 0.84% at code 0 and 1.04% at code 31, and the corners'
 codes (27 at the slow corners, 5 at the fast ones) leave 12.8% and 10.0% of
 r to the string's ends for the replicas' static error, which a die carries
@@ -445,12 +452,12 @@ Model
 dowsefilter.model solves the small-signal network of the biquad: the three
 transconductors as counts of one slice with their tracking errors, each
 slice's output conductance, excess phase and terminal capacitances, R1 as a
-distributed RC line, Cb, Rz in series with C2, C3 and the servo at x, and the
-tuned gm from the ladder. The model bench measures the slice at the tuning
-loop's own current, the ladder at the code, R1 through the decoder and the
-kit's capacitors, all at the corner's own supply and temperature, and then
-compares the model's f0 and Q at Q=1 with the whole filter's ac at the code
-the calculator picks. The model also gives the BP noise from the slices',
+distributed RC line, Cb, Rz in series with C2, C3's bank at the code and
+the servo at x, and the tuned gm from the ladder. The model bench measures
+the slice at the tuning loop's own current, the ladder and C3's bank at
+every code, R1 through the decoder and the kit's capacitors, all at the
+corner's own supply and temperature, and then compares the model's f0 and
+Q at Q=1 with the whole filter's ac at the code the calculator picks. The model also gives the BP noise from the slices',
 the resistors' and the vcm buffer's noise densities: 171.4 uV at typical
 (model bench, sign-off run) against the noise bench's 171.3 uV.
 
@@ -480,7 +487,9 @@ Curves
 ------
 
 Made by `make plots`, which runs the benches it plots (typical, extracted
-slice, unless the title says otherwise).
+slice, unless the title says otherwise). They were made on commit
+3f3b11f, before the tap string, the replica cell, the tuning loop's
+anti-windup and C3's bank, and make plots was not run again since.
 
 .. image:: plots/responses.png
 
@@ -501,12 +510,12 @@ Limitations
   process corner's trim code, and its mismatch sigma is 4.92% over 30
   samples, both from the sign-off run above. Both are missed after three
   recorded attempts each (design notes).
-- LP's gain (1 + gmC R1) C1/C3 follows the trim code, since gmC does and
-  R1's rppd part does not: +0.64 dB at the slow corners' code 27 and
-  -0.63 dB at the fast corners' code 5. With the zero of Rz and C2 toward
-  4 f0, the response against the ideal reads 1.41 dB at slow_hot and
-  1.30 dB at slow_cold, over the 1 dB limit; it is missed after three
-  recorded attempts (design notes).
+- The zero of Rz with C2 raises BP toward 4 f0 most at the slow corners,
+  where Rz C2 is largest after the trim, because Rz does not follow the
+  trim code as the slices' gm does. The response against the ideal
+  reads 0.90 dB at slow_hot and 0.87 dB at slow_cold, BP at 1.94 MHz,
+  against the 1 dB limit (``signoff sim`` of the ac bench, extracted
+  slice).
 - Over 30 mismatch samples at each slow and fast corner every die locked
   and started (make trimyield, a record made before this revision's tuning
   loop changes and not run again), and one of 120 landed under 485 kHz

@@ -252,8 +252,43 @@ Response at the corners' codes
    by R_ref's code ratio (0.794 at code 27, 1.282 at code 5) in scratch
    decks, standing in for a lead that follows the slices' gm: 1.15 dB at
    slow_hot and 0.83 dB at fast_cold with attempt 1. Such a lead is the
-   open Q=5 work (q_at_q5), and a design of it is not built. The row stays
-   in signoff/pending with attempt 1's figure.
+   open Q=5 work (q_at_q5), and a design of it is not built.
+
+   Attempt 4 mends the first part where it arises. C3 sits outside the
+   loop and sets LP's gain alone, so it follows the code as (1 + gmC R1)
+   does: a fixed 5.07 pF and five binary-weighted capacitors switched to
+   vss by the trim bits (c3_bank). R1 was not made to follow the code,
+   because it is three segments with Q bypasses in the loop, and switches
+   in series with them would add their resistance to Q. With attempt 1 the
+   ac bench read 0.90 dB at slow_hot and 0.87 dB at slow_cold, both BP at
+   1.94 MHz, 0.56 and 0.52 dB at fast_cold and fast_hot and 0.39 dB at
+   typical. LP's gain at f0/10 read -0.17 dB at typical and -0.07 to
+   +0.04 dB at the other corners (``signoff sim`` of the ac bench,
+   extracted slice). What is left at the slow corners is the third part,
+   the zero of Rz with C2. The servo's margin is least at the bank's
+   largest value, 70.0 degrees at code 31 against 74.2 at code 0 at
+   fast_hot (servo bench), so the servo bench runs code 31.
+   Before the nodesets were made again, the ac bench at slow_cold fell
+   from gmin and source stepping into ngspice's transient operating point
+   and reached a dead state (vcm at 5 mV), since the bank's nodes had no
+   nodeset. Attempt 4 is kept, and the row is met.
+
+   At the crossings (``signoff sim`` of the crossings configuration, the
+   servo and ac benches only) the servo read 64.0 to 85.1 degrees at code
+   31, and the ac bench 0.56 to 0.87 dB at three crossings. At ss, 105 C
+   and bcs passives the ac bench found no working state, at code 27 (the
+   supply's pick, where the loop runs out of headroom, supply 313 uA) nor
+   at code 18, where gmin stepping and ngspice's transient operating point
+   both ended with vcm at 9 mV. The revision before the bank reached the
+   working state there at code 18 only after true gmin stepping. The
+   filter does power up at that crossing from a 1 us supply ramp, with
+   lpsettle at 391.6 us at code 18, and no slower ramp was run there. The
+   case is listed in signoff/pending (crossing_ac_operating_point).
+
+   A pMOS on each bit that tied an off bit's plate to lp, so that no plate
+   floats, made the nodesets' own typical run fall into the same dead state
+   at Q=1 and run past 8 minutes at Q=0.5 and 5 (make nodesets). It was
+   taken out, and an off plate is held by its switch's leakage.
 
 gm_slice
 --------

@@ -489,5 +489,6 @@ Findings from the project's own runs after the fourth reading.
      - The ac bench ran code 18 everywhere; at code 27 the response read
        1.64 dB (slow_hot).
      - serious
-     - Open: LP's gain follows the code. vcm's buffer stiffened, 1.41 dB.
-     - row response at corners' codes, listed in signoff/pending
+     - C3 follows the code as LP's gain (1 + gmC R1) does; vcm's buffer
+       stiffened. 0.90 dB.
+     - row response at corners' codes; row lp_servo_pm at code 31

@@ -74,7 +74,7 @@ class Parameters:
     r1: dict                         # Q setting -> Line
     c1: float
     c2: float
-    c3: float
+    c3: tuple                        # c3 at every code, F
     cb: float
     rz: float
     ground: dict                     # node -> wiring and plate capacitance to vss
@@ -107,6 +107,14 @@ def ladder(parameters, code):
     trim.bits(code)
     anchor_code, anchor = parameters.r_ref_anchor
     return anchor * taps[code] / taps[anchor_code]
+
+
+def lp_capacitance(parameters, code):
+    """C3's bank at a code."""
+    if len(parameters.c3) != len(trim.CODES) or not all(value > 0 for value in parameters.c3):
+        raise ModelError(f"C3 needs a positive capacitance at each of {len(trim.CODES)} codes")
+    trim.bits(code)
+    return parameters.c3[code]
 
 
 def residue(parameters, code):
@@ -189,7 +197,7 @@ def admittance(parameters, q, code, freq):
     _stamp(matrix, vin, n, s * parameters.c1)
     _stamp(matrix, z, c2, np.full_like(s, 1 / parameters.rz))
     _stamp(matrix, c2, None, s * parameters.c2)
-    _stamp(matrix, x, None, s * parameters.c3)
+    _stamp(matrix, x, None, s * lp_capacitance(parameters, code))
     for name, capacitance in parameters.ground.items():
         _stamp(matrix, node[name], None, s * capacitance)
     for name, capacitance in parameters.to_vcm.items():

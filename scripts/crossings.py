@@ -14,7 +14,7 @@ BLOCKS = [
     ("gm_slice", "signoff/crossings/gm_slice.toml", "slicegm"),
     ("bias_core, gm_tune", "signoff/crossings/dowsefilter.toml", "tuneloop"),
     ("vcm_buffer", "signoff/crossings/dowsefilter.toml", "vcmbuf"),
-    ("lp_servo", "signoff/crossings/dowsefilter.toml", "servo"),
+    ("lp_servo, c3_bank", "signoff/crossings/dowsefilter.toml", "servo"),
     ("dowsefilter", "signoff/crossings/dowsefilter.toml", "ac"),
 ]
 

@@ -36,7 +36,8 @@ xrzh2 rz2 c2 vss rhigh w=1e-6 l=0.61e-6 b=0 m=1
 xrz3 bp rz3 vss rppd w=0.5e-6 l=23.64e-6 b=0 m=1
 xrzh3 rz3 c2 vss rhigh w=1e-6 l=0.61e-6 b=0 m=1
 
-xc3 lp vss cap_cmim w=61.6u l=61.6u m=1
+* c3 follows the code, so that lp's gain stays put as gmC does
+xc3 vss lp t0 t1 t2 t3 t4 c3_bank
 
 * cb across r1 cancels the lag of w, sized on q at q=5
 xcb hp w cap_cmim w=20u l=20u m=1

@@ -30,7 +30,7 @@ def ideal_parameters(phase=1e-9, rz=1e-3, **changes):
                        second_on=0, second_off=0, idle=0)
     values = dict(slice=unit, r1={0.5: model.Line(11.9e3, 1e-30), 1: model.Line(23.9e3, 1e-30),
                                   5: model.Line(119e3, 1e-30)},
-                  c1=4e-12, c2=10.3e-12, c3=5.7e-12, cb=0, rz=rz, ground={}, to_vcm={},
+                  c1=4e-12, c2=10.3e-12, c3=(5.7e-12,) * 32, cb=0, rz=rz, ground={}, to_vcm={},
                   ladder_taps=tuple(6 * 67.5e3 * trim.ladder_ratio(code) for code in trim.CODES),
                   r_ref_anchor=(18, 67.5e3), residue={18: 0.0})
     values.update(changes)
@@ -84,6 +84,23 @@ def test_ladder_anchors_on_another_code():
 def test_short_or_bad_tap_table_fails(taps):
     with pytest.raises(model.ModelError):
         model.ladder(ideal_parameters(ladder_taps=taps), 5)
+
+
+def test_lp_gain_takes_c3_at_the_code():
+    plain = ideal_parameters()
+    doubled = ideal_parameters(c3=tuple(11.4e-12 if code == 27 else 5.7e-12 for code in trim.CODES))
+    for code, ratio in ((27, 0.5), (5, 1.0)):
+        f0, _ = model.f0_q(plain, 1, code)
+        low = np.array([f0 / 10])
+        lp_plain = model.outputs(plain, 1, code, low)["lp"][0]
+        lp_doubled = model.outputs(doubled, 1, code, low)["lp"][0]
+        assert abs(lp_doubled / lp_plain) == pytest.approx(ratio, rel=1e-6)
+
+
+@pytest.mark.parametrize("table", [(5.7e-12,) * 31, (5.7e-12,) * 31 + (0.0,)])
+def test_short_or_bad_c3_table_fails(table):
+    with pytest.raises(model.ModelError):
+        model.outputs(ideal_parameters(c3=table), 1, 5, np.array([50e3]))
 
 
 def test_excess_phase_raises_q_and_rz_lowers_it():

@@ -2,7 +2,7 @@
 
 dowsefilter is a continuous-time biquad for the receive channel of an inductive proximity sensor on IHP SG13G2. It selects the 500 kHz carrier of the sense coil and gives high-pass, band-pass and low-pass outputs at once. It is a voltage-mode filter built around one voltage differencing gain amplifier (VDGA), with sg13_hv devices only, on one 3.0 to 3.6 V supply from -40 to 105 C. The topology is that of "Dual-mode multifunction filter realized with a single voltage differencing gain amplifier (VDGA)", section 3.1, with the input current removed.
 
-f0 is trimmed through the common bias. A tuning loop holds the gm of four replicas at 1/(4 R_ref) and biases all 24 signal slices from the same bank. Each replica device is an array of the slice's own device, so its mismatch is small while its gm law stays the slice's. A 5-bit code picks one of 32 tap pairs of a fixed rppd and rhigh string for the replicas' inputs, so R_ref follows a near-geometric law with no switch resistance in it, every transconductance follows R_ref, and only R_ref*C and R1*C set f0. R1eff = R1 + 1/gmC is 70% 1/gmC, which follows the trim too, so Q holds near its ratio value over the trim range with no trim switch in the signal path. Q of 0.5, 1 and 5 is set by the count of gmC slices and R1's segments, in proportion. A resistor Rz of R_ref's mix in series with C2 cancels the slices' mirror lag at every Q setting, and Cb across R1 cancels the lag of node w.
+f0 is trimmed through the common bias. A tuning loop holds the gm of four replicas at 1/(4 R_ref) and biases all 24 signal slices from the same bank. Each replica device is an array of the slice's own device, so its mismatch is small while its gm law stays the slice's. A 5-bit code picks one of 32 tap pairs of a fixed rppd and rhigh string for the replicas' inputs, so R_ref follows a near-geometric law with no switch resistance in it, every transconductance follows R_ref, and only R_ref*C and R1*C set f0. R1eff = R1 + 1/gmC is 70% 1/gmC, which follows the trim too, so Q holds near its ratio value over the trim range with no trim switch in the filter's loop. LP's gain, (1 + gmC R1) C1/C3, does follow the trim, so C3 is a bank that the same code switches, outside the loop. Q of 0.5, 1 and 5 is set by the count of gmC slices and R1's segments, in proportion. A resistor Rz of R_ref's mix in series with C2 cancels the slices' mirror lag at every Q setting, and Cb across R1 cancels the lag of node w.
 
 ```
  coil model -- in --||C1--+-- hp (n) --[gmA -]      gmA + -- vcm
@@ -12,7 +12,7 @@ f0 is trimmed through the common bias. A tuning loop holds the gm of four replic
                                  |             |        +-- lp_servo (PI, to vcm)
                                  +-- w --------+--[gmC as 1/gmC]      Cb across R1
  tuning: bias_core, gm_tune (integrator, bank), ref_taps (R_ref), 4 replicas    vcm_buffer -- vcm
- q_decoder: qsel[1:0], trim[4:0] -> R1 bypass, gmC slice enables, tap selection
+ q_decoder: qsel[1:0], trim[4:0] -> R1 bypass, gmC slice enables, tap selection, C3 bank
 ```
 
 ## Ports
@@ -83,10 +83,11 @@ The whole CI run (`.ci/run` on a clean clone of 4173a46 with an empty HOME: pyte
 | ref_taps | xschem/ref_taps.sch | R_ref: an rppd and rhigh string with 32 tap pairs about vcm, picked by a tree of transmission gates on the trim bits |
 | tuning | spice/tuning.spice | bias_core, gm_tune, ref_taps, four gm_replica cells and the reference divider at the tap string's midpoint |
 | r1_string | xschem/r1_string.sch | R1's rppd segments with the Q=0.5 and Q=1 bypass switches |
+| c3_bank | xschem/c3_bank.sch | C3: a fixed cap_cmim and five binary-weighted ones switched to vss by the trim bits, so that LP's gain does not follow the code |
 | q_decoder | xschem/q_decoder.sch | static decode of qsel and buffered trim bits |
 | vcm_buffer | xschem/vcm_buffer.sch | filtered rhigh divider and two-stage Miller follower |
 | lp_servo | xschem/lp_servo.sch | PI DC servo that holds lp at vcm |
-| dowsefilter | spice/dowsefilter.spice | the top, with C1, C2 with Rz, C3 and Cb as cap_cmim |
+| dowsefilter | spice/dowsefilter.spice | the top, with C1, C2 with Rz and Cb as cap_cmim, and c3_bank |
 | control_register | rtl/control_register.sv | core-side register for trim and qsel, outside the IP, driving its pins through the chip's level shifters |
 
 The leaf schematics are typed out by the Python file of the same name in xschem/ (its device table holds the sizes and their reasons), and a test checks that each committed .sch is what its table types out.
