@@ -153,7 +153,7 @@ LP's gain goes as (1 + gmC R1) C1/C3 and so as (1 + 0.44/r), from -0.81 dB
 at code 0 to +0.99 dB at code 31 against code 18 with a fixed C3. C3 is
 therefore a fixed 5.07 pF and five binary-weighted capacitors of 39.3 fF to
 629 fF, each with an nMOS switch to vss at its bottom plate, driven by the
-trim bits. That line in the code meets (1 + 0.44/r) within 1.7% at every
+trim bits. That line in the code meets (1 + 0.44/r) within 1.6% at every
 code, so the code moves LP's gain by at most 0.3 dB, where a fixed C3
 would let it move by 1.8 dB. The
 half step of f0 is 0.84% at code 0 and 1.04% at code 31, and the corners'
@@ -170,7 +170,7 @@ Trim procedure:
    nearest 498 kHz. The target sits 2 kHz low because on an earlier cut of
    the replica cell the fast corners landed 0.5 to 0.8% above their
    prediction at 27 C, and f0 at Q=0.5 sits about 4.4% above f0 at Q=1. In
-   the CI run of 4173a46 they land +0.02% (fast_cold) and -0.23%
+   the CI run of d43c722 they land +0.02% (fast_cold) and -0.23%
    (fast_hot) from it, and f0 at Q=0.5 reads at most 516.1 kHz, so the
    2 kHz no longer buys margin that a row needs.
 3. Write that code through the control register. It is then held over
@@ -218,7 +218,7 @@ against 500 kHz, the two between against the figure before them; the
 calculator aims at 498 kHz. The nominal f0 and the
 extracted f0 come from the trim bench and the model's figures from the
 model bench, both in the sign-off run of the clean-clone CI run of commit
-4173a46 (extracted slice, other blocks schematic).
+d43c722 (extracted slice, other blocks schematic).
 
 .. list-table:: f0 after trim, Q=1
    :header-rows: 1
@@ -284,7 +284,7 @@ Performance
 -----------
 
 Every figure below is from the sign-off run (`signoff run
-signoff/dowsefilter.toml`) of the clean-clone CI run of commit 4173a46
+signoff/dowsefilter.toml`) of the clean-clone CI run of commit d43c722
 unless the source says otherwise. "Extracted slice" means the 24 signal
 slices are simulated from gm_slice's extracted layout, with every other
 block, the replica cell and the tap string among them, from its schematic;
@@ -352,8 +352,8 @@ bcs passives, -40 and 105 C).
    * - HP, BP, LP against the ideal, f0/4 to 4 f0, at the corners' codes
      - 1 dB
      - 0.39 dB
-     - 1.41 dB at slow_hot and 1.30 dB at slow_cold (missed), 0.84 dB at
-       fast_cold
+     - 0.90 dB at slow_hot and 0.87 dB at slow_cold (BP at 1.94 MHz),
+       0.56 dB at fast_cold
      - extracted slice
    * - BP gain error, coil drive
      - 0.5 dB
@@ -372,9 +372,9 @@ bcs passives, -40 and 105 C).
      - schematic
    * - LP servo phase margin, both modes
      - 60 deg
-     - 81.1 deg
-     - 71.8 deg at fast_hot
-     - extracted slice (gmB's slices)
+     - 79.5 deg
+     - 70.0 deg at fast_hot
+     - extracted slice (gmB's slices), C3 at code 31
    * - tuning loop phase margin, broken in the bank's gate line, codes 0,
        18, 31 and the corner's own
      - 60 deg
@@ -415,7 +415,7 @@ bcs passives, -40 and 105 C).
    * - LP settling after power-up (own)
      - 1000 us
      - 420 us
-     - 661 us at slow_hot
+     - 799 us at slow_cold
      - extracted slice
    * - one slice's gm sigma/mean, main output (own)
      - 3%
@@ -424,7 +424,7 @@ bcs passives, -40 and 105 C).
      - schematic mismatch, extracted slice
    * - f0 step through the co-simulated register, code 18 to 31 at Q=5 (own)
      - 3%
-     - 0.03% (478.8 to 632.6 kHz)
+     - 0.04% (478.8 to 632.5 kHz)
      - typical only
      - extracted slice, register in Icarus
    * - register testbench failures, unknown outputs after reset
@@ -514,8 +514,7 @@ Limitations
   where Rz C2 is largest after the trim, because Rz does not follow the
   trim code as the slices' gm does. The response against the ideal
   reads 0.90 dB at slow_hot and 0.87 dB at slow_cold, BP at 1.94 MHz,
-  against the 1 dB limit (``signoff sim`` of the ac bench, extracted
-  slice).
+  against the 1 dB limit (sign-off run above).
 - Over 30 mismatch samples at each slow and fast corner every die locked
   and started (make trimyield, a record made before this revision's tuning
   loop changes and not run again), and one of 120 landed under 485 kHz

@@ -285,6 +285,13 @@ Response at the corners' codes
    lpsettle at 391.6 us at code 18, and no slower ramp was run there. The
    case is listed in signoff/pending (crossing_ac_operating_point).
 
+   lp_settle at slow_cold read 799.0 us in the CI run of d43c722, against
+   612.3 us on the revision before. The waveforms are the same to 0.02 mV.
+   As vcm settles, lp overshoots its final value by +0.999 mV at 800 us,
+   against +0.985 mV before, so the peak now just reaches the 1 mV band
+   and the last exit from it moves from 612 us to 799 us (lpsettle deck
+   at slow_cold on both revisions, with lp and vcm written out).
+
    A pMOS on each bit that tied an off bit's plate to lp, so that no plate
    floats, made the nodesets' own typical run fall into the same dead state
    at Q=1 and run past 8 minutes at Q=0.5 and 5 (make nodesets). It was

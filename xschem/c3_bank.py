@@ -47,7 +47,7 @@ s.ports(ports, x=-400, y=-300)
 
 s.text("c3 that follows the code", 0, -380, 0.3)
 s.text(f"lsb {lsb * 1e15:.1f} ff, {slope * 100:.3f}% of c3 a code, straight within "
-       f"{max(errors) * 50:.1f}% of (1 + {A} g)/(1 + {A})", 0, -350)
+       f"{(max(errors) - min(errors)) * 50:.1f}% of (1 + {A} g)/(1 + {A})", 0, -350)
 s.mim("CF", 0, -260, um(side(fixed)), um(side(fixed)), p="lp", m="vss",
       note=f"{fixed * 1e12:.2f} pf held at every code")
 

@@ -13,7 +13,7 @@ C {ipin.sym} -400 -220 0 0 {name=p5 lab=t2}
 C {ipin.sym} -400 -200 0 0 {name=p6 lab=t3}
 C {ipin.sym} -400 -180 0 0 {name=p7 lab=t4}
 T {c3 that follows the code} 0 -380 0 0 0.3 0.3 {}
-T {lsb 39.3 ff, 0.678% of c3 a code, straight within 0.0% of (1 + 0.442 g)/(1 + 0.442)} 0 -350 0 0 0.2 0.2 {}
+T {lsb 39.3 ff, 0.678% of c3 a code, straight within 1.6% of (1 + 0.442 g)/(1 + 0.442)} 0 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -260 0 0 {name=CF model=cap_cmim w=58.10u l=58.10u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -290 0 1 {name=l1 lab=lp}
 C {lab_pin.sym} 0 -230 0 1 {name=l2 lab=vss}

@@ -30,7 +30,7 @@ The input limits keep w, the largest internal swing, within 100 mV.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/dowsefilter.toml`, in the clean-clone CI run of commit 4173a46 (the commits after it change documents alone), in which gm_slice (the 24 signal slices) is simulated from its extracted layout and every other block, the replica cell and the tap string among them, from its schematic; signoff's table calls these figures schematic because the other blocks are. The register's rows come from Icarus and from the OpenROAD flow in the same run, and the model's row sets the model against the extracted slice. "pending" marks a row that is not met, and signoff/pending gives the reason. The corners are those of the specification (typical: tt, 3.3 V, 27 C; slow_cold and slow_hot: ss, 3.0 V, wcs passives, -40 and 105 C; fast_cold and fast_hot: ff, 3.6 V, bcs passives, -40 and 105 C).
+Every figure below comes from one `signoff run signoff/dowsefilter.toml`, in the clean-clone CI run of commit d43c722 (the commit after it changes documents and a schematic's annotation alone), in which gm_slice (the 24 signal slices) is simulated from its extracted layout and every other block, the replica cell and the tap string among them, from its schematic; signoff's table calls these figures schematic because the other blocks are. The register's rows come from Icarus and from the OpenROAD flow in the same run, and the model's row sets the model against the extracted slice. "pending" marks a row that is not met, and signoff/pending gives the reason. The corners are those of the specification (typical: tt, 3.3 V, 27 C; slow_cold and slow_hot: ss, 3.0 V, wcs passives, -40 and 105 C; fast_cold and fast_hot: ff, 3.6 V, bcs passives, -40 and 105 C).
 
 | Row | Limit | Result | Worst | Status |
 |---|---|---|---|---|
@@ -44,10 +44,10 @@ Every figure below comes from one `signoff run signoff/dowsefilter.toml`, in the
 | BP PSRR at 100 kHz (bp_psrr, stretch) | at least 40 dB | supply to bp against vcm (output-referred), 48.0 to 49.6 dB; divided by the BP gain at 100 kHz (input-referred) it falls below 40 dB, 35.3 dB at typical | fast_cold | met output-referred, missed input-referred |
 | untrimmed f0 (f0_untrimmed, stretch) | 375 to 625 kHz | 404.1 to 618.0 kHz | fast_cold | met |
 | BP gain from the coil drive (bp_transient) | at most 0.5 dB | 0.18 dB | typical | met |
-| HP, BP, LP against the ideal at the corners' codes (response) | at most 1 dB | 0.39 to 1.41 dB (LP at 1.94 MHz at the slow corners) | slow_hot | pending: missed |
+| HP, BP, LP against the ideal at the corners' codes (response) | at most 1 dB | 0.39 to 0.90 dB (BP at 1.94 MHz at the slow corners) | slow_hot | met |
 | bias start-up at the corners' codes (bias_startup) | at most 20 us | 5.8 to 17.7 us | slow_hot, 100 us ramp | met |
 | vcm buffer phase margin (vcm_buffer_pm) | at least 60 deg | 95.0 to 109.7 deg | fast_hot | met |
-| LP servo phase margin (lp_servo_pm) | at least 60 deg | 71.8 to 85.1 deg, worst over both modes and the fade | fast_hot | met |
+| LP servo phase margin (lp_servo_pm) | at least 60 deg | 70.0 to 85.3 deg, worst over both modes and the fade, C3 at code 31 | fast_hot | met |
 | tuning loop phase margin, broken in the bank's gate line (tune_loop_pm) | at least 60 deg | 69.3 to 85.4 deg, worst of codes 0, 18, 31 and the corner's own (code 0 everywhere) | fast_cold | met |
 | model f0 against the transistors, Q=1 (model_f0) | at most 2% | 0.09 to 0.17% (model against extracted slice) | fast_hot | met |
 | register testbench failures (logic_bench) | 0 | 0 of 114 checks (Icarus) | one corner | met |
@@ -56,20 +56,20 @@ Every figure below comes from one `signoff run signoff/dowsefilter.toml`, in the
 | register hold slack, slow and fast, 5% derate (flow_hold_slack) | at least 0 ns | 0.22 ns (OpenROAD, routed) | fast | met |
 | register route and DRC violations (flow_violations) | 0 | 0; the kit's chip-level density rules are waived, see below | | met |
 | Q=5 ring-down at code 18 (q5_ringdown, own) | 4 to 6 | 4.37 to 5.61 | slow_cold | met |
-| LP settling after power-up (lp_settle, own) | at most 1000 us | 354 to 661 us | slow_hot | met |
+| LP settling after power-up (lp_settle, own) | at most 1000 us | 354 to 799 us | slow_cold | met |
 | sb loop phase margin at code 18 (sb_loop_pm, own) | at least 60 deg | 60.9 to 69.1 deg | fast_cold | met |
 | one slice's gm sigma/mean, main output (slice_gm_sigma, own) | at most 3% | 2.68% | typical, 30 samples | met |
 | f0 at Q=0.5, trimmed (f0_q05, own) | 475 to 525 kHz | 510.1 to 516.1 kHz | fast_cold | met |
 | Q at Q=0.5, trimmed (q_at_q05, own) | 0.44 to 0.56 | 0.478 to 0.492 | fast_cold | met |
 | f0 at Q=5, trimmed (f0_q5, own) | 475 to 525 kHz | 478.8 to 482.8 kHz | fast_hot | met |
 | Q at Q=5, trimmed (q_at_q5, own) | 4 to 6 | 3.90 to 7.17 | slow_cold and fast_hot | pending: missed |
-| f0 step through the co-simulated register, code 18 to 31 at Q=5 (trim_step_cosim, own) | at most 3% | 0.03% (478.8 to 632.6 kHz) | typical | met |
+| f0 step through the co-simulated register, code 18 to 31 at Q=5 (trim_step_cosim, own) | at most 3% | 0.04% (478.8 to 632.5 kHz) | typical | met |
 
 The model's Q at Q=1 lies within 0.03 to 0.32% of the transistors' (a figure of the project's own, with no limit). The flow's violation count leaves out the kit deck's 15 global and 800 um-window density and fill-coverage items, which the chip's own fill meets and a 130 um block cannot. This is a waiver, and the flow script prints those items on a line of their own.
 
 The slice's own configuration, `signoff run signoff/gm_slice.toml`, passes: DRC zero, LVS match, extracted gm at 0.5 uA of bias 2.92 to 4.45 uS over the five corners, and the planted layout fault caught by LVS. The project's kit-rule script (scripts/kit_rules.py) measures LU.b and the wide-metal spacing rules on the slice's GDS and finds no violation.
 
-The whole CI run (`.ci/run` on a clean clone of 4173a46 with an empty HOME: pytest, the kit-rule script, both sign-off runs) took 73.6 minutes on 8 cores, over the 30 minutes that CI aims at: the dowsefilter configuration's benches took 37.8 minutes and its planted faults 35.3, nearly all of that the model bench under the gmA fault, whose corners ran two at a time for 5.5 to 17.7 minutes each, its tuned-slice deck settling the tuning loop by ngspice's transient at four of the five corners. It ended SIGNOFF OPEN for dowsefilter, with q5_sigma, response and q_at_q5 open, and SIGNOFF PASS for gm_slice. Its three planted faults in the dowsefilter configuration were caught: the register's reset code typed in hex by the testbench (6 failures), the vcm buffer's Miller capacitor ten times too small by vcm_buffer_pm (38.5 deg at fast_cold), and a gmA slice with swapped inputs by model_f0 (13.15 to 13.36% at every corner). `make filter` was not run again on this revision; on the revision before the tap string it took 1.5 minutes on a clean clone, layout and extraction included.
+The whole CI run (`.ci/run` on a clean clone of d43c722 with an empty HOME: pytest, the kit-rule script, both sign-off runs) took 69.2 minutes on 8 cores, over the 30 minutes that CI aims at: the dowsefilter configuration's benches took 34.6 minutes and its planted faults 34.1, nearly all of that the model bench under the gmA fault, whose tuned-slice deck settles the tuning loop by ngspice's transient at four of the five corners. It ended SIGNOFF OPEN for dowsefilter, with q5_sigma and q_at_q5 open, and SIGNOFF PASS for gm_slice. Its three planted faults in the dowsefilter configuration were caught: the register's reset code typed in hex by the testbench (6 failures), the vcm buffer's Miller capacitor ten times too small by vcm_buffer_pm (38.5 deg at fast_cold), and a gmA slice with swapped inputs by model_f0 (13.15 to 13.36% at every corner). `make filter` was not run again on this revision; on the revision before the tap string it took 1.5 minutes on a clean clone, layout and extraction included.
 
 ## Blocks
 
