@@ -155,8 +155,9 @@ therefore a fixed 5.07 pF and five binary-weighted capacitors of 39.3 fF to
 629 fF, each with an nMOS switch to vss at its bottom plate, driven by the
 trim bits. That line in the code meets (1 + 0.44/r) within 1.6% at every
 code, so the code moves LP's gain by at most 0.3 dB, where a fixed C3
-would let it move by 1.8 dB. The
-half step of f0 is 0.84% at code 0 and 1.04% at code 31, and the corners'
+would let it move by 1.8 dB. These figures are the law's and the bank's
+design values (xschem/c3_bank.py); the measured LP gains are under
+Performance and in the design notes. The half step of f0 is 0.84% at code 0 and 1.04% at code 31, and the corners'
 codes (27 at the slow corners, 5 at the fast ones) leave 12.8% and 10.0% of
 r to the string's ends for the replicas' static error, which a die carries
 into its own measurement.

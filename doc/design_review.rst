@@ -490,5 +490,5 @@ Findings from the project's own runs after the fourth reading.
        1.64 dB (slow_hot).
      - serious
      - C3 follows the code as LP's gain (1 + gmC R1) does; vcm's buffer
-       stiffened. 0.90 dB.
+       stiffened. 0.90 dB in the CI run of d43c722.
      - row response at corners' codes; row lp_servo_pm at code 31

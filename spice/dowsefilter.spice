@@ -36,7 +36,7 @@ xrzh2 rz2 c2 vss rhigh w=1e-6 l=0.61e-6 b=0 m=1
 xrz3 bp rz3 vss rppd w=0.5e-6 l=23.64e-6 b=0 m=1
 xrzh3 rz3 c2 vss rhigh w=1e-6 l=0.61e-6 b=0 m=1
 
-* c3 follows the code, so that lp's gain stays put as gmC does
+* c3 follows the code as gmC does, so that lp's gain stays put
 xc3 vss lp t0 t1 t2 t3 t4 c3_bank
 
 * cb across r1 cancels the lag of w, sized on q at q=5

@@ -27,6 +27,7 @@ C {lab_pin.sym} 220 -150 0 1 {name=l5 lab=b0}
 C {lab_pin.sym} 180 -120 0 0 {name=l6 lab=t0}
 C {lab_pin.sym} 220 -90 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 220 -120 0 1 {name=l8 lab=vss}
+T {ron c near 0.33 ns, the lsb at the least width} 240 -80 0 0 0.15 0.15 {}
 C {capa.sym} 200 20 0 0 {name=CW0 m=1 value=2f}
 C {lab_pin.sym} 200 -10 0 1 {name=l9 lab=b0}
 C {lab_pin.sym} 200 50 0 1 {name=l10 lab=vss}
@@ -79,7 +80,7 @@ C {lab_pin.sym} 1020 -150 0 1 {name=l37 lab=b4}
 C {lab_pin.sym} 980 -120 0 0 {name=l38 lab=t4}
 C {lab_pin.sym} 1020 -90 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1020 -120 0 1 {name=l40 lab=vss}
-T {ron c under 1 ns} 1040 -80 0 0 0.15 0.15 {}
+T {ron c near 0.33 ns, the lsb at the least width} 1040 -80 0 0 0.15 0.15 {}
 C {capa.sym} 1000 20 0 0 {name=CW4 m=1 value=2f}
 C {lab_pin.sym} 1000 -10 0 1 {name=l41 lab=b4}
 C {lab_pin.sym} 1000 50 0 1 {name=l42 lab=vss}
